@@ -1,0 +1,33 @@
+# pdboost
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/boost.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: sim test unit signoff lock review clean
+
+# converter at one corner: Vout, efficiency and clock at 2 uA
+sim:
+	$(SIGNOFF) sim $(CONFIG) steady --corner $(CORNER)
+
+# what CI runs
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# design-review runs, outside CI; each prints its figures
+review:
+	$(SIGNOFF) sim $(CONFIG) stress --corner slow_cold --at vdd=0.50
+	$(SIGNOFF) sim $(CONFIG) stress --corner fast_hot --at vdd=0.50
+	$(SIGNOFF) sim $(CONFIG) leakage --corner fast_hot
+
+clean:
+	rm -rf build

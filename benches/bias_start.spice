@@ -1,0 +1,29 @@
+bias_start: bias_current start-up from every node at 0 V
+
+* Input, stepped from 0 through 1 kOhm beside 200 pF
+Vsource source 0 pwl(0 0 1u 0 2u {-vdd})
+Rsource source vpd 1k
+Cinput vpd 0 200p
+
+Xbias vpd 0 ibias bias_current
+
+* Load: the ring's input mirror into its NMOS diode, probed at its source
+Vprobe 0 load_source 0
+Xload load_drain ibias load_source 0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_diode load_drain load_drain vpd vpd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+.options num_threads=1
+.save i(Vprobe) v(vpd)
+
+.control
+tran 0.1u 200u uic
+let current = i(Vprobe)
+meas tran ibias_final avg current from=150e-6 to=200e-6
+let band = abs(current - ibias_final) gt 0.1*abs(ibias_final)
+let late = time * band
+let t_settle_us = (vecmax(late) - 1e-6) * 1e6
+let ibias_na = ibias_final * 1e9
+echo "t_settle_us = $&t_settle_us"
+echo "ibias_na = $&ibias_na"
+.endc
+.end

@@ -1,0 +1,96 @@
+"""Edges, cycle windows and averages of sampled waveforms."""
+
+import numpy
+
+from measure import MeasureError
+
+
+def _checked(time, values):
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"time and values differ in shape: {time.shape} against {values.shape}")
+    if len(time) < 2:
+        raise MeasureError("fewer than two samples")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise MeasureError("samples hold NaN or infinity")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, values
+
+
+def crossings(time, values, level, direction):
+    """Times where values cross level, rising (direction +1) or falling (-1), by linear interpolation."""
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, not {direction}")
+    time, values = _checked(time, values)
+    above = values > level
+    if direction == 1:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = values[index], values[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def last_cycles(time, clock, count=50, level=None):
+    """Start and end of the last count whole cycles of clock, between rising edges."""
+    time, clock = _checked(time, clock)
+    if level is None:
+        level = 0.5 * (clock.min() + clock.max())
+    edges = crossings(time, clock, level, 1)
+    if len(edges) < count + 1:
+        raise MeasureError(f"{len(edges)} rising clock edges, {count + 1} needed for {count} cycles")
+    return edges[-count - 1], edges[-1]
+
+
+def mean(time, values, start, end):
+    """Mean of values over [start, end], trapezoidal, with interpolated ends."""
+    time, values = _checked(time, values)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the samples, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate(([start], time[inside], [end]))
+    samples = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(end, time, values)]))
+    return float(numpy.sum(0.5 * (samples[1:] + samples[:-1]) * numpy.diff(points)) / (end - start))
+
+
+def efficiency_pct(power_out, power_in):
+    """Output over input power, in percent; input power must be positive."""
+    if not power_in > 0:
+        raise MeasureError(f"input power {power_in:g} W is not positive")
+    return 100.0 * power_out / power_in
+
+
+def dead_time_margin(time, drive, plate, off_level, start, end, share=0.1):
+    """Smallest time from a gate drive falling below off_level to the next plate edge, within [start, end].
+
+    A plate edge is where the plate has moved by share of its swing. A plate edge met while the drive is still
+    above off_level gives a negative margin: minus the time until the drive does fall.
+    """
+    time, drive = _checked(time, drive)
+    _, plate = _checked(time, plate)
+    inside = (time >= start) & (time <= end)
+    low, high = numpy.percentile(plate[inside], [5, 95])
+    swing = high - low
+    if swing <= 0:
+        raise MeasureError("the plate does not move")
+    edges = numpy.sort(numpy.concatenate((crossings(time, plate, low + share * swing, 1),
+                                          crossings(time, plate, high - share * swing, -1))))
+    edges = edges[(edges >= start) & (edges <= end)]
+    falls = crossings(time, drive, off_level, -1)
+    if len(edges) == 0 or len(falls) == 0:
+        raise MeasureError("no plate edge or no falling gate in the window")
+    margins = []
+    for edge in edges:
+        if numpy.interp(edge, time, drive) > off_level:
+            later = falls[falls > edge]
+            margins.append(edge - later[0] if len(later) else edge - end)
+        else:
+            earlier = falls[falls <= edge]
+            if len(earlier):
+                margins.append(edge - earlier[-1])
+    if not margins:
+        raise MeasureError("no plate edge follows a falling gate")
+    return float(min(margins))

@@ -1,0 +1,125 @@
+"""Figures of the converter benches, read from the raw files that their decks write.
+
+    python3 -m measure.report BENCH [RAW]
+
+BENCH is one of BENCHES below; RAW defaults to $SIGNOFF_DIR/BENCH.raw.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError, cycles, raw
+
+CYCLES = 50
+CLOCK = "xdut.osc"
+
+# transfer switches: gate, body and the bottom plate of the capacitor on the body node
+SWITCHES = [(f"xdut.xcore.{gate}", body, f"xdut.xcore.{plate}")
+            for branch, first, second in (("a", "k1", "k2"), ("b", "k2", "k1"))
+            for gate, body, plate in ((first, "0", f"b{branch}1"),
+                                      (f"g1_{branch}", f"xdut.xcore.t{branch}1", f"b{branch}1"),
+                                      (f"g2_{branch}", f"xdut.xcore.t{branch}2", f"b{branch}2"),
+                                      (f"g3_{branch}", f"xdut.xcore.t{branch}3", f"b{branch}3"),
+                                      (f"cg1_{branch}", f"xdut.xcore.t{branch}1", f"b{branch}1"),
+                                      (f"cg2_{branch}", f"xdut.xcore.t{branch}2", f"b{branch}2"),
+                                      (f"cg3_{branch}", f"xdut.xcore.t{branch}3", f"b{branch}3"))]
+SWITCHES += [("xdut.c1", "0", "xdut.xcore.ba1"), ("xdut.c2", "0", "xdut.xcore.bb1")]
+
+
+def _window(vectors, clock=CLOCK):
+    return cycles.last_cycles(raw.vector(vectors, "time"), raw.vector(vectors, clock), CYCLES)
+
+
+def _node(vectors, name):
+    return 0.0 if name == "0" else raw.vector(vectors, name)
+
+
+def _mean(vectors, name, window):
+    return cycles.mean(raw.vector(vectors, "time"), raw.vector(vectors, name), *window)
+
+
+def _power(vectors, node, ammeter, window):
+    """Mean power into what lies behind a 0 V ammeter whose positive end is on node."""
+    time = raw.vector(vectors, "time")
+    return cycles.mean(time, raw.vector(vectors, node) * raw.vector(vectors, f"{ammeter}#branch"), *window)
+
+
+def clock(vectors):
+    start, end = cycles.last_cycles(raw.vector(vectors, "time"), raw.vector(vectors, "osc"), 5)
+    return {"f_khz": 5 / (end - start) / 1e3}
+
+
+def power_up(vectors):
+    return {"vout_v": _mean(vectors, "vout", _window(vectors))}
+
+
+def steady(vectors, switches=None):
+    window = _window(vectors)
+    power_in = _power(vectors, "vpd", "vpin", window)
+    power_out = _power(vectors, "vout", "vload", window)
+    figures = {
+        "vout_v": _mean(vectors, "vout", window),
+        "efficiency_pct": cycles.efficiency_pct(power_out, power_in),
+        "f_khz": CYCLES / (window[1] - window[0]) / 1e3,
+        "vaux_v": _mean(vectors, "xdut.vaux", window),
+        "v2_v": _mean(vectors, "xdut.v2", window),
+        "input_uw": power_in * 1e6,
+    }
+    time = raw.vector(vectors, "time")
+    margins = [cycles.dead_time_margin(time, raw.vector(vectors, gate) - _node(vectors, body),
+                                       raw.vector(vectors, plate), 0.3, *window)
+               for gate, body, plate in (SWITCHES if switches is None else switches)]
+    figures["dead_time_ns"] = min(margins) * 1e9
+    return figures
+
+
+def overhead(vectors):
+    window = _window(vectors, "osc")
+    total = _power(vectors, "vpd_ip", "vpin", window)
+    core = _power(vectors, "vpd_ip", "vcore", window)
+    lc2 = _power(vectors, "vout", "vdrive", window)
+    return {"power_uw": (total - core + lc2) * 1e6, "input_uw": total * 1e6}
+
+
+def _first_crossing_us(vectors, level):
+    """First time vout rises through level, in us from the input step at t = 0; None where it never does."""
+    time, vout = raw.vector(vectors, "time"), raw.vector(vectors, "vout")
+    found = cycles.crossings(time, vout, level, 1)
+    if len(found) == 0:
+        print(f"* vout never reached {level} V; highest {vout.max():.4g} V in {time[-1] * 1e6:.0f} us")
+        return None
+    return found[0] * 1e6
+
+
+def _crossings(levels):
+    def figures(vectors):
+        found = {f"t_{str(level).replace('.', 'v')}_us": _first_crossing_us(vectors, level) for level in levels}
+        return {name: value for name, value in found.items() if value is not None}
+    return figures
+
+
+BENCHES = {"clock": clock, "power_up": power_up, "steady": steady, "overhead": overhead,
+           "full_light": _crossings([0.9]), "cold_start": _crossings([0.7, 0.6])}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        raise MeasureError(f"usage: python3 -m measure.report {{{','.join(BENCHES)}}} [RAW]")
+    bench = arguments[0]
+    if len(arguments) > 1:
+        path = Path(arguments[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / f"{bench}.raw"
+    else:
+        raise MeasureError("give the raw file, or set SIGNOFF_DIR")
+    for name, value in BENCHES[bench](raw.read(path)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(2)
