@@ -63,11 +63,13 @@ def efficiency_pct(power_out, power_in):
     return 100.0 * power_out / power_in
 
 
-def dead_time_margin(time, drive, plate, off_level, start, end, share=0.1):
+def dead_time_margin(time, drive, plate, off_level, start, end, share=0.25):
     """Smallest time from a gate drive falling below off_level to the next plate edge, within [start, end].
 
-    A plate edge is where the plate has moved by share of its swing. A plate edge met while the drive is still
-    above off_level gives a negative margin: minus the time until the drive does fall.
+    A plate edge is a crossing of half the plate's swing; it starts where the plate last left its old level by
+    share of the swing, so a dip that never reaches half the swing (charge drawn through the driver) is no edge.
+    A plate edge that starts while the drive is still above off_level gives a negative margin: minus the time
+    until the drive does fall.
     """
     time, drive = _checked(time, drive)
     _, plate = _checked(time, plate)
@@ -76,8 +78,14 @@ def dead_time_margin(time, drive, plate, off_level, start, end, share=0.1):
     swing = high - low
     if swing <= 0:
         raise MeasureError("the plate does not move")
-    edges = numpy.sort(numpy.concatenate((crossings(time, plate, low + share * swing, 1),
-                                          crossings(time, plate, high - share * swing, -1))))
+    edges = []
+    for direction, level in ((1, low + share * swing), (-1, high - share * swing)):
+        departures = crossings(time, plate, level, direction)
+        for middle in crossings(time, plate, low + 0.5 * swing, direction):
+            earlier = departures[departures <= middle]
+            if len(earlier):
+                edges.append(earlier[-1])
+    edges = numpy.sort(numpy.array(edges))
     edges = edges[(edges >= start) & (edges <= end)]
     falls = crossings(time, drive, off_level, -1)
     if len(edges) == 0 or len(falls) == 0:

@@ -219,3 +219,11 @@ def test_clock_frequency_of_last_cycles():
     time = numpy.linspace(0, 12 * PERIOD, 12 * 400 + 1)
     slow = numpy.where(time < 4 * PERIOD, square(time, 2 * PERIOD), square(time))
     assert report.clock({"time": time, "osc": slow})["f_khz"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_dead_time_ignores_a_dip_while_the_switch_conducts():
+    time, drive, plate = gate_and_plate(1.0e-6, 1.25e-6)
+    drive = numpy.where((time > 2.0e-6) & (time < 3.0e-6), 1.0, drive)
+    plate = numpy.where((time > 2.0e-6) & (time < 2.2e-6), plate - 0.08, plate)
+    margin = cycles.dead_time_margin(time, drive, plate, 0.3, 0, 4e-6)
+    assert margin == pytest.approx(250e-9, abs=2e-9)

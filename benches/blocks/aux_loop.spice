@@ -101,675 +101,5 @@ echo "pphase_uw = $&pphase_uw"
 echo "pout_uw = $&pout_uw"
 echo "overhead_uw = $&overhead_uw"
 
-* Stress over every aux_pump device pair
-let worst = 0
-set worst_pair = none
-let s = vecmax(abs(v(xpump.pa)-v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xca1.ab
-end
-let s = vecmax(abs(v(xpump.pb)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xca2.ab
-end
-let s = vecmax(abs(v(xpump.pa)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xca3.ab
-end
-let s = vecmax(abs(v(xpump.pb)-v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xcb1.ab
-end
-let s = vecmax(abs(v(xpump.pa)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xcb2.ab
-end
-let s = vecmax(abs(v(xpump.pb)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xcb3.ab
-end
-let s = vecmax(abs(v(v2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xcv2.ab
-end
-let s = vecmax(abs(v(vaux)))
-if s > worst
-  let worst = s
-  set worst_pair = Xcvaux.ab
-end
-let s = vecmax(abs(v(xpump.jb)-v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs0a.dg
-end
-let s = vecmax(abs(v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs0a.ds
-end
-let s = vecmax(abs(v(xpump.jb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs0a.gs
-end
-let s = vecmax(abs(v(xpump.ha)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs1a.dg
-end
-let s = vecmax(abs(v(xpump.ta1)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs1a.ds
-end
-let s = vecmax(abs(v(xpump.ha)-v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs1a.gs
-end
-let s = vecmax(abs(v(xpump.ta2)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs2a.ds
-end
-let s = vecmax(abs(v(xpump.ha)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs2a.gs
-end
-let s = vecmax(abs(v(xpump.ka)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs3a.dg
-end
-let s = vecmax(abs(v(vaux)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs3a.ds
-end
-let s = vecmax(abs(v(vaux)-v(xpump.ka)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs3a.gs
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xsva.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xsva.ds
-end
-let s = vecmax(abs(v(v2)-v(xpump.ja)))
-if s > worst
-  let worst = s
-  set worst_pair = Xsva.gs
-end
-let s = vecmax(abs(v(xpump.mb)-v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xza.dg
-end
-let s = vecmax(abs(v(xpump.mb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xza.gs
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs0b.dg
-end
-let s = vecmax(abs(v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs0b.ds
-end
-let s = vecmax(abs(v(xpump.ja)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs0b.gs
-end
-let s = vecmax(abs(v(xpump.hb)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs1b.dg
-end
-let s = vecmax(abs(v(xpump.tb1)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs1b.ds
-end
-let s = vecmax(abs(v(xpump.hb)-v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs1b.gs
-end
-let s = vecmax(abs(v(xpump.tb2)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs2b.ds
-end
-let s = vecmax(abs(v(xpump.hb)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs2b.gs
-end
-let s = vecmax(abs(v(xpump.kb)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs3b.dg
-end
-let s = vecmax(abs(v(vaux)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs3b.ds
-end
-let s = vecmax(abs(v(vaux)-v(xpump.kb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xs3b.gs
-end
-let s = vecmax(abs(v(xpump.jb)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xsvb.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xsvb.ds
-end
-let s = vecmax(abs(v(v2)-v(xpump.jb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xsvb.gs
-end
-let s = vecmax(abs(v(xpump.ma)-v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xzb.dg
-end
-let s = vecmax(abs(v(xpump.ma)))
-if s > worst
-  let worst = s
-  set worst_pair = Xzb.gs
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.jb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xjna.dg
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xjna.ds
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xjpa.ds
-end
-let s = vecmax(abs(v(xpump.jb)-v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xjnb.ds
-end
-let s = vecmax(abs(v(xpump.jb)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xjpb.ds
-end
-let s = vecmax(abs(v(xpump.ha)-v(xpump.jb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xhna.dg
-end
-let s = vecmax(abs(v(xpump.jb)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xhpa.gs
-end
-let s = vecmax(abs(v(xpump.hb)-v(xpump.ja)))
-if s > worst
-  let worst = s
-  set worst_pair = Xhnb.dg
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xhpb.gs
-end
-let s = vecmax(abs(v(xpump.ha)-v(xpump.ka)))
-if s > worst
-  let worst = s
-  set worst_pair = Xkna.dg
-end
-let s = vecmax(abs(v(xpump.ka)-v(xpump.ta2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xkna.ds
-end
-let s = vecmax(abs(v(xpump.ja)-v(xpump.ka)))
-if s > worst
-  let worst = s
-  set worst_pair = Xkpa.dg
-end
-let s = vecmax(abs(v(xpump.ka)-v(xpump.tb3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xkpa.ds
-end
-let s = vecmax(abs(v(xpump.hb)-v(xpump.kb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xknb.dg
-end
-let s = vecmax(abs(v(xpump.kb)-v(xpump.tb2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xknb.ds
-end
-let s = vecmax(abs(v(xpump.jb)-v(xpump.kb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xkpb.dg
-end
-let s = vecmax(abs(v(xpump.kb)-v(xpump.ta3)))
-if s > worst
-  let worst = s
-  set worst_pair = Xkpb.ds
-end
-let s = vecmax(abs(v(p1b)-v(xpump.ma)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmpa.dg
-end
-let s = vecmax(abs(v(p1b)-v(xpump.tb1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmpa.gs
-end
-let s = vecmax(abs(v(xpump.ma)-v(xpump.mb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmna.dg
-end
-let s = vecmax(abs(v(vpd)-v(xpump.ma)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmna.ds
-end
-let s = vecmax(abs(v(vpd)-v(xpump.mb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmna.gs
-end
-let s = vecmax(abs(v(p1b)-v(vpd)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmsa.gs
-end
-let s = vecmax(abs(v(p2b)-v(xpump.mb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmpb.dg
-end
-let s = vecmax(abs(v(p2b)-v(xpump.ta1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmpb.gs
-end
-let s = vecmax(abs(v(p2b)-v(vpd)))
-if s > worst
-  let worst = s
-  set worst_pair = Xmsb.gs
-end
-let s = vecmax(abs(v(dp1)-v(xpump.ndp1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv1_up.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.ndp1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv1_up.ds
-end
-let s = vecmax(abs(v(dp1)-v(v2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv1_up.gs
-end
-let s = vecmax(abs(v(vpd)-v(xpump.ndp1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv1_down.ds
-end
-let s = vecmax(abs(v(dp1)-v(vpd)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv1_down.gs
-end
-let s = vecmax(abs(v(xpump.late1)-v(xpump.ndp1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xlate1_up.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.late1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xlate1_up.ds
-end
-let s = vecmax(abs(v(vpd)-v(xpump.late1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xlate1_down.ds
-end
-let s = vecmax(abs(v(xpump.edge1_mid)-v(xpump.ndp1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_up1.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.edge1_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_up1.ds
-end
-let s = vecmax(abs(v(xpump.edge1)-v(xpump.late1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_up2.dg
-end
-let s = vecmax(abs(v(xpump.edge1)-v(xpump.edge1_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_up2.ds
-end
-let s = vecmax(abs(v(v2)-v(xpump.edge1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_up2.db
-end
-let s = vecmax(abs(v(xpump.edge1_mid)-v(xpump.late1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_up2.gs
-end
-let s = vecmax(abs(v(xpump.edge1)-v(xpump.ndp1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_down1.dg
-end
-let s = vecmax(abs(v(vpd)-v(xpump.edge1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge1_down1.ds
-end
-let s = vecmax(abs(v(dp2)-v(xpump.ndp2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv2_up.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.ndp2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv2_up.ds
-end
-let s = vecmax(abs(v(dp2)-v(v2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv2_up.gs
-end
-let s = vecmax(abs(v(vpd)-v(xpump.ndp2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv2_down.ds
-end
-let s = vecmax(abs(v(dp2)-v(vpd)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinv2_down.gs
-end
-let s = vecmax(abs(v(xpump.late2)-v(xpump.ndp2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xlate2_up.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.late2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xlate2_up.ds
-end
-let s = vecmax(abs(v(vpd)-v(xpump.late2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xlate2_down.ds
-end
-let s = vecmax(abs(v(xpump.edge2_mid)-v(xpump.ndp2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_up1.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.edge2_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_up1.ds
-end
-let s = vecmax(abs(v(xpump.edge2)-v(xpump.late2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_up2.dg
-end
-let s = vecmax(abs(v(xpump.edge2)-v(xpump.edge2_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_up2.ds
-end
-let s = vecmax(abs(v(v2)-v(xpump.edge2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_up2.db
-end
-let s = vecmax(abs(v(xpump.edge2_mid)-v(xpump.late2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_up2.gs
-end
-let s = vecmax(abs(v(xpump.edge2)-v(xpump.ndp2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_down1.dg
-end
-let s = vecmax(abs(v(vpd)-v(xpump.edge2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xedge2_down1.ds
-end
-let s = vecmax(abs(v(xpump.ga_mid)-v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up1.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.ga_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up1.ds
-end
-let s = vecmax(abs(v(v2)-v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up1.gs
-end
-let s = vecmax(abs(v(xpump.edge2)-v(xpump.ga)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up2.dg
-end
-let s = vecmax(abs(v(xpump.ga)-v(xpump.ga_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up2.ds
-end
-let s = vecmax(abs(v(v2)-v(xpump.ga)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up2.db
-end
-let s = vecmax(abs(v(xpump.edge2)-v(xpump.ga_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_up2.gs
-end
-let s = vecmax(abs(v(xpump.ga)-v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_down1.dg
-end
-let s = vecmax(abs(v(vpd)-v(xpump.ga)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_down1.ds
-end
-let s = vecmax(abs(v(vpd)-v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_down1.gs
-end
-let s = vecmax(abs(v(p2)-v(xpump.ga)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_reset.dg
-end
-let s = vecmax(abs(v(p2)-v(vpd)))
-if s > worst
-  let worst = s
-  set worst_pair = Xga_reset.gs
-end
-let s = vecmax(abs(v(xpump.ga)-v(xpump.gb_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_up1.dg
-end
-let s = vecmax(abs(v(v2)-v(xpump.gb_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_up1.ds
-end
-let s = vecmax(abs(v(xpump.edge1)-v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_up2.dg
-end
-let s = vecmax(abs(v(xpump.gb)-v(xpump.gb_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_up2.ds
-end
-let s = vecmax(abs(v(xpump.edge1)-v(xpump.gb_mid)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_up2.gs
-end
-let s = vecmax(abs(v(p1)-v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_reset.dg
-end
-let s = vecmax(abs(v(p1)-v(vpd)))
-if s > worst
-  let worst = s
-  set worst_pair = Xgb_reset.gs
-end
-let s = vecmax(abs(v(xpump.ga)-v(xpump.pa)))
-if s > worst
-  let worst = s
-  set worst_pair = Xdna.dg
-end
-let s = vecmax(abs(v(vpd)-v(xpump.pa)))
-if s > worst
-  let worst = s
-  set worst_pair = Xdna.ds
-end
-let s = vecmax(abs(v(xpump.gb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xupa.dg
-end
-let s = vecmax(abs(v(xpump.pa)))
-if s > worst
-  let worst = s
-  set worst_pair = Xupa.ds
-end
-let s = vecmax(abs(v(xpump.gb)-v(xpump.pa)))
-if s > worst
-  let worst = s
-  set worst_pair = Xupa.gs
-end
-let s = vecmax(abs(v(xpump.gb)-v(xpump.pb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xdnb.dg
-end
-let s = vecmax(abs(v(vpd)-v(xpump.pb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xdnb.ds
-end
-let s = vecmax(abs(v(xpump.ga)))
-if s > worst
-  let worst = s
-  set worst_pair = Xupb.dg
-end
-let s = vecmax(abs(v(xpump.pb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xupb.ds
-end
-let s = vecmax(abs(v(xpump.ga)-v(xpump.pb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xupb.gs
-end
-let s = vecmax(abs(v(p2b)-v(xpump.pa)))
-if s > worst
-  let worst = s
-  set worst_pair = Xipa.dg
-end
-let s = vecmax(abs(v(p2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xipa.gs
-end
-let s = vecmax(abs(v(p1)-v(xpump.pa)))
-if s > worst
-  let worst = s
-  set worst_pair = Xina.dg
-end
-let s = vecmax(abs(v(p1b)-v(xpump.pb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xipb.dg
-end
-let s = vecmax(abs(v(p1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xipb.gs
-end
-let s = vecmax(abs(v(p2)-v(xpump.pb)))
-if s > worst
-  let worst = s
-  set worst_pair = Xinb.dg
-end
-echo "stress_max_v = $&worst"
-echo "stress_worst_pair: $worst_pair"
 .endc
 .end

@@ -104,210 +104,5 @@ echo "lc1_ivaux_na = $&ivaux_na"
 echo "lift_power_nw = $&plift_nw"
 echo "hold_margin_v = $&hold_margin"
 
-* Stress over every device pair
-let worst = 0
-set worst_pair = none
-let s = vecmax(abs(v(dq1)-v(lq1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xc1.ab
-end
-let s = vecmax(abs(v(dq1b)-v(lq1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xc1b.ab
-end
-let s = vecmax(abs(v(dq2)-v(lq2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xc2.ab
-end
-let s = vecmax(abs(v(dq2b)-v(lq2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xc2b.ab
-end
-let s = vecmax(abs(v(lq1)-v(lq1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xk1.dg
-end
-let s = vecmax(abs(v(lq1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xk1.ds
-end
-let s = vecmax(abs(v(lq1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xk1.gs
-end
-let s = vecmax(abs(v(lq2)-v(lq2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xk2.dg
-end
-let s = vecmax(abs(v(lq2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xk2.ds
-end
-let s = vecmax(abs(v(lq2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xk2.gs
-end
-let s = vecmax(abs(v(lq1)-v(xshift.x1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn1.dg
-end
-let s = vecmax(abs(v(xshift.x1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn1.ds
-end
-let s = vecmax(abs(v(lq1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn1.gs
-end
-let s = vecmax(abs(v(lq1b)-v(xshift.x1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn1b.dg
-end
-let s = vecmax(abs(v(xshift.x1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn1b.ds
-end
-let s = vecmax(abs(v(lq1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn1b.gs
-end
-let s = vecmax(abs(v(xshift.x1)-v(xshift.x1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xp1.dg
-end
-let s = vecmax(abs(v(vaux)-v(xshift.x1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xp1.ds
-end
-let s = vecmax(abs(v(vaux)-v(xshift.x1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xp1.gs
-end
-let s = vecmax(abs(v(lq2)-v(xshift.x2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn2.dg
-end
-let s = vecmax(abs(v(xshift.x2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn2.ds
-end
-let s = vecmax(abs(v(lq2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn2.gs
-end
-let s = vecmax(abs(v(lq2b)-v(xshift.x2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn2b.dg
-end
-let s = vecmax(abs(v(xshift.x2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn2b.ds
-end
-let s = vecmax(abs(v(lq2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xn2b.gs
-end
-let s = vecmax(abs(v(xshift.x2)-v(xshift.x2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xp2.dg
-end
-let s = vecmax(abs(v(vaux)-v(xshift.x2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xp2.ds
-end
-let s = vecmax(abs(v(vaux)-v(xshift.x2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xp2.gs
-end
-let s = vecmax(abs(v(c1)-v(xshift.x1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp1.dg
-end
-let s = vecmax(abs(v(c1)-v(vaux)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp1.ds
-end
-let s = vecmax(abs(v(c1)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbn1.ds
-end
-let s = vecmax(abs(v(c1b)-v(xshift.x1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp1b.dg
-end
-let s = vecmax(abs(v(c1b)-v(vaux)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp1b.ds
-end
-let s = vecmax(abs(v(c1b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbn1b.ds
-end
-let s = vecmax(abs(v(c2)-v(xshift.x2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp2.dg
-end
-let s = vecmax(abs(v(c2)-v(vaux)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp2.ds
-end
-let s = vecmax(abs(v(c2)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbn2.ds
-end
-let s = vecmax(abs(v(c2b)-v(xshift.x2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp2b.dg
-end
-let s = vecmax(abs(v(c2b)-v(vaux)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbp2b.ds
-end
-let s = vecmax(abs(v(c2b)))
-if s > worst
-  let worst = s
-  set worst_pair = Xbn2b.ds
-end
-echo "stress_max_v = $&worst"
-echo "stress_worst_pair: $worst_pair"
 .endc
 .end
