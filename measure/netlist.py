@@ -1,7 +1,5 @@
 """Flattening of the IP's SPICE netlist into kit devices and their terminal nets."""
 
-import re
-
 from measure import MeasureError
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -103,5 +101,3 @@ def save_names(table):
     """Nets to save, as ngspice vector names (ground excluded)."""
     return sorted({net for pair in table for net in pair if net != "0"})
 
-
-SPICE_NAME = re.compile(r"^v\((.*)\)$")

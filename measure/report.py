@@ -6,10 +6,9 @@ BENCH is one of BENCHES below; RAW defaults to $SIGNOFF_DIR/BENCH.raw.
 """
 
 import os
-import sys
 from pathlib import Path
 
-from measure import MeasureError, cycles, raw
+from measure import MeasureError, command, cycles, raw
 
 CYCLES = 50
 CLOCK = "xdut.osc"
@@ -54,23 +53,37 @@ def power_up(vectors):
     return {"vout_v": _mean(vectors, "vout", _window(vectors))}
 
 
+def _attempt(figures, name, compute):
+    """Store a figure, or the reason it could not be measured, so that the other figures still print."""
+    try:
+        figures[name] = compute()
+    except MeasureError as error:
+        figures[name] = error
+
+
 def steady(vectors, switches=None):
     window = _window(vectors)
-    power_in = _power(vectors, "vpd", "vpin", window)
-    power_out = _power(vectors, "vout", "vload", window)
-    figures = {
-        "vout_v": _mean(vectors, "vout", window),
-        "efficiency_pct": cycles.efficiency_pct(power_out, power_in),
-        "f_khz": CYCLES / (window[1] - window[0]) / 1e3,
-        "vaux_v": _mean(vectors, "xdut.vaux", window),
-        "v2_v": _mean(vectors, "xdut.v2", window),
-        "input_uw": power_in * 1e6,
-    }
     time = raw.vector(vectors, "time")
-    margins = [cycles.dead_time_margin(time, raw.vector(vectors, gate) - _node(vectors, body),
-                                       raw.vector(vectors, plate), 0.3, *window)
-               for gate, body, plate in (SWITCHES if switches is None else switches)]
-    figures["dead_time_ns"] = min(margins) * 1e9
+
+    def efficiency():
+        return cycles.efficiency_pct(_power(vectors, "vout", "vload", window), _power(vectors, "vpd", "vpin", window))
+
+    def dead_time():
+        chosen = SWITCHES if switches is None else switches
+        if not chosen:
+            raise MeasureError("no transfer switch to judge")
+        return 1e9 * min(cycles.dead_time_margin(time, raw.vector(vectors, gate) - _node(vectors, body),
+                                                 raw.vector(vectors, plate), 0.3, *window)
+                         for gate, body, plate in chosen)
+
+    figures = {}
+    _attempt(figures, "vout_v", lambda: _mean(vectors, "vout", window))
+    _attempt(figures, "efficiency_pct", efficiency)
+    _attempt(figures, "f_khz", lambda: CYCLES / (window[1] - window[0]) / 1e3)
+    _attempt(figures, "vaux_v", lambda: _mean(vectors, "xdut.vaux", window))
+    _attempt(figures, "v2_v", lambda: _mean(vectors, "xdut.v2", window))
+    _attempt(figures, "input_uw", lambda: _power(vectors, "vpd", "vpin", window) * 1e6)
+    _attempt(figures, "dead_time_ns", dead_time)
     return figures
 
 
@@ -114,12 +127,11 @@ def main(arguments):
     else:
         raise MeasureError("give the raw file, or set SIGNOFF_DIR")
     for name, value in BENCHES[bench](raw.read(path)).items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, MeasureError):
+            print(f"* {name} not measured: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        sys.exit(2)
+    command(main)

@@ -2,7 +2,7 @@
 
 import numpy
 
-from measure import MeasureError, cycles, netlist, raw
+from measure import MeasureError, cycles, raw
 
 
 def worst(spans):

@@ -8,10 +8,9 @@ Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGN
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from measure import MeasureError, netlist, raw, stress
+from measure import MeasureError, command, netlist, raw, stress
 
 RAW = "stress.raw"
 
@@ -45,8 +44,8 @@ def build(deck_path, header, cells):
         raise MeasureError(f"{deck_path}: no .control block")
     subcircuits, top = netlist.parse(cells.read_text() + "\n" + "\n".join(lines[1:]))
     table = netlist.pairs(netlist.devices(subcircuits, top))
-    saves = [f".save {' '.join(f'v({net})' for net in chunk)}"
-             for chunk in (netlist.save_names(table)[index:index + 8] for index in range(0, len(netlist.save_names(table)), 8))]
+    names = netlist.save_names(table)
+    saves = [f".save {' '.join(f'v({net})' for net in names[index:index + 8])}" for index in range(0, len(names), 8)]
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".control":
@@ -75,8 +74,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        sys.exit(2)
+    command(main)

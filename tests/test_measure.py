@@ -169,17 +169,20 @@ def test_steady_figures_and_signs():
     assert figures["vout_v"] == pytest.approx(1.0, abs=1e-3)
     assert figures["efficiency_pct"] == pytest.approx(50.0, rel=1e-2)
     assert figures["f_khz"] == pytest.approx(200.0, rel=1e-3)
-    with pytest.raises(MeasureError, match="not positive"):
-        report.steady(steady_vectors(+10e-6), [("gate", "0", "plate")])
+    reversed_input = report.steady(steady_vectors(+10e-6), [("gate", "0", "plate")])
+    assert isinstance(reversed_input["efficiency_pct"], MeasureError)
+    assert "not positive" in str(reversed_input["efficiency_pct"])
+    assert reversed_input["vout_v"] == pytest.approx(1.0, abs=1e-3)
 
 
-def test_report_needs_its_vectors(tmp_path):
+def test_report_needs_its_vectors(tmp_path, capsys):
     vectors = steady_vectors(-10e-6)
     del vectors["vload#branch"]
-    with pytest.raises(MeasureError, match="vload"):
+    assert "vload" in str(report.steady(vectors, [])["efficiency_pct"])
+    assert "xcore" in str(report.steady(steady_vectors(-10e-6))["dead_time_ns"])
+    del vectors["xdut.osc"]
+    with pytest.raises(MeasureError, match="osc"):
         report.steady(vectors, [])
-    with pytest.raises(MeasureError, match="xcore"):
-        report.steady(steady_vectors(-10e-6))
     with pytest.raises(MeasureError, match="usage"):
         report.main(["nothing"])
 
@@ -227,3 +230,42 @@ def test_dead_time_ignores_a_dip_while_the_switch_conducts():
     plate = numpy.where((time > 2.0e-6) & (time < 2.2e-6), plate - 0.08, plate)
     margin = cycles.dead_time_margin(time, drive, plate, 0.3, 0, 4e-6)
     assert margin == pytest.approx(250e-9, abs=2e-9)
+
+
+def test_main_prints_missing_figures_as_comments(tmp_path, capsys):
+    vectors = steady_vectors(+10e-6)
+    raw.write(tmp_path / "steady.raw", {"time": vectors.pop("time"), **vectors})
+    report.main(["steady", str(tmp_path / "steady.raw")])
+    printed = capsys.readouterr().out
+    assert "* efficiency_pct not measured: input power" in printed
+    assert "vout_v = 0.99" in printed or "vout_v = 1" in printed
+
+
+def test_stress_deck_saves_every_terminal_net(tmp_path):
+    from measure import stress_bench
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\nxdut vpd 0 clk vout outer\n.control\ntran 1n 1u\nwrite stress.raw\n.endc\n.end\n")
+    text, table = stress_bench.build(deck, tmp_path / "header.spice", cells)
+    lines = text.splitlines()
+    assert lines[0] == "title" and lines[1].endswith("header.spice") and lines[2].endswith("cells.spice")
+    saved = " ".join(line for line in lines if line.startswith(".save"))
+    assert all(f"v({net})" in saved for net in ("vout", "xdut.mid", "clk", "vpd"))
+    assert lines.index(".control") > max(index for index, line in enumerate(lines) if line.startswith(".save"))
+    assert ("vout", "xdut.mid") in table
+
+
+def test_stress_bench_refuses_what_it_cannot_run(tmp_path, monkeypatch):
+    from measure import stress_bench
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\nxdut vpd 0 clk vout outer\n.end\n")
+    (tmp_path / "cells.spice").write_text(CELLS)
+    with pytest.raises(MeasureError, match="no .control"):
+        stress_bench.build(deck, tmp_path / "header.spice", tmp_path / "cells.spice")
+    with pytest.raises(MeasureError, match="no such file"):
+        stress_bench.build(tmp_path / "none.spice", tmp_path / "header.spice", tmp_path / "cells.spice")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR is not set"):
+        stress_bench.main([str(deck), "xdut.osc"])
