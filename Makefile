@@ -23,11 +23,11 @@ signoff:
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# design-review runs, outside CI; each prints its figures
+# design-review runs outside CI (dead time at the input extremes, aux-pump start at slow_cold)
 review:
-	$(SIGNOFF) sim $(CONFIG) stress --corner slow_cold --at vdd=0.50
-	$(SIGNOFF) sim $(CONFIG) stress --corner fast_hot --at vdd=0.50
-	$(SIGNOFF) sim $(CONFIG) leakage --corner fast_hot
+	$(SIGNOFF) sim $(CONFIG) steady --corner fast_hot --at vdd=0.50
+	$(SIGNOFF) sim $(CONFIG) steady --corner slow_cold --at vdd=0.30
+	$(SIGNOFF) sim benches/blocks/blocks.toml aux_loop --corner slow_cold --at vdd=0.30
 
 clean:
 	rm -rf build

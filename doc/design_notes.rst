@@ -2,7 +2,7 @@ pdboost design notes
 ====================
 
 These notes explain the first cut of the converter to a new colleague: how each block works, what the
-transistors give against the budgets of the plan, and every failure we met on the way with its cause and fix.
+transistors give against the budgets of the architecture, and every failure we met on the way with its cause and fix.
 Unless a line says otherwise, a figure comes from the schematic (transistors with junction areas and estimated
 wire loads). Figures marked *signoff* come from ``signoff run signoff/boost.toml``; figures marked *block*
 come from the block benches in ``benches/blocks/`` run with ``signoff sim`` at the corner named.
@@ -94,7 +94,7 @@ pump_core
 Budgets against the transistors
 -------------------------------
 
-The table compares the plan's budgets with the *signoff* run of 2026-12-22 (schematic). A dash means the
+The table compares the budgets of the architecture with the *signoff* run of 2026-12-22 (schematic). A dash means the
 row is not run at that corner.
 
 .. list-table::
@@ -102,7 +102,7 @@ row is not run at that corner.
    :widths: 30 16 12 16 12
 
    * - figure
-     - plan
+     - budget
      - tt
      - slow_cold
      - fast_hot
@@ -169,11 +169,11 @@ Where a figure misses, the cause is known:
   shifter needs before the drive-domain plate drivers take over. Nothing downstream starts. With full light at
   0 C the photodiode gives more than 0.5 V, and vout then gets to 0.856 V in 350 us.
 - **Vin 0.30 V does not start at any corner** for the same reason, although the clock runs at 122 kHz at tt.
-- **fast_hot efficiency misses by 0.4 points.** The clock runs at 2.9 times its tt rate (the plan allowed
+- **fast_hot efficiency misses by 0.4 points.** The clock runs at 2.9 times its tt rate (the budget allowed
   1.5 times), so the plate and gate switching losses and the overhead grow with it. The bias current is
   2.4 times its tt value there and the ring's own leakage adds the rest.
 - **Overhead is 0.946 uW against 0.8 uW (18 % over).** The aux pump takes about 0.6 uW in its block bench
-  against the 0.27 uW planned, because its v2 and vaux switches and its start drivers leak and shoot through
+  against the 0.27 uW budgeted, because its v2 and vaux switches and its start drivers leak and shoot through
   while the plates move. The drive shifter takes about 0.14 uW, most of it the charge of its loads.
 - **v2 is 27 mV short at tt.** Even ideal plate drivers give only 0.66 V at the v2 tap in the block bench, so
   the tap's switch and storage need rework.

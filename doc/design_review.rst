@@ -1,11 +1,11 @@
 pdboost design review
 =====================
 
-The plan was read twice by reviewers who had no part in it, with only the specification and the plan. Each
-finding below came with a worked failing case. The first review's findings (1 to 13) were fixed in revision 2
-of the plan before design work started. The second review's cases (R1 to R5) were found by reading revision 2
-and were taken along with the first cut of the circuits. Every case below held for the plan it was raised
-against.
+The architecture (pdboost architecture) was reviewed twice against the specification alone, by working
+concrete cases through it. Each finding below came with a worked failing case. The first review's findings
+(1 to 13) were fixed in revision 2 of the architecture before design work started. The second review's cases
+(R1 to R5) were found by reading revision 2, and their fixes went into the first cut of the circuits. Every
+case below held for the revision it was raised against.
 
 The result column says what the covering run gave. *Signoff* means ``signoff run signoff/boost.toml`` on the
 schematic; *block* means a block bench in ``benches/blocks/`` run with ``signoff sim``. Runs marked *not run*
@@ -192,7 +192,7 @@ F8
    fast_hot and slow_cold.
 F9
    The clock is 206 kHz at tt, 87 kHz at slow_cold and 586 kHz at fast_hot at Vin 0.40 V (*signoff*,
-   steady). The fast_hot spread (2.9 times tt) is twice the planned one and costs efficiency there (39.6 %).
+   steady). The fast_hot spread (2.9 times tt) is twice the one budgeted and costs efficiency there (39.6 %).
 F10
    Not met: 0.946 uW against 0.8 uW at tt (*signoff*, overhead).
 F11
