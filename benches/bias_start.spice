@@ -9,7 +9,7 @@ Xbias vpd 0 ibias bias_current
 
 * Load: the ring's input mirror into its NMOS diode, probed at its source
 Vprobe 0 load_source 0
-Xload load_drain ibias load_source 0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload load_drain ibias load_source 0 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xload_diode load_drain load_drain vpd vpd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 .options num_threads=1

@@ -31,7 +31,7 @@ Xs2a ta2 ha ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 Xs3a ta3 ka vaux vaux sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsva ta2 ja v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Start helper
+* Start device
 * From 0 V the first plate edge pulls t1 below gnd while jb is still low, so this PMOS keyed by mb clamps t1 to gnd.
 Xza ta1 mb gnd ta1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -62,7 +62,7 @@ Xkpa ka ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 Xknb kb hb tb2 tb2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkpb kb jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Start-helper gates m, rails vpd and the other branch's t1
+* Start-device gates m, rails vpd and the other branch's t1
 Xmpa ma p1b tb1 tb1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmna ma mb vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmsa ma p1b vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
