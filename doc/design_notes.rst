@@ -38,11 +38,14 @@ bias_current
    Vsg for a few nA at ss 0 C but leaks 74 nA/um with no drive at ff 70 C, and no diode covers both at
    Vin 0.30 V. A 0.45 pF MIM on the error node is the dominant pole. The start-up device draws nothing once
    the loop runs. ``ibias`` is a voltage, and every load copies the unit current with its own
-   pfet_01v8_lvt (w=1, l=0.5).
+   pfet_01v8_lvt (w=4, l=1). The unit is that long because at ff 70 C a w=1, l=0.5 device leaks 10.6 nA with
+   no gate drive, more than the unit current, which pinned the loop.
 
 ring_oscillator
-   Five current-starved inverters with four bias units each; stage 4 is a NAND with en. The taps tap1 to tap3
-   go to the non-overlap generator. With en at vpd the ring stops with osc high.
+   Five current-starved inverters, each fed by three bias units on top and sunk by a four-unit NMOS copy at
+   the bottom; stage 4 is a NAND with en. The stronger sink keeps the switching point off gnd at ff 70 C,
+   where the pull-up switch leaks as much as the top source. The taps tap1 to tap3 go to the non-overlap
+   generator. With en at vpd the ring stops with osc high.
 
 nonoverlap
    Each phase is a NOR of one ring node and the complement of another, so p1 spans four tenths of the period,
@@ -94,8 +97,8 @@ pump_core
 Budgets against the transistors
 -------------------------------
 
-The table compares the budgets of the architecture with the *signoff* run of 2026-12-22 (schematic). A dash means the
-row is not run at that corner.
+The table compares the budgets of the architecture with the *signoff* run of 2026-12-22 (schematic). A dash
+means the row is not run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -108,39 +111,39 @@ row is not run at that corner.
      - fast_hot
    * - clock at Vin 0.40 V (kHz)
      - 200, 150, 300
-     - 206
-     - 87
-     - 586
+     - 191
+     - 85
+     - 229
    * - clock at Vin 0.30 V (kHz)
      - at least 40
-     - 122
-     - 17.1
-     - does not oscillate
+     - 120
+     - 11.5
+     - 293
    * - Vout at 2 uA (V)
      - 1.064, 1.044, 1.089
-     - 1.034
+     - 1.020
      - no start
-     - 1.062
+     - 1.009
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
-     - 63.4
+     - 61.2
      - no start
-     - 39.6
+     - 48.4
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
-     - 1.05 and 0.673
+     - 1.034 and 0.660
      - no start
-     - 0.94 and 0.619
+     - 0.855 and 0.575
    * - overhead power (uW)
      - 0.51
-     - 0.946
+     - 0.916
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
      - 159
-     - 0.856 V at 350 us
-     - 311
+     - 0.832 V at 350 us
+     - 221
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
      - no start
@@ -148,14 +151,14 @@ row is not run at that corner.
      - no start
    * - bias settling at 0.30 V (us)
      - under 100
-     - 12.7
-     - 27.9
-     - 8.7
+     - 14.9
+     - 13.4
+     - 5.7
    * - stress at Vin 0.50 V (V)
      - under 1.95
+     - 1.78
      - 1.77
-     - 1.61
-     - 1.73
+     - 1.74
    * - dark leakage (nA)
      - under 5
      - \-
@@ -167,18 +170,23 @@ Where a figure misses, the cause is known:
 - **slow_cold does not start.** The aux pump's input-domain plate pull-downs get only Vin of gate drive
   (about 1 nA/um at ss 0 C, 0.40 V and 47 pA/um at 0.30 V), so v2 never reaches the 0.5 V that the drive
   shifter needs before the drive-domain plate drivers take over. Nothing downstream starts. With full light at
-  0 C the photodiode gives more than 0.5 V, and vout then gets to 0.856 V in 350 us.
-- **Vin 0.30 V does not start at any corner** for the same reason, although the clock runs at 122 kHz at tt.
-- **fast_hot efficiency misses by 0.4 points.** The clock runs at 2.9 times its tt rate (the budget allowed
-  1.5 times), so the plate and gate switching losses and the overhead grow with it. The bias current is
-  2.4 times its tt value there and the ring's own leakage adds the rest.
-- **Overhead is 0.946 uW against 0.8 uW (18 % over).** The aux pump takes about 0.6 uW in its block bench
+  0 C the photodiode gives more than 0.5 V, and vout then gets to 0.832 V in 350 us.
+- **Vin 0.30 V does not start at any corner**, although the clock runs (120 kHz at tt). Besides the weak
+  pull-downs, the aux pump's t1-to-t2 switch takes its gate from t3, which never charges, so the t2 nodes stay
+  below gnd even with ideal plate drivers.
+- **The clock at slow_cold, Vin 0.30 V is 11.5 kHz against 40 kHz.** The bias loop is at its rail there (the
+  long bias unit gives 0.49 nA), and the starved stages' NMOS switches pass only about 0.3 nA, so each falling
+  edge takes microseconds. A PMOS-referenced unit gives only 0.2 to 0.3 times its ff 70 C leakage floor at
+  ss 0 C, so it cannot cover both ends at 0.30 V. An NMOS-referenced starve is the next step.
+- **Overhead is 0.916 uW against 0.8 uW (15 % over).** The aux pump takes about 0.6 uW in its block bench
   against the 0.27 uW budgeted, because its v2 and vaux switches and its start drivers leak and shoot through
   while the plates move. The drive shifter takes about 0.14 uW, most of it the charge of its loads.
-- **v2 is 27 mV short at tt.** Even ideal plate drivers give only 0.66 V at the v2 tap in the block bench, so
-  the tap's switch and storage need rework.
-- **Full light at fast_hot takes 311 us against 300 us.** At 70 C the photodiode gives 0.40 V open circuit,
-  less overhead is left for charging at 2.9 times the clock, and the aux pump starts in about 30 us.
+- **v2 is 40 mV short at tt and vaux 0.15 V short at fast_hot.** Even ideal plate drivers give only 0.66 V at
+  the v2 tap in the block bench, so the tap's switch needs rework. At fast_hot the aux pump's LVT PMOS
+  switches leak (156 nA/um off at ff 70 C).
+- **The efficiency margin at fast_hot came from the clock.** With the first bias the clock ran at 586 kHz
+  there and the efficiency was 39.6 %. The longer bias units cut the clock to 229 kHz and the efficiency rose
+  to 48.4 %.
 
 Pump switches at ss 0 C
 -----------------------
@@ -277,6 +285,27 @@ it is a committed bench.
      - The charge drawn through a plate driver when a switch closes dips the plate by 9 to 12 % of its swing,
        which the measurement took for an edge.
      - An edge is a half-swing crossing that starts where the plate left its level by a quarter of the swing.
+   * - The ring stuck with osc at -0.05 V at fast_hot, Vin 0.30 V (signoff clock).
+     - At ff 70 C the l=0.35 pull-up switch leaks as much as the top current source, so the switching point
+       sat near gnd with both sources in triode.
+     - A four-unit sink against three units on top. Six units also started it but broke the fast_hot nesting.
+   * - The clock ran at 586 kHz at fast_hot against 206 kHz at tt, and efficiency there was 39.6 % (signoff
+       steady).
+     - The bias PMOS (w=1, l=0.5) leaked 10.6 nA at ff 70 C with no gate drive, so the bias loop sat at its
+       rail and the current was set by leakage (13.4 nA against about 8 nA).
+     - w=4, l=1 bias units (1.9 nA floor), and an l=1 amplifier load to keep 4.7 nA at tt, 0.30 V.
+   * - The aux pump does not start at Vin 0.30 V at any corner (signoff cold_start; block aux_loop at 120 kHz
+       and 17 kHz).
+     - Besides the weak plate pull-downs, the t1-to-t2 switch is gated from t3, which never charges, so the
+       t2 nodes stay below gnd even with ideal plate drivers.
+     - Open after three attempts: 1000 um input-domain pull-downs (v2 0.09 V); a doubled clock from p1b/p2b
+       (its clamps get only Vin, so it stayed near gnd); a rectified supply driving 80 um pull-downs plus a
+       PMOS beside the t1-to-t2 switch (v2 0.28 V at tt, 0.30 V, but vaux fell to 0.963 V and the input power
+       rose to 0.93 uW at tt, 0.40 V, so it was not adopted). The start circuits must switch themselves off
+       once v2 is up.
+   * - p1 and p2 overlap by about 57 ns a cycle at fast_hot, Vin 0.30 V (block clock_chain).
+     - osc swings only to -0.16 V there because the pull-up switch still leaks, which skews the decode.
+     - Open. w=1, l=0.5 pull-up switches halve it but cost 20 % of the clock at tt.
    * - LC2 does not switch at slow_cold, Vin 0.30 V (block), and the converter does not start at slow_cold.
      - The aux pump does not start there: its input-domain pull-downs get only Vin of gate drive (47 pA/um at
        0.30 V), and the drive shifter needs about 0.5 V of v2.

@@ -165,57 +165,61 @@ The results below come from the schematic. *Signoff* figures are from ``signoff 
 2026-12-22; *block* figures name their bench.
 
 F1
-   Met at tt and fast_hot (power_up 1.039 and 1.053 V, steady 1.034 and 1.062 V, *signoff*). Not met at
+   Met at tt and fast_hot (power_up 1.027 and 1.019 V, steady 1.020 and 1.009 V, *signoff*). Not met at
    slow_cold, where the aux pump does not start (see F6). The switch table at ss 0 C is in the design notes
    (*block*, pump_core_steady at slow_cold, Vin 0.30 V): there the main switches stay off because LC2 has
    only 0.68 V, and the cold-start switches carry the pump.
 F2
-   Met where the converter runs: the smallest dead-time margin is 1162 ns at tt and 401 ns at fast_hot
-   (*signoff*, own row dead_time). *Block* (pump_core_steady with ideal phases): 314 ns at fast_hot,
-   Vin 0.50 V, and 322 ns at slow_cold, Vin 0.30 V, where only the cold-start switches switch. The whole
-   converter at slow_cold, Vin 0.30 V has not been run for this, because it does not start.
+   Met where the converter runs: the smallest dead-time margin is 1231 ns at tt and 918 ns at fast_hot
+   (*signoff*, own row dead_time), and 460 ns at fast_hot, Vin 0.50 V (``make review``, steady at fast_hot,
+   first bias). *Block* (pump_core_steady with ideal phases) gives 322 ns at slow_cold, Vin 0.30 V, where only
+   the cold-start switches switch. The whole converter does not start at slow_cold, Vin 0.30 V, so that case
+   is open with F6.
 F3
    Met: LC1 runs from vaux, and the dark leakage is 0.26 nA at fast_hot (*signoff*).
 F4
    The lifted phases reach 0.85 to 0.9 of 3 Vin (*block*, lift_shift). cold_start at slow_cold fails for
    the reason of F6.
 F5
-   Open at slow_cold: steady does not start there (F6). Overhead at tt is 0.946 uW (see F10).
+   Open at slow_cold: steady does not start there (F6). Overhead at tt is 0.916 uW (see F10).
 F6
    Open. The aux pump does not start at slow_cold at Vin 0.30 V or 0.40 V (*block*, aux_loop: vaux 0 V),
-   nor at tt, Vin 0.30 V in the whole converter (*signoff*, cold_start). Its switches now get 2 Vin on and
-   0 V off (R3), but its input-domain plate pull-downs get only Vin.
+   nor at Vin 0.30 V at any corner in the whole converter (*signoff*, cold_start). Its switches get 2 Vin on
+   and 0 V off (R3), but its input-domain plate pull-downs get only Vin, and its t1-to-t2 switch takes its
+   gate from t3, which never charges. Three start circuits were tried (design notes).
 F7
    Met: 0.26 nA at fast_hot (*signoff*, leakage).
 F8
-   159 us at tt, 311 us at fast_hot, and 0.856 V after 350 us at slow_cold (*signoff*, full_light). Open at
-   fast_hot and slow_cold.
+   159 us at tt and 221 us at fast_hot; 0.832 V after 350 us at slow_cold (*signoff*, full_light). Open at
+   slow_cold, with F6.
 F9
-   The clock is 206 kHz at tt, 87 kHz at slow_cold and 586 kHz at fast_hot at Vin 0.40 V (*signoff*,
-   steady). The fast_hot spread (2.9 times tt) is twice the one budgeted and costs efficiency there (39.6 %).
+   The clock is 191 kHz at tt, 85 kHz at slow_cold and 229 kHz at fast_hot at Vin 0.40 V (*signoff*,
+   steady). With the first bias it was 586 kHz at fast_hot, because bias PMOS leakage set the current there;
+   longer bias units fixed that.
 F10
-   Not met: 0.946 uW against 0.8 uW at tt (*signoff*, overhead).
+   Not met: 0.916 uW against 0.8 uW at tt (*signoff*, overhead).
 F11
    Open at slow_cold, with F6.
 F12
-   Met: 1.77 V at tt, 1.61 V at slow_cold and 1.73 V at fast_hot, Vin 0.50 V (*signoff*, stress). The worst
-   pair is always a clamp gate against its switch gate in a gate cell. The well junctions themselves are not
-   simulated (see the design notes), so forward bias of a well is not yet covered.
+   Met: 1.78 V at tt, 1.77 V at slow_cold and 1.74 V at fast_hot, Vin 0.50 V (*signoff*, stress). The
+   worst pair is always a clamp gate in a gate cell against its switch gate or body. The well junctions
+   themselves are not simulated (see the design notes), so forward bias of a well is not yet covered.
 F13
    Met: 0.26 nA at fast_hot (*signoff*, leakage).
 R1
    Met at fast_hot (*signoff*): after 2 ms with the clock stopped under full light the lifted phases are at
-   0.17 V, the LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 19 mV on
+   0.19 V, the LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 20 mV on
    100 pF (1 nA).
 R2
-   Met at tt and fast_hot: the gates reach about 0.97 V above their bodies at tt, efficiency is 63.4 % at tt
-   (*signoff*, steady). The largest stress in the cell is 1.77 V (*signoff*, stress).
+   Met at tt and fast_hot: the gates reach about 0.97 V above their bodies at tt, and efficiency is 61.2 %
+   at tt and 48.4 % at fast_hot (*signoff*, steady). The largest stress in the cell is 1.78 V (*signoff*,
+   stress).
 R3
-   Partly met: vaux is 1.05 V at tt but 0.94 V at fast_hot; v2 is 0.673 V at tt and 0.619 V at fast_hot
+   Partly met: vaux is 1.034 V at tt but 0.855 V at fast_hot; v2 is 0.660 V at tt and 0.575 V at fast_hot
    against 0.7 V (*signoff*, own rows aux_vaux and aux_v2). Both are listed as open.
 R4
-   Not met at slow_cold (17.1 kHz) and fast_hot (no oscillation at Vin 0.30 V); 122 kHz at tt (*signoff*,
-   own row clock_low_input). Listed as open.
+   Not met at slow_cold: 11.5 kHz at Vin 0.30 V (*signoff*, own row clock_low_input); 120 kHz at tt and
+   293 kHz at fast_hot. Listed as open.
 R5
    Met: the stopped-clock state gives 0.21 nA and the dark operating point 0.26 nA at fast_hot, and the row
    takes the larger (*signoff*, leakage).

@@ -40,19 +40,19 @@ left 0 V.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 159 us | 0.856 V at 350 us | 311 us | no |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 159 us | 0.832 V at 350 us | 221 us | no |
 | Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | no start | no start | no start | no |
-| bias settling at Vin 0.30 V | at most 100 us | 12.7 us | 27.9 us | 8.7 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.039 V | no start | 1.053 V | tt only |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.034 V | no start | 1.062 V | no |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 63.4 % | no start | 39.6 % | no |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.946 uW | - | - | no |
+| bias settling at Vin 0.30 V | at most 100 us | 14.9 us | 13.4 us | 5.7 us | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.027 V | no start | 1.019 V | tt only |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.020 V | no start | 1.009 V | no |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 61.2 % | no start | 48.4 % | no |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.916 uW | - | - | no |
 | dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.26 nA | yes |
-| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.77 V | 1.61 V | 1.73 V | yes |
+| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.78 V | 1.77 V | 1.74 V | yes |
 | model against transistors | at most 30 mV | not built | | | no |
-| clock at Vin 0.30 V (own row) | at least 40 kHz | 122 kHz | 17.1 kHz | no oscillation | no |
-| clock at Vin 0.40 V (printed) | | 206 kHz | 87 kHz | 586 kHz | |
-| stretch: efficiency at 2 uA, tt | at least 60 % | 63.4 % | - | - | yes |
+| clock at Vin 0.30 V (own row) | at least 40 kHz | 120 kHz | 11.5 kHz | 293 kHz | no |
+| clock at Vin 0.40 V (printed) | | 191 kHz | 85 kHz | 229 kHz | |
+| stretch: efficiency at 2 uA, tt | at least 60 % | 61.2 % | - | - | yes |
 
 The rows that are not met are listed in `signoff/pending` with their best figure, and doc/design_notes.rst
 explains each miss.
