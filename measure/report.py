@@ -13,17 +13,15 @@ from measure import MeasureError, command, cycles, raw
 CYCLES = 50
 CLOCK = "xdut.osc"
 
-# transfer switches: gate, body and the bottom plate of the capacitor on the body node
-SWITCHES = [(f"xdut.xcore.{gate}", body, f"xdut.xcore.{plate}")
-            for branch, first, second in (("a", "k1", "k2"), ("b", "k2", "k1"))
-            for gate, body, plate in ((first, "0", f"b{branch}1"),
-                                      (f"g1_{branch}", f"xdut.xcore.t{branch}1", f"b{branch}1"),
-                                      (f"g2_{branch}", f"xdut.xcore.t{branch}2", f"b{branch}2"),
-                                      (f"g3_{branch}", f"xdut.xcore.t{branch}3", f"b{branch}3"),
-                                      (f"cg1_{branch}", f"xdut.xcore.t{branch}1", f"b{branch}1"),
-                                      (f"cg2_{branch}", f"xdut.xcore.t{branch}2", f"b{branch}2"),
-                                      (f"cg3_{branch}", f"xdut.xcore.t{branch}3", f"b{branch}3"))]
-SWITCHES += [("xdut.c1", "0", "xdut.xcore.ba1"), ("xdut.c2", "0", "xdut.xcore.bb1")]
+# transfer switches as (gate, body, bottom plate of the capacitor on the body node); S0's body is gnd and its
+# gate is the key itself (k from LC2, c from LC1)
+SWITCHES = []
+for branch, key, cold_key in (("a", "k1", "c1"), ("b", "k2", "c2")):
+    plate = f"xdut.xcore.b{branch}1"
+    SWITCHES += [(f"xdut.xcore.{key}", "0", plate), (f"xdut.{cold_key}", "0", plate)]
+    for stage in "123":
+        body, plate = f"xdut.xcore.t{branch}{stage}", f"xdut.xcore.b{branch}{stage}"
+        SWITCHES += [(f"xdut.xcore.g{stage}_{branch}", body, plate), (f"xdut.xcore.cg{stage}_{branch}", body, plate)]
 
 
 def _window(vectors, clock=CLOCK):
