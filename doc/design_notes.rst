@@ -2,7 +2,8 @@ pdboost design notes
 ====================
 
 These notes explain the first cut of the converter to a new colleague: how each block works, what the
-transistors give against the budgets of the architecture, and every failure we met on the way with its cause and fix.
+transistors give against the budgets of the architecture, and every failure we met on the way with its cause
+and fix.
 Unless a line says otherwise, a figure comes from the schematic (transistors with junction areas and estimated
 wire loads). Figures marked *signoff* come from ``signoff run signoff/boost.toml``; figures marked *block*
 come from the block benches in ``benches/blocks/`` run with ``signoff sim`` at the corner named.
@@ -12,16 +13,16 @@ Domains and phases
 
 The input is negative (``vpd`` at -Vin), so the circuit works in several voltage domains:
 
-============ =================================== ===============================================
-domain       rails                               blocks
-============ =================================== ===============================================
-input        vpd to gnd                          bias, ring, non-overlap, aux-pump start drivers
-drive        vpd to v2 (2 Vin above gnd)         drive shifter, all bottom-plate drivers, lift input
-lifted       gnd to about 0.85 x 3 Vin           LC1 and LC2 pull-downs
-aux          gnd to vaux (3 Vin)                 LC1, cold-start gate charge
-output       gnd to vout                         LC2, main gate charge
-floating     each switch's body to body + 0.8 Vout  boosted transfer gates
-============ =================================== ===============================================
+============ ========================================= =================================================
+domain       rails                                     blocks
+============ ========================================= =================================================
+input        vpd to gnd                                bias, ring, non-overlap, aux-pump start drivers
+drive        vpd to v2 (2 Vin above gnd)               drive shifter, all bottom-plate drivers, lift input
+lifted       gnd to about 0.85 x 3 Vin                 LC1 and LC2 pull-downs
+aux          gnd to vaux (3 Vin)                       LC1, cold-start gate charge
+output       gnd to vout                               LC2, main gate charge
+floating     each switch's body to body + 0.8 Vout     boosted transfer gates
+============ ========================================= =================================================
 
 The bottom plates move on the p phases (p1, p2, never high together). The transfer switches close on the q
 phases, which sit inside the p phases by one ring edge on each side, so a plate never moves while a transfer
@@ -93,6 +94,28 @@ pump_core
    before kb rises, and kb to fall no later than k rises, otherwise Mr drains Y and the clamp is lost. LC2
    and LC1 give that order by taking each key from the opposite latch node. S0 (body on gnd) takes its gate
    straight from the key. LC2 uses L = 0.5 um PMOS, which leak 15 fA at ff 70 C against 0.73 nA at 0.15 um.
+
+Measurements
+------------
+
+The benches write raw files and ``measure/`` computes the figures, so each definition is given once here.
+
+- Steady figures are means over the last 50 whole clock cycles, between rising edges of ``osc``.
+- Efficiency is the mean of vout times the load current over the mean power drawn at the vpd pin, both over
+  that window. The converter benches start from every node at 0 V; the 2 uA load of steady and overhead is
+  stepped on at 150 us.
+- Overhead is the power drawn at vpd, less what pump_core draws at its own vpd pin, plus what LC2 draws at
+  vdrv.
+- The dead-time margin is the smallest time from a transfer gate falling below its body + 0.3 V to the next
+  edge of the bottom plate under its body node. An edge is a crossing of half the plate's swing, started
+  where the plate last left its level by a quarter of the swing. A plate edge that starts while a gate is
+  still above body + 0.3 V counts as a negative margin.
+- The stress figure is the largest voltage between any two terminals of any kit device of the IP (MOSFETs
+  with their bodies, MIMs, resistors) over the last 50 cycles at Vin 0.50 V with no load. The ``Cwire_*``
+  estimates are wire loads, not devices, and are not judged.
+- Leakage is the larger of two currents from the 1.0 V source on vout with the input dark and en low: the
+  mean over 2.0 to 2.5 ms after the clock was stopped under light (at 300 us) and the light turned off (at
+  350 us), and the mean over 400 to 500 us of a transient started at the dark operating point.
 
 Budgets against the transistors
 -------------------------------
@@ -194,15 +217,15 @@ Pump switches at ss 0 C
 *Block* run (``benches/blocks/pump_core_steady.spice`` at slow_cold, Vin 0.30 V, 2 uA, ideal phases), late in
 each on phase:
 
-====================== ============== ======== ======== ========
-switch                 device         Vgs (V)  Vsb (V)  Vth (V)
-====================== ============== ======== ======== ========
-s0_a, s0_b             nfet_01v8      0.00     0.00     0.76
-s1_a / s2_a / s3_a     nfet_01v8      -0.08 / -0.15 / 0.06  0.00  0.76
-s1_b / s2_b / s3_b     nfet_01v8      -0.07 / 0.02 / -0.09  0.00  0.76
-cs0_a, cs0_b           nfet_01v8_lvt  0.81     0.00     0.69
-cs1 to cs3, both       nfet_01v8_lvt  0.76 to 0.77  0.00  0.69
-====================== ============== ======== ======== ========
+====================== ============== ======================= ======== ========
+switch                 device         Vgs (V)                 Vsb (V)  Vth (V)
+====================== ============== ======================= ======== ========
+s0_a, s0_b             nfet_01v8      0.00                    0.00     0.76
+s1_a / s2_a / s3_a     nfet_01v8      -0.08 / -0.15 / 0.06    0.00     0.76
+s1_b / s2_b / s3_b     nfet_01v8      -0.07 / 0.02 / -0.09    0.00     0.76
+cs0_a, cs0_b           nfet_01v8_lvt  0.81                    0.00     0.69
+cs1 to cs3, both       nfet_01v8_lvt  0.76 to 0.77            0.00     0.69
+====================== ============== ======================= ======== ========
 
 At this corner LC2 does not switch, because vout is only 0.68 V and its pfet_01v8 latch and buffers sit far
 below their 1.0 V threshold. The pump then runs on the cold-start switches alone. Even with a working LC2 the
