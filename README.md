@@ -8,7 +8,7 @@ Its main figure is end-to-end efficiency at microwatt load, with its own clock a
 
 Every switch on the output path is an nfet_01v8 in an isolated p-well whose gate is boosted about 0.8 Vout above
 its own body by a keyed capacitor, with a clamp that holds the gate on the body through both plate edges. The
-clock runs from a resistor-defined bias, and no device spans more than 3 Vin.
+clock runs from a resistor-defined bias, and no device sees more than 1.95 V at Vin 0.50 V.
 
 ```
  vpd ─┬─> bias_current ─> ring_oscillator ─> nonoverlap ──p, q──> drive_shifter (vpd..v2)
@@ -52,6 +52,9 @@ left 0 V.
 | model against transistors | at most 30 mV | not built | | | no |
 | clock at Vin 0.30 V (own row) | at least 40 kHz | 120 kHz | 11.5 kHz | 293 kHz | no |
 | clock at Vin 0.40 V (printed) | | 191 kHz | 85 kHz | 229 kHz | |
+| vaux and v2 at 2 uA (own rows) | at least 1.0 and 0.7 V | 1.034 and 0.660 V | no start | 0.855 and 0.575 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 1231 ns | no start | 918 ns | no |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 20 mV | yes |
 | stretch: efficiency at 2 uA, tt | at least 60 % | 61.2 % | - | - | yes |
 
 The rows that are not met are listed in `signoff/pending` with their best figure, and doc/design_notes.rst
