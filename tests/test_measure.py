@@ -238,7 +238,8 @@ def test_main_prints_missing_figures_as_comments(tmp_path, capsys):
     report.main(["steady", str(tmp_path / "steady.raw")])
     printed = capsys.readouterr().out
     assert "* efficiency_pct not measured: input power" in printed
-    assert "vout_v = 0.99" in printed or "vout_v = 1" in printed
+    vout = [line for line in printed.splitlines() if line.startswith("vout_v = ")]
+    assert len(vout) == 1 and float(vout[0].split("=")[1]) == pytest.approx(1.0, abs=1e-3)
 
 
 def test_stress_deck_saves_every_terminal_net(tmp_path):
