@@ -51,16 +51,17 @@ Xkp2 key key_mid vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 Xlc2_1 vdrv gnd lq1 lq1b k1 k1b lc2_shifter
 Xlc2_2 vdrv gnd lq2 lq2b k2 k2b lc2_shifter
 
-* flying capacitors, c1 (metal3) on the bottom plate, 40 units of 3.76 pF
-Xfly_a1 ta1 ba1 sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 m=40
-Xfly_a2 ta2 ba2 sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 m=40
-Xfly_a3 ta3 ba3 sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 m=40
-Xfly_b1 tb1 bb1 sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 m=40
-Xfly_b2 tb2 bb2 sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 m=40
-Xfly_b3 tb3 bb3 sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 m=40
+* flying capacitors, c1 (metal3) on the bottom plate, 83 units of 30 um (1.82 pF)
+* 30 um is the largest unit that the kit's Magic procedure draws as asked.
+Xfly_a1 ta1 ba1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+Xfly_a2 ta2 ba2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+Xfly_a3 ta3 ba3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+Xfly_b1 tb1 bb1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+Xfly_b2 tb2 bb2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
+Xfly_b3 tb3 bb3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
 
-* storage, 16 units of 3.13 pF
-Xstore vout gnd sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4 m=16
+* storage, 28 units of 30 um
+Xstore vout gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 
 * Estimated wire loads, to be deleted when the core is drawn.
 * Bottom plate on metal3 is 0.6 % of the MIM, top plate routing about 0.1 pF.
