@@ -13,6 +13,8 @@ cload vout 0 50p
 
 .control
 save vout
+* the rows need only the crossings, so the run ends there
+stop when v(vout) > 0.71
 tran 50n 1m uic
 set filetype=binary
 write cold_start.raw vout

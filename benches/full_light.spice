@@ -12,6 +12,8 @@ cload vout 0 50p
 
 .control
 save vout
+* the row needs only the crossing, so the run ends there
+stop when v(vout) > 0.91
 tran 50n 350u uic
 set filetype=binary
 write full_light.raw vout
