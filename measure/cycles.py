@@ -45,6 +45,18 @@ def last_cycles(time, clock, count=50, level=None):
     return edges[-count - 1], edges[-1]
 
 
+def lowest_mean(time, values, clock, count, after, level=None):
+    """Lowest mean of values over any count whole cycles of clock that start after the given time."""
+    time, clock = _checked(time, clock)
+    if level is None:
+        level = 0.5 * (clock.min() + clock.max())
+    edges = crossings(time, clock, level, 1)
+    edges = edges[edges >= after]
+    if len(edges) < count + 1:
+        raise MeasureError(f"{len(edges)} rising clock edges after {after:g} s, {count + 1} needed for {count} cycles")
+    return min(mean(time, values, edges[index], edges[index + count]) for index in range(len(edges) - count))
+
+
 def mean(time, values, start, end):
     """Mean of values over [start, end], trapezoidal, with interpolated ends."""
     time, values = _checked(time, values)

@@ -20,7 +20,7 @@ def _lines(text):
     return joined
 
 
-def _instance(words):
+def instance(words):
     """Nodes and subcircuit name of an X line."""
     plain = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
     if len(plain) < 2:
@@ -66,7 +66,7 @@ def devices(subcircuits, top):
                 if prefix:
                     raise MeasureError(f"{prefix}{words[0].lower()}: element {words[0]} is neither a kit device nor a subcircuit")
                 continue
-            nodes, model = _instance(words)
+            nodes, model = instance(words)
             nets = [mapping.get(node, node if node == "0" else prefix + node) for node in nodes]
             name = prefix + words[0].lower()
             if model.startswith(KIT_PREFIX):

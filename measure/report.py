@@ -12,6 +12,7 @@ from measure import MeasureError, command, cycles, raw
 
 CYCLES = 50
 CLOCK = "xdut.osc"
+START_LEVEL = 0.1
 
 # transfer switches as (gate, body, bottom plate of the capacitor on the body node); S0's body is gnd and its
 # gate is the key itself (k from LC2, c from LC1)
@@ -32,6 +33,18 @@ def _node(vectors, name):
     return 0.0 if name == "0" else raw.vector(vectors, name)
 
 
+def _output(vectors):
+    """vout, or no figure where the converter never started (a load sink then drives vout below gnd)."""
+    vout = raw.vector(vectors, "vout")
+    if vout.max() < START_LEVEL:
+        raise MeasureError(f"no start: vout never rose above {START_LEVEL} V (highest {vout.max():.3g} V)")
+    return vout
+
+
+def _vout_mean(vectors, window):
+    return cycles.mean(raw.vector(vectors, "time"), _output(vectors), *window)
+
+
 def _mean(vectors, name, window):
     return cycles.mean(raw.vector(vectors, "time"), raw.vector(vectors, name), *window)
 
@@ -48,7 +61,17 @@ def clock(vectors):
 
 
 def power_up(vectors):
-    return {"vout_v": _mean(vectors, "vout", _window(vectors))}
+    figures = {}
+    _attempt(figures, "vout_v", lambda: _vout_mean(vectors, _window(vectors)))
+    return figures
+
+
+def light_loaded(vectors, after=300e-6, count=10):
+    """Lowest mean of vout over any ten clock cycles after the start-up."""
+    figures = {}
+    _attempt(figures, "vout_min_v", lambda: cycles.lowest_mean(
+        raw.vector(vectors, "time"), _output(vectors), raw.vector(vectors, CLOCK), count, after))
+    return figures
 
 
 def _attempt(figures, name, compute):
@@ -64,6 +87,7 @@ def steady(vectors, switches=None):
     time = raw.vector(vectors, "time")
 
     def efficiency():
+        _output(vectors)
         return cycles.efficiency_pct(_power(vectors, "vout", "vload", window), _power(vectors, "vpd", "vpin", window))
 
     def dead_time():
@@ -75,7 +99,7 @@ def steady(vectors, switches=None):
                          for gate, body, plate in chosen)
 
     figures = {}
-    _attempt(figures, "vout_v", lambda: _mean(vectors, "vout", window))
+    _attempt(figures, "vout_v", lambda: _vout_mean(vectors, window))
     _attempt(figures, "efficiency_pct", efficiency)
     _attempt(figures, "f_khz", lambda: CYCLES / (window[1] - window[0]) / 1e3)
     _attempt(figures, "vaux_v", lambda: _mean(vectors, "xdut.vaux", window))
@@ -86,10 +110,11 @@ def steady(vectors, switches=None):
 
 
 def overhead(vectors):
-    window = _window(vectors, "osc")
-    total = _power(vectors, "vpd_ip", "vpin", window)
-    core = _power(vectors, "vpd_ip", "vcore", window)
-    lc2 = _power(vectors, "vout", "vdrive", window)
+    """Input power less what pump_core draws at its vpd pin, plus what its LC2 draws at vdrv."""
+    window = _window(vectors)
+    total = _power(vectors, "vpd_pin", "vpin", window)
+    core = _power(vectors, "vpd_pin", "xcore:vpd", window)
+    lc2 = _power(vectors, "vout", "xcore:vdrv", window)
     return {"power_uw": (total - core + lc2) * 1e6, "input_uw": total * 1e6}
 
 
@@ -110,7 +135,7 @@ def _crossings(levels):
     return figures
 
 
-BENCHES = {"clock": clock, "power_up": power_up, "steady": steady, "overhead": overhead,
+BENCHES = {"clock": clock, "power_up": power_up, "steady": steady, "overhead": overhead, "light_loaded": light_loaded,
            "full_light": _crossings([0.9]), "cold_start": _crossings([0.7, 0.6])}
 
 

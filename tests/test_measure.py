@@ -203,8 +203,8 @@ def test_crossing_never_reached_gives_no_figure(capsys):
 def test_overhead_counts_all_but_the_core_plus_lc2():
     time = numpy.linspace(0, 60 * PERIOD, 60 * 200 + 1)
     flat = numpy.ones_like(time)
-    vectors = {"time": time, "osc": square(time), "vout": 1.0 * flat, "vpd_ip": -0.4 * flat,
-               "vpin#branch": -10e-6 * flat, "vcore#branch": -8e-6 * flat, "vdrive#branch": 0.1e-6 * flat}
+    vectors = {"time": time, "xdut.osc": square(time), "vout": 1.0 * flat, "vpd_pin": -0.4 * flat,
+               "vpin#branch": -10e-6 * flat, "xcore:vpd#branch": -8e-6 * flat, "xcore:vdrv#branch": 0.1e-6 * flat}
     figures = report.overhead(vectors)
     assert figures["power_uw"] == pytest.approx(0.4 * 2 + 0.1, rel=1e-6)
     assert figures["input_uw"] == pytest.approx(4.0, rel=1e-6)
@@ -270,3 +270,86 @@ def test_stress_bench_refuses_what_it_cannot_run(tmp_path, monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_DIR is not set"):
         stress_bench.main([str(deck), "xdut.osc"])
+
+
+def dip(time, start, width, depth=0.5):
+    return numpy.where((time > start) & (time < start + width), 1.0 - depth, 1.0)
+
+
+def test_lowest_mean_finds_a_dip_early_or_late():
+    time = numpy.linspace(0, 1e-3, 100001)
+    clock = square(time)
+    for start in (350e-6, 900e-6):
+        values = dip(time, start, 5 * PERIOD)
+        assert cycles.lowest_mean(time, values, clock, 10, 300e-6) == pytest.approx(0.75, abs=2e-3)
+    both = numpy.minimum(dip(time, 400e-6, 2 * PERIOD), dip(time, 800e-6, 4 * PERIOD))
+    assert cycles.lowest_mean(time, both, clock, 10, 300e-6) == pytest.approx(0.8, abs=2e-3)
+    reversed_order = numpy.minimum(dip(time, 400e-6, 4 * PERIOD), dip(time, 800e-6, 2 * PERIOD))
+    assert cycles.lowest_mean(time, reversed_order, clock, 10, 300e-6) == pytest.approx(0.8, abs=2e-3)
+
+
+def test_lowest_mean_ignores_the_start_up_and_needs_cycles():
+    time = numpy.linspace(0, 1e-3, 100001)
+    values = dip(time, 100e-6, 10 * PERIOD)
+    assert cycles.lowest_mean(time, values, square(time), 10, 300e-6) == pytest.approx(1.0)
+    with pytest.raises(MeasureError, match="rising clock edges after"):
+        cycles.lowest_mean(time, values, square(time), 10, 960e-6)
+    with pytest.raises(MeasureError):
+        cycles.lowest_mean(time, values[:-1], square(time), 10, 300e-6)
+
+
+def test_light_loaded_and_no_start():
+    time = numpy.linspace(0, 1e-3, 100001)
+    vectors = {"time": time, "xdut.osc": square(time), "vout": 1.1 * dip(time, 600e-6, 5 * PERIOD, 0.2)}
+    assert report.light_loaded(vectors)["vout_min_v"] == pytest.approx(1.1 * 0.9, abs=2e-3)
+    dead = {"time": time, "xdut.osc": square(time), "vout": numpy.full_like(time, -1.04)}
+    assert "no start" in str(report.light_loaded(dead)["vout_min_v"])
+    assert "no start" in str(report.power_up(dead)["vout_v"])
+    steady = steady_vectors(-10e-6)
+    steady["vout"] = numpy.full_like(steady["time"], -1.04)
+    figures = report.steady(steady, [("gate", "0", "plate")])
+    assert "no start" in str(figures["vout_v"]) and "no start" in str(figures["efficiency_pct"])
+    del vectors["xdut.osc"]
+    assert "osc" in str(report.light_loaded(vectors)["vout_min_v"])
+
+
+PDBOOST = """
+.subckt inner a b
+Xm a b a b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends inner
+.subckt pdboost vpd gnd vout en
+xfirst vpd mid inner
+xsecond mid vout inner
+xthird en gnd inner
+.ends pdboost
+"""
+
+
+def test_inline_places_the_top_cell_at_the_top(tmp_path):
+    from measure import deck
+    text = "title\n" + PDBOOST + "vpin vpd vpd_pin 0\nxdut vpd_pin 0 out 0 pdboost\n.probe i(xsecond:2)\n.end"
+    lines = deck.inline(text, "pdboost").splitlines()
+    assert "xfirst vpd_pin xdut.mid inner" in lines
+    assert "xsecond xdut.mid out inner" in lines
+    assert "xthird 0 0 inner" in lines
+    assert not any(line.startswith("xdut") or "subckt pdboost" in line for line in lines)
+    assert lines.index("vpin vpd vpd_pin 0") < lines.index("xfirst vpd_pin xdut.mid inner")
+    assert ".subckt inner a b" in lines
+
+
+def test_inline_and_overhead_bench_refuse_what_they_cannot_run(tmp_path, monkeypatch):
+    from measure import deck, overhead_bench
+    with pytest.raises(MeasureError, match="2 instances"):
+        deck.inline("t\n" + PDBOOST + "x1 a 0 b 0 pdboost\nx2 c 0 d 0 pdboost\n", "pdboost")
+    with pytest.raises(MeasureError, match="does not define"):
+        deck.inline("t\nx1 a 0 b 0 pdboost\n", "pdboost")
+    with pytest.raises(MeasureError, match="not a subcircuit instance"):
+        deck.inline("t\n.subckt pdboost a b c d\nr1 a b 1k\n.ends\nx1 a 0 b 0 pdboost\n", "pdboost")
+    bench = tmp_path / "overhead.spice"
+    bench.write_text("title\n" + PDBOOST + "xdut vpd 0 out 0 pdboost\n.control\nwrite overhead.raw\n.endc\n")
+    with pytest.raises(MeasureError, match="no .probe"):
+        overhead_bench.build(bench, tmp_path / "header.spice", tmp_path / "cells.spice")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR is not set"):
+        overhead_bench.main([str(bench)])
