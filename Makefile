@@ -5,14 +5,28 @@ CONFIG := signoff/boost.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim test unit signoff lock review clean
+.PHONY: sim test unit signoff lock review layout plot clean
 
 # converter at one corner: Vout, efficiency and clock at 2 uA
 sim:
 	$(SIGNOFF) sim $(CONFIG) steady --corner $(CORNER)
 
+# drawn core
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic prints "Cell pump_core couldn't be read" when the script opens its new cell.
+layout:
+	rm -f build/layout/pump_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/pump_core.gds
+
+plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/pump_core.gds -rd png=doc/pump_core_layout.png
+
 # what CI runs
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +42,16 @@ review:
 	$(SIGNOFF) sim $(CONFIG) steady --corner fast_hot --at vdd=0.50
 	$(SIGNOFF) sim $(CONFIG) steady --corner slow_cold --at vdd=0.30
 	$(SIGNOFF) sim benches/blocks/blocks.toml aux_loop --corner slow_cold --at vdd=0.30
+
+# block benches at the crossings of the input, process and passive ranges, outside CI
+CROSSINGS := ss_res_high_cap_low ff_hot_low_input ss_cold_high_input ss_res_low_cap_low ff_res_high_cap_high
+CROSSING_BENCHES := clock_chain lift_shift pump_core_steady start_path
+
+.PHONY: crossings
+crossings:
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim benches/blocks/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench/$$corner; \
+	done; done
 
 clean:
 	rm -rf build

@@ -7,10 +7,13 @@ Cinput vpd 0 200p
 
 Xbias vpd 0 ibias bias_current
 
-* Load: the ring's input mirror into its NMOS diode, probed at its source
+* Load: one of the ring's sink-bias copies into its native diode, probed at its source
 Vprobe 0 load_source 0
 Xload load_drain ibias load_source 0 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_diode load_drain load_drain vpd vpd sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+Xload_diode load_drain load_drain vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* The ring's other 16 units on ibias, as gate load only
+Xring_gates 0 ibias 0 0 sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=129 ps=129
 
 .options num_threads=1
 .save i(Vprobe) v(vpd)

@@ -1,15 +1,29 @@
-* aux_pump: 3x cross-coupled auxiliary pump with v2 and vaux taps
+* aux_pump: inverting stage and two boosting stages in antiphase branches, taps v2 and vaux
+
+* Bootstrapped gate of a plate pull-up
+* The clamp holds the gate on its plate while keyb is high, so the key's rising edge lifts
+* the gate about 0.8 of the drive swing above the plate's low level.
+.subckt aux_pullup_gate key keyb gate plate
+* 40 fF, five times the pull-up gate
+Xcg key gate sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 
+* 9 fF: the clamp gate rises 0.7 of the swing above the plate's high level
+Xcy keyb clamp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* clamp and restore, in the plate's well
+Xmc gate clamp plate plate sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xmr clamp gate plate plate sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends aux_pullup_gate
 
 .subckt aux_pump vpd gnd p1 p1b p2 p2b dp1 dp2 v2 vaux
 
-* Ideal node levels in Vin, phase 1 / phase 2 (p1 high / p2 high):
-* ta1 0/1, ta2 2/1, ta3 2/3, tb1 1/0, tb2 1/2, tb3 3/2,
-* ja 0/2, jb 2/0, ha 0/3, hb 3/0, ka 3/1, kb 1/3, ma 1/-1, mb -1/1.
-* Each switch gate is a small inverter whose rails are two pump nodes, so the
-* switch gets 2 Vin when on and 0 V when off, and no device spans over 3 Vin.
+* Node levels in Vin, phase 1 / phase 2 (dp1 high / dp2 high)
+* pa -1/0, pb 0/-1, ta1 0/1, ta2 2/1, ta3 2/3, tb1 1/0, tb2 1/2, tb3 3/2
+* ja 0/2, jb 2/0, ha 0/3, hb 3/0, ka 3/1, kb 1/3
+* wa -1/1, wb 1/-1, na -1/2, nb 2/-1; g1 0/-3 and g2 -3/0 once v2 is up
+* Every switch gate swings between two pump nodes, so no device spans more than 3 Vin.
 
-* Flying capacitors, 100 pF with storage
-* pa is at vpd in phase 1 and carries Ca1, Ca3 and Cb2; pb is its complement.
+* Flying capacitors
+* pa carries Ca1, Ca3 and Cb2; pb the others.
 * 20 pF: carries the v2 and vaux charge
 Xca1 ta1 pa sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 Xca2 ta2 pb sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
@@ -19,118 +33,123 @@ Xcb1 tb1 pb sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 Xcb2 tb2 pa sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 Xcb3 tb3 pb sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 
-* Storage, 2 pF each
-Xcv2 v2 gnd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xcvaux vaux gnd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Storage, 5 pF each
+* LC1's key edges and the drive shifter's edges draw from these, and v2 sets every drive-domain swing.
+* A dp edge takes about 0.3 pC, which dips v2 by 50 to 70 mV.
+Xcv2 v2 gnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xcvaux vaux gnd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * Transfer switches, branch a
-* 2 Vin drive: under 50 kOhm at tt
+* PMOS are l=1: at l=0.35 they leak 160 nA/um with no drive at ff 70 C.
+* w=4 settles t2, t3, v2 and vaux within 0.3 us of an edge at tt, 0.40 V.
+* t1 to t2 has no LVT switch. Its gate would come from h, which flips only after the plates have
+* moved, so at each edge it shorted Ca2's rising top plate back into Ca1's falling one (a quarter of
+* the pump's power at tt). The dp-keyed natives below carry that transfer alone.
+* The v2 taps are keyed by dp1b and dp2b for the same reason: j flips late and let v2 run back into t2.
 Xs0a ta1 jb gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs1a ta2 ha ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs2a ta2 ha ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs3a ta3 ka vaux vaux sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsva ta2 ja v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Start device
-* From 0 V the first plate edge pulls t1 below gnd while jb is still low, so this PMOS keyed by mb clamps t1 to gnd.
-Xza ta1 mb gnd ta1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xs2a ta2 ha ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs3a ta3 ka vaux vaux sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsva ta2 dp1b v2 v2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Transfer switches, branch b
 Xs0b tb1 ja gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs1b tb2 hb tb1 tb1 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs2b tb2 hb tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xs3b tb3 kb vaux vaux sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsvb tb2 jb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xs2b tb2 hb tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs3b tb3 kb vaux vaux sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsvb tb2 dp2b v2 v2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-Xzb tb1 ma gnd tb1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Native switches, first and second stage
+* From 0 V every top plate follows its bottom plate down to vpd, so the LVT switches see almost
+* no drive. The n set, keyed by dp1 and dp2, swings up to gnd from the first cycle and seeds the
+* pump, and n1 stays the t1-to-t2 switch once v2 is up. The m set takes its gates from the start
+* gates below: each is about Vin above its lower node when on and Vin below it when off.
+* At least 3 um: 3 uA at ss 0 C and 0.30 V against 1 uA to move 20 pF by Vin in a quarter period
+* at 40 kHz. n0 and m0 are 8 um, because t1's whole charge passes them before s0 has any drive.
+Xn0a ta1 dp1 gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xn1a ta2 dp2 ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xn0b tb1 dp2 gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xn1b tb2 dp1 tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xm0a ta1 wb gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm1a ta2 na ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xm0b tb1 wa gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm1b tb2 nb tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Gate nodes j, rails t1 and the other branch's t2
-Xjna ja jb ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gate inverters
+* Each NMOS is native, because at start its rails are within Vin of each other. Once pumping
+* it sees 2 to 3 Vin when on and at least Vin below its source when off.
+* Small devices: each inverter drives one switch gate of about 40 fF in a quarter period of microseconds.
+
+* j, rails t1 and the other branch's t2
+Xjna ja jb ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xjpa ja jb tb2 tb2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xjnb jb ja tb1 tb1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xjnb jb ja tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xjpb jb ja ta2 ta2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gate nodes h, rails t1 and t3
-Xhna ha jb ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* h, rails t1 and t3
+Xhna ha jb ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xhpa ha jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnb hb ja tb1 tb1 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhnb hb ja tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xhpb hb ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gate nodes k, rails t2 and the other branch's t3
-Xkna ka ha ta2 ta2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* k, rails t2 and the other branch's t3
+Xkna ka ha ta2 ta2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xkpa ka ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xknb kb hb tb2 tb2 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xknb kb hb tb2 tb2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xkpb kb jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Start-device gates m, rails vpd and the other branch's t1
-Xmpa ma p1b tb1 tb1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmna ma mb vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmsa ma p1b vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmpb mb p2b ta1 ta1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmnb mb ma vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmsb mb p2b vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Rising-edge pulses of dp1 and dp2
-* The L = 1 um inverters (late1, late2) set the pulse width.
-Xinv1_up ndp1 dp1 v2 v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinv1_down ndp1 dp1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xlate1_up late1 ndp1 v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xlate1_down late1 ndp1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xedge1_up1 edge1_mid ndp1 v2 v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xedge1_up2 edge1 late1 edge1_mid v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xedge1_down1 edge1 ndp1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xedge1_down2 edge1 late1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-Xinv2_up ndp2 dp2 v2 v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinv2_down ndp2 dp2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xlate2_up late2 ndp2 v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xlate2_down late2 ndp2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xedge2_up1 edge2_mid ndp2 v2 v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xedge2_up2 edge2 late2 edge2_mid v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xedge2_down1 edge2 ndp2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xedge2_down2 edge2 late2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Plate driver keys
-* ga and gb form an SR latch set by the rising edges of dp1 and dp2, so the newer edge wins
-* even when the shifter's late falling edges make dp1 and dp2 overlap. While v2 is too low for
-* the shifter, the input-domain resets flip the latch instead. They must beat the 1 um pull-ups
-* below v2 of about 0.4 V, or a latch left in the wrong phase holds the plates against the
-* input-domain drivers and the pump stalls near v2 = 0.3 V.
-Xga_up1 ga_mid gb v2 v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xga_up2 ga edge2 ga_mid v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xga_down1 ga gb vpd vpd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xga_down2 ga edge2 vpd vpd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xga_reset ga p2 vpd vpd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-Xgb_up1 gb_mid ga v2 v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgb_up2 gb edge1 gb_mid v2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgb_down1 gb ga vpd vpd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xgb_down2 gb edge1 vpd vpd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgb_reset gb p1 vpd vpd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* Stack nodes
-* Wiring estimate. Without it the bare stack nodes ring numerically under trapezoidal integration.
-Cwire_edge1 edge1_mid vpd 2f
-Cwire_edge2 edge2_mid vpd 2f
-Cwire_ga ga_mid vpd 2f
-Cwire_gb gb_mid vpd 2f
-
 * Bottom-plate drivers, drive domain
-* Pull-downs to vpd sit in an isolated well at vpd. Each pull-up has its own well on its plate,
-* so its gate sees 3 Vin falling to 2 Vin as the plate reaches gnd.
-* 4 um: the main pump's 5 um drivers scaled to the smaller aux plates (48 pF)
-Xdna pa ga vpd vpd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xupa gnd gb pa pa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdnb pb gb vpd vpd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xupb gnd ga pb pb sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Pull-downs sit in the vpd well, each pull-up in a well on its plate.
+* w=4 brings the 48 pF plate within 15 mV of its rail 0.3 us after the edge at tt, 0.40 V.
+Xdna pa dp1 vpd vpd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuppa gnd bga pa pa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbga dp2 dp1 bga pa aux_pullup_gate
+Xdnb pb dp2 vpd vpd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuppb gnd bgb pb pb sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbgb dp1 dp2 bgb pb aux_pullup_gate
 
-* Bottom-plate drivers, input domain
-* These start the pump while v2 is too low for the drive shifter to switch.
-* Pull-ups are keyed by the other phase, so a plate holds through the gap.
-* 200 um and 4 um: enough to reach v2 = 0.4 V at tt; larger ones only fight the keyed drivers
-Xipa pa p2b gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xina pa p1 vpd vpd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xipb pb p1b gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinb pb p2 vpd vpd sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Native start drivers
+* Pull-downs: before v2 exists dp1 and dp2 swing vpd to gnd and g1 and g2 follow them, so these
+* natives get Vin of drive. Once v2 is up the clamps hold the high level at gnd and the low level
+* falls about 2 Vin below vpd, where a native leaks picoamps.
+* Pull-ups: once the other plate has fallen, w is joined to this plate's first top plate, which
+* rides on the plate. The gate then stays one capacitor voltage (about Vin) above the plate through
+* the whole stroke and the plate reaches gnd, which no gate at a fixed level could do at start.
+* The own phase returns w to the plate.
+* 7 um: 7 uA at ss 0 C and 0.30 V against 2.3 uA to move 48 pF by Vin in a quarter period at 40 kHz
+Xsdna pa g1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
+Xsupa gnd wa pa pa sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
+Xsdnb pb g2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
+Xsupb gnd wb pb pb sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
+
+* Start gates
+* Each PMOS joins its gate to a top plate while the other phase is high. The native returns it to
+* the plate in its own phase, and is the stronger, so the gate is at the plate whenever this
+* phase is high, whatever the top plates do at start.
+* Each drives two native gates of about 50 fF, so minimum sizes do.
+* w: plate pull-ups and the other branch's first switch
+Xwpa wa dp2b ta1 ta1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwna wa dp1 pa pa sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwpb wb dp1b tb1 tb1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwnb wb dp2 pb pb sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwsa wa dp2 ta1 wa sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwsb wb dp1 tb1 wb sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* n: second switches
+Xnpa na dp2b tb2 tb2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xnna na dp1 pa pa sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnpb nb dp1b ta2 ta2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xnnb nb dp2 pb pb sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Complements of dp1 and dp2 for the start gates
+* Native pull-downs, so they follow at start; l=0.5 PMOS leak 10 nA at ff 70 C.
+Xdp1b_up dp1b dp1 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdp1b_down dp1b dp1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdp2b_up dp2b dp2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdp2b_down dp2b dp2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Pull-down gates, coupled from dp1 and dp2 and clamped to gnd
+* 125 fF, about three times the native gate on each
+Xcg1 dp1 g1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+Xcg2 dp2 g2 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+Xkg1 gnd g1 g1 g1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkg2 gnd g2 g2 g2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends aux_pump

@@ -16,6 +16,6 @@ xlift gnd dq1 dq1b dq2 dq2b lq1 lq1b lq2 lq2b clock_lift
 xshift vaux gnd lq1 lq1b lq2 lq2b c1 c1b c2 c2b level_shifter
 
 * main pump with LC2, supplied from vout
-xcore vpd gnd vout vout vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b pump_core
+xcore vpd gnd vout vout vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b dq1 dq1b dq2 dq2b pump_core
 
 .ends pdboost

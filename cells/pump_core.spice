@@ -45,7 +45,7 @@ Xkn2 key key_mid gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 Xkp2 key key_mid vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends lc2_shifter
 
-.subckt pump_core vpd gnd vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b
+.subckt pump_core vpd gnd vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b dq1 dq1b dq2 dq2b
 
 * LC2
 Xlc2_1 vdrv gnd lq1 lq1b k1 k1b lc2_shifter
@@ -63,21 +63,6 @@ Xfly_b3 tb3 bb3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=83
 * storage, 28 units of 30 um
 Xstore vout gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
 
-* Estimated wire loads, to be deleted when the core is drawn.
-* Bottom plate on metal3 is 0.6 % of the MIM, top plate routing about 0.1 pF.
-Cwire_ba1 ba1 gnd 0.9p
-Cwire_ba2 ba2 gnd 0.9p
-Cwire_ba3 ba3 gnd 0.9p
-Cwire_bb1 bb1 gnd 0.9p
-Cwire_bb2 bb2 gnd 0.9p
-Cwire_bb3 bb3 gnd 0.9p
-Cwire_ta1 ta1 gnd 0.1p
-Cwire_ta2 ta2 gnd 0.1p
-Cwire_ta3 ta3 gnd 0.1p
-Cwire_tb1 tb1 gnd 0.1p
-Cwire_tb2 tb2 gnd 0.1p
-Cwire_tb3 tb3 gnd 0.1p
-
 * Bottom-plate drivers
 * Pull-downs to vpd share one isolated well at vpd. Pull-ups to gnd each sit in their own
 * well on the plate, so the gate sees 3 Vin falling to 2 Vin and no body effect.
@@ -93,6 +78,24 @@ Xup_b2 gnd dp2 bb2 bb2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd
 Xdn_b2 bb2 dp1 vpd vpd sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xdn_b3 bb3 dp2 vpd vpd sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xup_b3 gnd dp1 bb3 bb3 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+
+* Bootstrapped pull-ups
+* The direct pull-up leaves its plate 60 to 80 mV short of gnd when v2 is low (ss 0 C, Vin 0.30 V).
+* This one is kicked on the dq edge from the level the plate has reached by then, so it
+* finishes the stroke with about 0.7 of the drive swing.
+Xupb_a1 gnd gu_a1 ba1 ba1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbu_a1 dq2 dq2b gu_a1 ba1 bootstrap_gate
+Xupb_a2 gnd gu_a2 ba2 ba2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbu_a2 dq1 dq1b gu_a2 ba2 bootstrap_gate
+Xupb_a3 gnd gu_a3 ba3 ba3 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbu_a3 dq2 dq2b gu_a3 ba3 bootstrap_gate
+Xupb_b1 gnd gu_b1 bb1 bb1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbu_b1 dq1 dq1b gu_b1 bb1 bootstrap_gate
+Xupb_b2 gnd gu_b2 bb2 bb2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbu_b2 dq2 dq2b gu_b2 bb2 bootstrap_gate
+Xupb_b3 gnd gu_b3 bb3 bb3 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbu_b3 dq1 dq1b gu_b3 bb3 bootstrap_gate
 
 * Transfer switches, branch A
 * 4 um: about 1.3 kOhm at tt with 0.9 V of boost
@@ -114,20 +117,21 @@ Xboot2_b k2 k2b g2_b tb2 bootstrap_gate
 Xboot3_b k1 k1b g3_b tb3 bootstrap_gate
 
 * Cold-start switches, keyed from vaux by LC1
-* 1.5 um LVT with 15 fF coupling keeps each LC1 key near 50 fF
+* 1.5 um LVT with 40 fF coupling: with 8 fF of extracted wiring on each gate, 15 fF gave only
+* 0.41 V of drive from vaux 0.79 V at start (tt, Vin 0.30 V), and the start stalled near 0.5 V
 Xcs0_a ta1 c1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs1_a ta2 cg1_a ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs2_a ta3 cg2_a ta2 ta2 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs3_a vout cg3_a ta3 ta3 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-Xcboot1_a c2 c2b cg1_a ta1 bootstrap_gate cg_side=2.6
-Xcboot2_a c1 c1b cg2_a ta2 bootstrap_gate cg_side=2.6
-Xcboot3_a c2 c2b cg3_a ta3 bootstrap_gate cg_side=2.6
+Xcboot1_a c2 c2b cg1_a ta1 bootstrap_gate cg_side=4.4
+Xcboot2_a c1 c1b cg2_a ta2 bootstrap_gate cg_side=4.4
+Xcboot3_a c2 c2b cg3_a ta3 bootstrap_gate cg_side=4.4
 Xcs0_b tb1 c2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs1_b tb2 cg1_b tb1 tb1 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs2_b tb3 cg2_b tb2 tb2 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs3_b vout cg3_b tb3 tb3 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-Xcboot1_b c1 c1b cg1_b tb1 bootstrap_gate cg_side=2.6
-Xcboot2_b c2 c2b cg2_b tb2 bootstrap_gate cg_side=2.6
-Xcboot3_b c1 c1b cg3_b tb3 bootstrap_gate cg_side=2.6
+Xcboot1_b c1 c1b cg1_b tb1 bootstrap_gate cg_side=4.4
+Xcboot2_b c2 c2b cg2_b tb2 bootstrap_gate cg_side=4.4
+Xcboot3_b c1 c1b cg3_b tb3 bootstrap_gate cg_side=4.4
 
 .ends pump_core

@@ -34,40 +34,60 @@ Blocks
 
 bias_current
    A subthreshold dVgs/R reference. Two PMOS sources share one gate (``ibias``); one feeds an NMOS diode and
-   the other, four times wider, feeds a copy of that diode through 6.5 MOhm of res_high_po. A one-transistor
+   the other, four times wider, feeds a copy of that diode through 28 MOhm of res_high_po (1.4 nA a unit at
+   tt). A one-transistor
    NMOS amplifier drives the common gate instead of a PMOS diode, because pfet_01v8_lvt needs almost 0.3 V of
    Vsg for a few nA at ss 0 C but leaks 74 nA/um with no drive at ff 70 C, and no diode covers both at
-   Vin 0.30 V. A 0.45 pF MIM on the error node is the dominant pole. The start-up device draws nothing once
+   Vin 0.30 V. A 1 pF MIM on the error node is the dominant pole; with the ring's 17 units of gate on
+   ``ibias``, 0.45 pF undershot and settled in 92 us at tt. The start-up device draws nothing once
    the loop runs. ``ibias`` is a voltage, and every load copies the unit current with its own
    pfet_01v8_lvt (w=4, l=1). The unit is that long because at ff 70 C a w=1, l=0.5 device leaks 10.6 nA with
-   no gate drive, more than the unit current, which pinned the loop.
+   no gate drive, more than the unit current, which pinned the loop. The four units of the degenerated source
+   are separate instances, so that a mismatch run draws each of them.
 
 ring_oscillator
-   Five current-starved inverters, each fed by three bias units on top and sunk by a four-unit NMOS copy at
-   the bottom; stage 4 is a NAND with en. The stronger sink keeps the switching point off gnd at ff 70 C,
-   where the pull-up switch leaks as much as the top source. The taps tap1 to tap3 go to the non-overlap
-   generator. With en at vpd the ring stops with osc high.
+   Five current-starved inverters, each fed by three bias units on top and sunk by four native sink units
+   (nfet_05v0_nvt, w=0.42, l=8) mirrored from two native diodes; stage 4 is a NAND with en. The switches are
+   natives too (w=0.42, l=8), because an nfet_01v8_lvt with 0.30 V of drive passes only 47 to 70 pA/um at
+   ss 0 C. A native does not turn off at Vgs = 0, but at l=8 it leaks about 1 nA at ff 70 C, so three top
+   units still bring each high level within 20 mV of gnd. At ss 0 C and 0.30 V the bias sits at its rail and
+   both edges are device-limited; at ff 70 C the four sinks set the clock. 1.2 um MIM loads on the stages set
+   the frequency. With en at vpd the ring stops with osc high.
 
 nonoverlap
    Each phase is a NOR of one ring node and the complement of another, so p1 spans four tenths of the period,
    q1 the middle two of them, and every margin is one ring edge and tracks the clock over corners. The
-   complement inverters and the NOR pull-downs are wide NMOS, because pfet_01v8_lvt is 110 to 650 times
-   stronger per um than nfet_01v8_lvt at mid-swing and a skewed switching point eats one of the two margins.
+   complements, the NOR pull-downs and the output buffers' pull-downs are natives, because the first decode
+   with nfet_01v8_lvt pull-downs fell several microseconds late a stage at ss 0 C, 0.30 V and lost q2 above
+   about 20 kHz. Their lengths (l=4 in the complements, l=2 in the NORs) split the switching-point skew
+   between ss 0 C, where the natives are strong, and ff 70 C, where the PMOS are.
 
 drive_shifter
    Four vpd-referenced shifters to the drive domain. Each latch node has an LVT pull-down and two PMOS in
    series, the upper one gated by the same input as the node's own NMOS, so the PMOS sees only 2 Vin while
    the NMOS pulls down and both edges are fast at every corner. dp1 and dp2 follow one latch node through two
    inverters. The dq pairs come from cross-coupled NOR gates, so that dq1 and dq1b (and dq2, dq2b) never
-   overlap. The clock lift needs that order (see the failures below).
+   overlap. The clock lift needs that order (see the failures below). The latch pull-downs are native
+   (w=1, l=4), because their gates see only Vin, and a pair of native start-assist devices makes dp1 and dp2
+   follow p1 and p2 between vpd and gnd until v2 is high enough for the latch. That first swing is what
+   moves the aux pump's start gates.
 
 aux_pump
-   Two antiphase branches of an inverting and two boosting stages, 100 pF of MIM in all, with taps v2 and
-   vaux. Every switch gate is driven by a small inverter whose rails are two pump nodes 2 Vin apart (3 Vin for
-   the inter-stage switches), so each switch gets about 2 Vin when on and 0 V when off. Each plate has the
-   main pump's kind of drivers from the drive domain, keyed by a small SR latch set by the rising edges of dp1
-   and dp2, and input-domain inverters in parallel that start the pump from v2 = 0. A PMOS from gnd to t1
-   starts the first stage.
+   Two antiphase branches of an inverting and two boosting stages, 96 pF of MIM in all, with taps v2 and
+   vaux. Once pumping, every LVT switch gate is driven by a small inverter whose rails are two pump nodes 2 Vin
+   apart (3 Vin for the inter-stage switches), so each switch gets about 2 Vin when on and is reversed when
+   off. The plates have drive-domain drivers like the main pump's, each pull-up gate bootstrapped by
+   ``aux_pullup_gate`` (a coupling MIM from the other phase and a clamp to the plate).
+
+   The start is native. From 0 V every top plate follows its bottom plate down to vpd, so the LVT switches
+   see almost no drive, and an nfet_01v8_lvt with Vin of drive passes only 47 to 70 pA/um at ss 0 C. Native
+   start drivers on both plates and native start switches beside the first two stages carry the pump until v2
+   exists. The start pull-downs take their gates from dp1 and dp2 through 125 fF and a clamp to gnd, so
+   once v2 is up their off level is about 2 Vin below vpd, where a native leaks picoamps. The start pull-ups
+   take theirs from start gates that ride on the first top plate, so each stays about Vin above its plate
+   through the whole stroke. The t1-to-t2 transfer is left to the dp-keyed natives, and the v2 taps are
+   keyed from dp1b and dp2b, because gates that flip only once the plates have moved let charge run back at
+   every edge.
 
 clock_lift
    A 206 fF MIM from each drive-domain transfer phase onto a lifted node with about 22 fF, clamped to gnd by
@@ -76,14 +96,18 @@ clock_lift
 level_shifter (LC1)
    Two static shifters on vaux with nfet_01v8 pull-downs, a pfet_01v8 latch and weak cross-coupled NMOS
    keepers, so the state holds when the lifted phases decay. Each key follows the opposite latch node through
-   two inverters, so a key falls before its complement rises.
+   two inverters, so a key falls before its complement rises. The buffer PMOS are l=1, because at l=0.5 they
+   drew 128 nA from vaux at ff 70 C (71 nA at l=1).
 
 pump_core
    Two branches of three 150 pF stages, 50 pF of storage, twelve bottom-plate drivers (nfet_01v8 to vpd,
    nfet_01v8_lvt to gnd with its body on the plate, both gated from the drive domain), eight boosted nfet_01v8
-   transfer switches, eight nfet_01v8_lvt cold-start switches beside them, and LC2 on ``vdrv``. The estimated
-   wire loads are the ``Cwire_*`` lines (0.9 pF on each bottom plate, 0.1 pF on each top plate), to be
-   deleted when the core is drawn.
+   transfer switches, eight nfet_01v8_lvt cold-start switches beside them, and LC2 on ``vdrv``. Beside each
+   direct pull-up sits a second one whose gate is a bootstrap cell keyed by the dq phase nested in the
+   pull-up's own phase. By the dq edge the direct pull-up has brought the plate most of the way up, so the
+   kick starts from there and the plate reaches gnd even when v2 is low. With v2 at 0.55 V (ss 0 C,
+   Vin 0.30 V, 2 uA) the direct pull-ups alone left the plates 60 to 80 mV short of gnd. The wire loads come
+   from the drawn core (see below).
 
    The gate cell of S1 to S3 is a coupling capacitor Cg (43 fF, about 5 times the switch gate) from the key k
    to the gate, and a clamp Mc from gate to body whose own gate Y is coupled from kb through Cy (9 fF) and tied
@@ -94,6 +118,35 @@ pump_core
    before kb rises, and kb to fall no later than k rises, otherwise Mr drains Y and the clamp is lost. LC2
    and LC1 give that order by taking each key from the opposite latch node. S0 (body on gnd) takes its gate
    straight from the key. LC2 uses L = 0.5 um PMOS, which leak 15 fA at ff 70 C against 0.73 nA at 0.15 um.
+
+Drawn core
+----------
+
+pump_core is the only drawn block. ``layout/pump_core.tcl`` places the kit's own devices through Magic's
+``sky130::`` procedures and draws the wires between them, and ``make layout`` writes
+``build/layout/pump_core.gds``. The core is 1320 um by 560 um (0.74 mm2).
+
+.. image:: pump_core_layout.png
+   :width: 100%
+
+The six flying capacitors are blocks of 30 um MIM units, five full columns of 14 and one short column of 13
+(83 units, 151 pF), with their top plates joined on a metal4 bus above and their bottom plates on one below.
+Branch b is branch a mirrored about the centre line, where the 28 storage units (two columns) sit, so both
+branches see the same wire lengths. The transfer row runs along the top. Each stage's switch, cold-start switch
+and their two gate cells share one isolated p-well on the stage's lower node, in a deep n-well tied to vout,
+and the keys run across both branches on thin metal2 buses 2.5 um apart, with no key beside its own
+complement. LC2 sits at the output end in the middle. The driver row runs along the bottom: both pull-ups of
+a plate, with the bootstrapped one's clamp and restore, in a deep n-well pocket on the plate, its two MIMs
+beside the pocket, and every pull-down in one shared well at vpd. The four dq buses run over the vpd well.
+
+``signoff run signoff/core.toml`` checks the drawn core on its own: DRC in the kit's KLayout deck and in
+Magic, LVS, extraction, and the row core_vout_loaded, which runs the extracted core alone at Vin 0.40 V and
+2 uA from bench phases at the converter's clock, v2 and vaux of each corner (``benches/core.spice``). Magic
+extracts 17.6 pF of wiring capacitance in all. The runs of 2026-12-23 passed every check, with Vout of
+1.067 V at tt, 1.069 V at slow_cold and 1.086 V at fast_hot.
+A planted slip (``tests/cases/clamp_body_on_gnd.patch``, one clamp's ring wired to the gnd rail, which
+shorts that stage's well to gnd) fails LVS, as the same run showed. The converter's own rows simulate the
+extracted core too, because ``signoff/boost.toml`` lists its layout.
 
 Measurements
 ------------
@@ -111,8 +164,8 @@ The benches write raw files and ``measure/`` computes the figures, so each defin
   where the plate last left its level by a quarter of the swing. A plate edge that starts while a gate is
   still above body + 0.3 V counts as a negative margin.
 - The stress figure is the largest voltage between any two terminals of any kit device of the IP (MOSFETs
-  with their bodies, MIMs, resistors) over the last 50 cycles at Vin 0.50 V with no load. The ``Cwire_*``
-  estimates are wire loads, not devices, and are not judged.
+  with their bodies, MIMs, resistors) over the last 50 cycles at Vin 0.50 V with no load. The wiring
+  capacitances of the extracted core are not devices and are not judged.
 - Leakage is the larger of two currents from the 1.0 V source on vout with the input dark and en low: the
   mean over 2.0 to 2.5 ms after the clock was stopped under light (at 300 us) and the light turned off (at
   350 us), and the mean over 400 to 500 us of a transient started at the dark operating point.
@@ -120,8 +173,9 @@ The benches write raw files and ``measure/`` computes the figures, so each defin
 Budgets against the transistors
 -------------------------------
 
-The table compares the budgets of the architecture with the *signoff* run of 2026-12-22 (schematic). A dash
-means the row is not run at that corner.
+The table compares the budgets of the architecture with single-bench ``signoff sim signoff/boost.toml`` runs
+of 2026-12-23, which simulate the extracted pump_core and the schematics of the other blocks. A dash means the
+row is not run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,82 +188,232 @@ means the row is not run at that corner.
      - fast_hot
    * - clock at Vin 0.40 V (kHz)
      - 200, 150, 300
-     - 191
-     - 85
-     - 229
+     - 156
+     - 142
+     - 238
    * - clock at Vin 0.30 V (kHz)
      - at least 40
-     - 120
-     - 11.5
-     - 293
+     - 212
+     - 71.3
+     - 291
    * - Vout at 2 uA (V)
      - 1.064, 1.044, 1.089
-     - 1.020
-     - no start
-     - 1.009
+     - 1.003
+     - 1.018
+     - 1.014
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
-     - 61.2
-     - no start
-     - 48.4
+     - 66.3
+     - 68.3
+     - 49.2
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
-     - 1.034 and 0.660
-     - no start
-     - 0.855 and 0.575
+     - 1.058 and 0.695
+     - 1.072 and 0.706
+     - 0.937 and 0.591
    * - overhead power (uW)
      - 0.51
-     - 0.916
+     - 0.538
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
-     - 159
-     - 0.832 V at 350 us
-     - 221
+     - 162
+     - 174
+     - 228
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
-     - no start
-     - no start
-     - no start
+     - 798
+     - 0.622 V at 1 ms
+     - 0.649 V at 1 ms
    * - bias settling at 0.30 V (us)
      - under 100
-     - 14.9
-     - 13.4
-     - 5.7
+     - 74.3
+     - 12.6
+     - 30.8
    * - stress at Vin 0.50 V (V)
      - under 1.95
-     - 1.78
+     - 1.75
      - 1.77
-     - 1.74
+     - 1.69
    * - dark leakage (nA)
      - under 5
      - \-
      - \-
-     - 0.26
+     - 0.25
 
-Where a figure misses, the cause is known:
+Vout at tt is the lowest of the three, because the clock there (156 kHz) is the slowest at Vin 0.40 V and the
+extracted core loses about 20 mV against its schematic. Where a figure misses, the cause is known:
 
-- **slow_cold does not start.** The aux pump's input-domain plate pull-downs get only Vin of gate drive
-  (about 1 nA/um at ss 0 C, 0.40 V and 47 pA/um at 0.30 V), so v2 never reaches the 0.5 V that the drive
-  shifter needs before the drive-domain plate drivers take over. Nothing downstream starts. With full light at
-  0 C the photodiode gives more than 0.5 V, and vout then gets to 0.832 V in 350 us.
-- **Vin 0.30 V does not start at any corner**, although the clock runs (120 kHz at tt). Besides the weak
-  pull-downs, the aux pump's t1-to-t2 switch takes its gate from t3, which never charges, so the t2 nodes stay
-  below gnd even with ideal plate drivers.
-- **The clock at slow_cold, Vin 0.30 V is 11.5 kHz against 40 kHz.** The bias loop is at its rail there (the
-  long bias unit gives 0.49 nA), and the starved stages' NMOS switches pass only about 0.3 nA, so each falling
-  edge takes microseconds. A PMOS-referenced unit gives only 0.2 to 0.3 times its ff 70 C leakage floor at
-  ss 0 C, so it cannot cover both ends at 0.30 V. An NMOS-referenced starve is the next step.
-- **Overhead is 0.916 uW against 0.8 uW (15 % over).** The aux pump takes about 0.6 uW in its block bench
-  against the 0.27 uW budgeted, because its v2 and vaux switches and its start drivers leak and shoot through
-  while the plates move. The drive shifter takes about 0.14 uW, most of it the charge of its loads.
-- **v2 is 40 mV short at tt and vaux 0.15 V short at fast_hot.** Even ideal plate drivers give only 0.66 V at
-  the v2 tap in the block bench, so the tap's switch needs rework. At fast_hot the aux pump's LVT PMOS
-  switches leak (156 nA/um off at ff 70 C).
-- **The efficiency margin at fast_hot came from the clock.** With the first bias the clock ran at 586 kHz
-  there and the efficiency was 39.6 %. The longer bias units cut the clock to 229 kHz and the efficiency rose
-  to 48.4 %.
+- **The start at Vin 0.30 V stalls near 0.65 V at slow_cold and fast_hot.** The aux supplies are up within
+  300 us (v2 0.52 V and vaux 0.77 V at slow_cold), and vout rises fast to 0.4 V and then levels off. Below
+  about 0.7 V LC2 cannot drive its extracted key buses (about 105 fF each), so the main switches are never
+  boosted and the cold-start switches carry the pump alone, with LC1 key windows of about 0.5 us. 3 um
+  cold-start switches raised the level to 0.669 and 0.672 V but not to 0.7 V. At tt vout passes 0.7 V at
+  798 us, and 2 of 10 mismatch samples do.
+- **vaux and v2 are short at fast_hot (0.937 and 0.591 V), and v2 by 5 mV at tt.** The drive shifter's
+  natives at Vgs = 0 load v2 with 360 to 390 nA at 70 C, and the dq-keyed plate pull-ups and the 40 fF
+  cold-start coupling added about 40 nA of gate charge on v2 and vaux. Before those two changes vaux was
+  1.009 V at fast_hot.
+
+Start path at ss 0 C
+--------------------
+
+Every device that must switch before vout passes 0.7 V is listed below with the drive it gets and the
+current it then carries at ss 0 C and Vin 0.30 V, against what its load needs. The currents are from the
+block bench ``benches/blocks/start_devices.spice`` (``signoff sim benches/blocks/blocks.toml start_devices
+--corner slow_cold --at vdd=0.30``, schematic, run of 2026-12-23), each device alone at the drive given and
+0.1 V across it. The loads assume a 40 kHz clock, so a quarter period of 6.25 us, and the levels of the
+start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 16 12 22
+
+   * - device
+     - kind and size (um)
+     - gate drive (V)
+     - current
+     - load needs
+   * - bias source unit
+     - pfet_01v8_lvt 4/1
+     - Vsg 0.30
+     - 0.65 nA
+     - sets the clock
+   * - ring switch
+     - nfet_05v0_nvt 0.42/8
+     - 0.30
+     - 32 nA
+     - 2.6 nA (four sink units)
+   * - shifter latch pull-down
+     - nfet_05v0_nvt 1/4
+     - 0.30
+     - 335 nA
+     - 2.9 nA (series PMOS)
+   * - shifter start assist
+     - nfet_05v0_nvt 1/2
+     - 0.30
+     - 719 nA
+     - 12 nA (0.25 pF on dp)
+   * - aux start driver
+     - nfet_05v0_nvt 7/2
+     - 0.30
+     - 5.4 uA
+     - 2.3 uA (48 pF by Vin)
+   * - aux start switch to gnd
+     - nfet_05v0_nvt 8/2
+     - 0.30
+     - 6.2 uA
+     - 1.0 uA (20 pF by Vin)
+   * - aux LVT switch, pumping
+     - nfet_01v8_lvt 2/0.15
+     - 0.60
+     - 335 nA
+     - carried by the natives until v2 is up
+   * - clock-lift clamp
+     - nfet_01v8 0.42/0.15
+     - 0.72 (lifted)
+     - 68 nA
+     - 22 fF node
+   * - LC1 pull-down
+     - nfet_01v8 1/0.15
+     - 0.72 (lifted)
+     - 464 nA
+     - 11 nA (latch PMOS)
+   * - main plate pull-down
+     - nfet_01v8 5/0.15
+     - 0.85 (v2 + Vin)
+     - 45.6 uA
+     - 7.3 uA (153 pF by Vin)
+   * - main plate pull-up, direct
+     - nfet_01v8_lvt 5/0.15
+     - 0.55 (v2), plate 0.1 V short
+     - 4.5 uA
+     - 2.4 uA (last 0.1 V)
+   * - main plate pull-up, bootstrapped
+     - nfet_01v8_lvt 5/0.15
+     - 0.72
+     - 7.3 uA
+     - 2.4 uA (last 0.1 V)
+   * - main cold-start switch
+     - nfet_01v8_lvt 1.5/0.15
+     - 0.66 (0.8 vaux)
+     - 1.0 uA
+     - 0.14 uA (70 nA load and 50 pF to 0.7 V)
+
+Every native and every drive-domain device has at least twice the current its load needs. The weak link is
+the transfer window. The q windows reach the cold-start gates through the drive shifter, the clock lift and
+LC1, and at 0.30 V each stage trims them, so the LC1 keys are high for only about 0.5 us of each period.
+
+The start budget in clock cycles comes from ``benches/blocks/cold_start_probe.spice``, the cold_start deck
+with its inner nodes saved, run with ``signoff sim`` as a bench of a copy of ``signoff/boost.toml``, so on the
+extracted core (slow_cold, Vin 0.30 V, 69 kHz, 2026-12-23):
+
+=============================== ========== =========
+step                            time (us)  cycles
+=============================== ========== =========
+bias settled                    13         1
+v2 passes 1.6 Vin               215        15
+vaux passes 2.4 Vin             293        20
+vout passes 0.1 V               390        27
+vout passes 0.6 V               885        61
+vout passes 0.7 V (row)         never      \-
+1 ms row limit                  1000       69
+=============================== ========== =========
+
+The aux supplies take a fifth of the budget, and the main pump then needs about 35 cycles to bring vout to
+0.6 V before it levels off at 0.622 V. At tt the clock is three times faster (212 kHz) and vout passes 0.7 V
+at 798 us, about 170 cycles.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow
+(``make crossings``, ``benches/blocks/crossings.toml``, schematic, runs of 2026-12-23). The slow transistors
+are taken at 0 C and the fast ones at 70 C, where each is furthest from its passives. Vin is 0.40 V unless
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - crossing
+     - clock_chain
+     - lift_shift
+     - pump_core_steady
+     - start_path
+   * - ss, res high, cap low
+     - 240 kHz, margin +5.5 %
+     - lift 1.045 V
+     - 1.086 V, 87.2 %
+     - v2 0.729 V, vaux 1.106 V
+   * - ff 70 C, Vin 0.30 V
+     - 302 kHz, +6.7 %
+     - 0.790 V
+     - 0.782 V, 84.5 %
+     - no start from 40 kHz phases
+   * - ss 0 C, Vin 0.50 V
+     - 135 kHz, +5.8 %
+     - 1.231 V
+     - 1.409 V, 88.3 %
+     - v2 0.911 V, vaux 1.380 V
+   * - ss, res low, cap low
+     - 278 kHz, +5.6 %
+     - 1.045 V
+     - 1.086 V, 87.2 %
+     - v2 0.729 V, vaux 1.106 V
+   * - ff, res high, cap high
+     - 202 kHz, +5.8 %
+     - 0.991 V
+     - 1.109 V, 88.0 %
+     - no start from 40 kHz phases
+
+Every phase is present at every crossing, and the smallest decode margin is +5.5 % of the period. The lift,
+LC1 and pump_core benches hold no resistor, so res low and res high give the same figures there. The aux
+pump's block bench does not start at either ff crossing from 40 kHz bench phases, as at the locked fast_hot
+corner: the clamp of each start pull-down's gate lets it creep back toward gnd during a 10 us phase at 70 C.
+At its own clock there (about 290 kHz) it starts, and the converter's cold_start at fast_hot brings up v2 and
+vaux. The case is listed in ``signoff/pending``.
 
 Pump switches at ss 0 C
 -----------------------
@@ -321,15 +525,64 @@ it is a committed bench.
        and 17 kHz).
      - Besides the weak plate pull-downs, the t1-to-t2 switch is gated from t3, which never charges, so the
        t2 nodes stay below gnd even with ideal plate drivers.
-     - Open after three attempts: 1000 um input-domain pull-downs (v2 0.09 V); a doubled clock from p1b/p2b
-       (its clamps get only Vin, so it stayed near gnd); a rectified supply driving 80 um pull-downs plus a
-       PMOS beside the t1-to-t2 switch (v2 0.28 V at tt, 0.30 V, but vaux fell to 0.963 V and the input power
-       rose to 0.93 uW at tt, 0.40 V, so it was not adopted). The start circuits must switch themselves off
-       once v2 is up.
+     - Three attempts failed first: 1000 um input-domain pull-downs (v2 0.09 V); a doubled clock from
+       p1b/p2b (its clamps get only Vin, so it stayed near gnd); a rectified supply driving 80 um pull-downs
+       plus a PMOS beside the t1-to-t2 switch (v2 0.28 V at tt, 0.30 V, but vaux fell to 0.963 V and the
+       input power rose to 0.93 uW). The native start path (start drivers and start switches of
+       nfet_05v0_nvt, gates coupled from dp1 and dp2) starts it: v2 0.553 V and vaux 0.836 V at slow_cold,
+       Vin 0.30 V, from bench phases at 40 kHz (block start_path).
    * - p1 and p2 overlap by about 57 ns a cycle at fast_hot, Vin 0.30 V (block clock_chain).
      - osc swings only to -0.16 V there because the pull-up switch still leaks, which skews the decode.
-     - Open. w=1, l=0.5 pull-up switches halve it but cost 20 % of the clock at tt.
+     - Open with the committed ring. w=1, l=0.5 pull-up switches halve it but cost 20 % of the clock at tt.
    * - LC2 does not switch at slow_cold, Vin 0.30 V (block), and the converter does not start at slow_cold.
      - The aux pump does not start there: its input-domain pull-downs get only Vin of gate drive (47 pA/um at
        0.30 V), and the drive shifter needs about 0.5 V of v2.
-     - Open. The input-domain start needs a pull-down whose gate is pushed above gnd.
+     - The native start path (row above) brings v2 up at slow_cold. The converter there then stopped on the
+       clock's missing q2 (below).
+   * - The t1-to-t2 LVT switches of the aux pump took a quarter of its power, and v2 sat at 0.68 V at tt
+       (block aux_diag).
+     - Their gate came from h, which flips only after the plates have moved, so each edge shorted Ca2's rising
+       top plate back into Ca1's falling one.
+     - Those switches are gone and the dp-keyed natives carry the transfer; the v2 taps are keyed from dp1b
+       and dp2b. v2 0.735 V and efficiency 79.8 % at tt (steady, committed clock).
+   * - vaux was 0.98 V at fast_hot.
+     - LC1's l=0.5 LVT buffer PMOS drew 128 nA from vaux at ff 70 C.
+     - l=1 (71 nA). vaux 1.009 V, steady within 2 mV over 50 us windows.
+   * - The aux pump does not start at fast_hot, Vin 0.30 V, from 40 kHz bench phases (block start_path).
+     - At ff 70 C the clamp of a start pull-down's gate lets it creep back toward gnd during a 10 us phase,
+       to about +0.1 V, so it fights the pull-up and the plates sag.
+     - None needed at the real clock there (about 290 kHz), where the pump starts (v2 0.47 V, vaux 0.74 V).
+   * - The bias_start bench overstated the settling speed.
+     - It loaded ibias with one unit instead of the ring's 17, which hid an undershoot.
+     - The bench loads ibias like the ring does. The committed bias settles in 16 to 20 us.
+   * - The clock_chain bench showed nesting failures as small positive margins.
+     - ``compose ... values`` read "6.2e-06 -6.06e-06" as a subtraction, and q edges were searched only after
+       their p edge.
+     - Pairwise minima and a search that starts an eighth of a period before the p edge.
+   * - With v2 at 0.55 V (ss 0 C, Vin 0.30 V, 2 uA) the main pump's plates stayed 60 to 80 mV short of gnd
+       and pump_core alone gave 0.32 V extracted (0.60 V on the schematic).
+     - The direct pull-ups get only v2 above a plate that is still below gnd.
+     - A second pull-up a plate, bootstrapped on the nested dq edge from where the plate has got to. Every
+       plate comes within 2 mV of gnd. Vout stays low in that bench for another reason (next row).
+   * - In the extracted core at low vout, LC2's keys k1 and k2 never switch (block core bench at v2 0.55 V).
+     - The key buses carry about 105 fF of wiring, which LC2 cannot drive from a low vdrv.
+     - Open. The cold-start switches carry the start, so no row depends on it; it shows as a slow rise of
+       vout between 0.7 V and the point where LC2 takes over.
+   * - At tt, Vin 0.30 V, the converter stalled near 0.5 V at 1 ms (cold_start).
+     - The cold-start gates got only 0.41 V above their bodies, because their 15 fF coupling capacitors
+       shared the kick with 8 fF of extracted wiring, and the LC1 key windows are about 0.5 us long at 0.30 V.
+     - 40 fF coupling capacitors: vout passes 0.70 V at about 900 us.
+   * - The clock was 17.5 kHz at slow_cold, Vin 0.30 V, with native ring switches and 4 um MIM stage loads
+       (signoff clock).
+     - The loads were most of each stage's capacitance, and the bias is at its rail there (0.52 nA a unit).
+     - The loads went to 1.2 um (next rows).
+   * - With native ring switches the q phases started before and ended after their p phases (tt -7.6 %,
+       fast_hot -18 %), and the converter gave 0.912 V at tt.
+     - A native does not turn off at Vgs = 0, so the taps stopped 30 to 135 mV short of gnd and the decode's
+       LVT pull-downs lost their drive.
+     - Native pull-downs in the decode too (complements l=4, NORs l=2 to split the skew between the corners),
+       l=8 ring switches, four sinks a stage. Every margin is +5.4 % or more.
+   * - q2 was missing at every ss 0 C corner, and the converter did not run at slow_cold (block clock_chain,
+       steady).
+     - The w=12 nfet_01v8_lvt complement fell in several microseconds at 0.30 V, which closed q2's window.
+     - The native decode of the row above.

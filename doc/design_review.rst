@@ -1,15 +1,14 @@
 pdboost design review
 =====================
 
-The architecture (pdboost architecture) was reviewed twice against the specification alone, by working
+The architecture (pdboost architecture) was reviewed three times against the specification alone, by working
 concrete cases through it. Each finding below came with a worked failing case. The first review's findings
 (1 to 13) were fixed in revision 2 of the architecture before design work started. The second review's cases
-(R1 to R5) were found by reading revision 2, and their fixes went into the first cut of the circuits. Every
-case below held for the revision it was raised against.
+(R1 to R5) were found by reading revision 2, and their fixes went into the first cut of the circuits. The
+third review's cases (N1 to N5) were found in revision 3, which added the native start and the drawn core.
+Every case below held for the revision it was raised against.
 
-The result column says what the covering run gave. *Signoff* means ``signoff run signoff/boost.toml`` on the
-schematic; *block* means a block bench in ``benches/blocks/`` run with ``signoff sim``. Runs marked *not run*
-have not been made yet.
+The result column names the entry under Results that says what the covering run gave.
 
 First review
 ------------
@@ -158,68 +157,139 @@ Second review
      - leakage at fast_hot
      - R5
 
+Review of revision 3
+--------------------
+
+Revision 3 added the native start devices and the drawn core. It was reviewed the same way, against the
+specification, the plan and the locked limits, with failures sought at the limits, on errors and at mode
+changes. The MIM limits of N5 were read in the kit's Magic procedure and KLayout deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 14 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - result
+   * - N1
+     - Native plate drivers alone do not start the aux pump. Every aux node starts within Vin of every other,
+       so its LVT switches see 0.30 V of drive, and moving 14.4 pC in a 12.5 us half-cycle at ss 0 C needs
+       16,000 um of nfet_01v8_lvt or a pfet_01v8_lvt that leaks 12 to 23 uA at fast_hot.
+     - blocks start_low_input at slow_cold, or efficiency at fast_hot
+     - native start switches beside the aux pump's LVT switches, gated from the pump's own nodes (2 Vin on,
+       below the source off once pumping)
+     - start_path block at slow_cold, Vin 0.30 V; cold_start at every corner; steady at fast_hot
+     - N1
+   * - N2
+     - At Vin 0.30 V and ss 0 C, v2 is at most 0.59 V against a pull-up threshold of 0.58 to 0.64 V, so a
+       pull-up gated from v2 leaves its plate 50 to 100 mV short of gnd and the aux pump settles at a middle v2.
+     - blocks start_low_input at slow_cold
+     - bottom-plate pull-up gates bootstrapped with a clamp to their plate; the native start set hands over
+       as the plates reach gnd
+     - start_path block at slow_cold, Vin 0.30 V (aux plate); cold_start at slow_cold
+     - N2
+   * - N3
+     - A native is not turned off by a static gate, because vpd is the lowest node and its on/off ratio at
+       equal drive is only 34 to 40. Start drivers sized for 2.9 uA leak 145 to 170 nA when off.
+     - costs efficiency at fast_hot
+     - every native gate is coupled from a drive-domain phase with a clamp to gnd, so it sits about 2 Vin
+       below vpd when off once v2 is up
+     - steady and overhead; native off levels at ff 70 C, Vin 0.50 V in the start-path table
+     - N3
+   * - N4
+     - Native cold-start switches in the main pump leak in the dark with their gates on their bodies: about
+       6.3 nA for two branches of 1 um at L = 8 um, against 5 nA.
+     - blocks leakage
+     - no native on any path from vout; the main cold-start switches stay bootstrapped nfet_01v8_lvt keyed
+       from vaux
+     - leakage at fast_hot
+     - N4
+   * - N5
+     - A 43 um MIM unit is redrawn at 30 um by the kit's Magic procedure without an error, so a flying
+       capacitor comes out at 73 pF instead of 149 pF and LVS fails; the KLayout deck refuses plates over
+       40 um.
+     - blocks pump_core's LVS and every extracted row
+     - 30 um units in schematic and layout (83 per flying capacitor, 28 for storage); start-up benches stop
+       once vout passes their threshold, to keep CI near 30 minutes
+     - ``signoff run signoff/core.toml`` (LVS, core_vout_loaded); CI time
+     - N5
+
 Results
 -------
 
-The results below come from the schematic. *Signoff* figures are from ``signoff run signoff/boost.toml`` of
-2026-12-22; *block* figures name their bench.
+The results below come from single-bench ``signoff sim`` runs of 2026-12-23 at the locked corners. The
+converter rows simulate the extracted pump_core (``signoff/boost.toml`` lists its layout) with the schematic
+of every other block; *block* figures name their bench in ``benches/blocks/``; *core* means
+``signoff run signoff/core.toml``.
 
 F1
-   Met at tt and fast_hot (power_up 1.027 and 1.019 V, steady 1.020 and 1.009 V, *signoff*). Not met at
-   slow_cold, where the aux pump does not start (see F6). The switch table at ss 0 C is in the design notes
-   (*block*, pump_core_steady at slow_cold, Vin 0.30 V): there the main switches stay off because LC2 has
-   only 0.68 V, and the cold-start switches carry the pump.
+   Met: Vout at 2 uA is 1.003 V at tt, 1.018 V at slow_cold and 1.014 V at fast_hot (steady), and 1.016,
+   1.026 and 1.025 V at power-up.
 F2
-   Met where the converter runs: the smallest dead-time margin is 1231 ns at tt and 918 ns at fast_hot
-   (*signoff*, own row dead_time), and 460 ns at fast_hot, Vin 0.50 V (``make review``, steady at fast_hot,
-   first bias). *Block* (pump_core_steady with ideal phases) gives 322 ns at slow_cold, Vin 0.30 V, where only
-   the cold-start switches switch. The whole converter does not start at slow_cold, Vin 0.30 V, so that case
-   is open with F6.
+   Met: the smallest dead-time margin is 1347 ns at tt, 1163 ns at slow_cold and 917 ns at fast_hot (steady).
+   Every decode margin is +5.4 % of the period or more at the three corners and the five crossings (block
+   clock_chain).
 F3
-   Met: LC1 runs from vaux, and the dark leakage is 0.26 nA at fast_hot (*signoff*).
+   Met: LC1 runs from vaux, and the dark leakage is 0.25 nA at fast_hot (leakage).
 F4
-   The lifted phases reach 0.85 to 0.9 of 3 Vin (*block*, lift_shift). cold_start at slow_cold fails for
-   the reason of F6.
+   The lifted phases reach 0.85 to 0.9 of 3 Vin at every crossing (block lift_shift). The cold start at
+   Vin 0.30 V still fails at slow_cold and fast_hot, for the reason in N1.
 F5
-   Open at slow_cold: steady does not start there (F6). Overhead at tt is 0.916 uW (see F10).
+   Met at every corner: steady runs at slow_cold (vout 1.018 V, efficiency 68.3 %). Overhead at tt is 0.538 uW.
 F6
-   Open. The aux pump does not start at slow_cold at Vin 0.30 V or 0.40 V (*block*, aux_loop: vaux 0 V),
-   nor at Vin 0.30 V at any corner in the whole converter (*signoff*, cold_start). Its switches get 2 Vin on
-   and 0 V off (R3), but its input-domain plate pull-downs get only Vin, and its t1-to-t2 switch takes its
-   gate from t3, which never charges. Three start circuits were tried (design notes).
+   The aux pump now starts at Vin 0.30 V at every corner (N1). The converter's own start is open at slow_cold
+   and fast_hot (N1).
 F7
-   Met: 0.26 nA at fast_hot (*signoff*, leakage).
+   Met: 0.25 nA at fast_hot (leakage).
 F8
-   159 us at tt and 221 us at fast_hot; 0.832 V after 350 us at slow_cold (*signoff*, full_light). Open at
-   slow_cold, with F6.
+   Met: 162 us at tt, 174 us at slow_cold and 228 us at fast_hot (full_light).
 F9
-   The clock is 191 kHz at tt, 85 kHz at slow_cold and 229 kHz at fast_hot at Vin 0.40 V (*signoff*,
-   steady). With the first bias it was 586 kHz at fast_hot, because bias PMOS leakage set the current there;
-   longer bias units fixed that.
+   The clock is 156 kHz at tt, 142 kHz at slow_cold and 238 kHz at fast_hot at Vin 0.40 V in the converter
+   (steady), and 212, 71 and 291 kHz at Vin 0.30 V (clock).
 F10
-   Not met: 0.916 uW against 0.8 uW at tt (*signoff*, overhead).
+   Met: 0.538 uW at tt (overhead).
 F11
-   Open at slow_cold, with F6.
+   Met at slow_cold: efficiency 68.3 % (steady).
 F12
-   Met: 1.78 V at tt, 1.77 V at slow_cold and 1.74 V at fast_hot, Vin 0.50 V (*signoff*, stress). The
-   worst pair is always a clamp gate in a gate cell against its switch gate or body. The well junctions
-   themselves are not simulated (see the design notes), so forward bias of a well is not yet covered.
+   Met: 1.75 V at tt, 1.77 V at slow_cold and 1.69 V at fast_hot, Vin 0.50 V (stress). The well junctions
+   are still not simulated (signoff/pending, well_junctions), so forward bias of a well is not covered.
 F13
-   Met: 0.26 nA at fast_hot (*signoff*, leakage).
+   Met: 0.25 nA at fast_hot (leakage).
 R1
-   Met at fast_hot (*signoff*): after 2 ms with the clock stopped under full light the lifted phases are at
-   0.19 V, the LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 20 mV on
-   100 pF (1 nA).
+   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.16 V, the
+   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 1.7 mV (hold).
 R2
-   Met at tt and fast_hot: the gates reach about 0.97 V above their bodies at tt, and efficiency is 61.2 %
-   at tt and 48.4 % at fast_hot (*signoff*, steady). The largest stress in the cell is 1.78 V (*signoff*,
-   stress).
+   Met: efficiency is 66.3 % at tt, 68.3 % at slow_cold and 49.2 % at fast_hot (steady). The largest stress
+   is 1.77 V (stress).
 R3
-   Partly met: vaux is 1.034 V at tt but 0.855 V at fast_hot; v2 is 0.660 V at tt and 0.575 V at fast_hot
-   against 0.7 V (*signoff*, own rows aux_vaux and aux_v2). Both are listed as open.
+   Partly met: vaux is 1.058 V at tt and 1.072 V at slow_cold but 0.937 V at fast_hot; v2 is 0.695 V at tt,
+   0.706 V at slow_cold and 0.591 V at fast_hot (own rows aux_vaux and aux_v2). Both stay listed as open.
 R4
-   Not met at slow_cold: 11.5 kHz at Vin 0.30 V (*signoff*, own row clock_low_input); 120 kHz at tt and
-   293 kHz at fast_hot. Listed as open.
+   Met: 212 kHz at tt, 71 kHz at slow_cold and 291 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
 R5
-   Met: the stopped-clock state gives 0.21 nA and the dark operating point 0.26 nA at fast_hot, and the row
-   takes the larger (*signoff*, leakage).
+   Met: the stopped-clock state gives 0.19 nA and the dark operating point 0.25 nA at fast_hot, and the row
+   takes the larger (leakage).
+N1
+   The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
+   (block start_path, 40 kHz phases) and v2 0.47 V at fast_hot at its own clock. The converter passes
+   0.7 V at 798 us at tt, but stalls at 0.622 V at slow_cold and 0.649 V at fast_hot (cold_start), and the
+   mismatch row fails (see signoff/pending). Efficiency at fast_hot is 49.2 %.
+N2
+   Built in both pumps. In the main pump every plate now comes within 2 mV of gnd at v2 = 0.55 V, ss 0 C,
+   Vin 0.30 V (block core bench on the extracted layout). The aux pump's pull-ups are bootstrapped by
+   ``aux_pullup_gate``.
+N3
+   Kept for the start pull-downs (gates coupled from dp1 and dp2, clamped to gnd). Not kept for the native
+   start pull-ups, whose gate returns to the plate, so they leak at Vgs = 0 (6.2 nW each at tt). Overhead at
+   tt is 0.538 uW, within 0.8 uW.
+N4
+   Met: no native is on a path from vout; the main cold-start switches are bootstrapped nfet_01v8_lvt keyed
+   from vaux, and the dark leakage is 0.25 nA at fast_hot.
+N5
+   Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
+   (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
+   passes their threshold. The light_loaded bench is the exception to the 5-minute aim: 1.5 ms of the whole
+   converter takes 11 to 14 minutes of one core, and its limit is 30 minutes.

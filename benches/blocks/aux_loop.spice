@@ -60,7 +60,7 @@ Bv2 v2 0 I={iv2}*tanh(v(v2)/0.05)
 .tran 2n {cycles*period} 0 20n uic
 
 .control
-save v(dp1) v(dp2) v(p1) v(p1b) v(p2) v(p2b) v(v2) v(vaux) v(vpd) v(xpump.edge1) v(xpump.edge1_mid) v(xpump.edge2) v(xpump.edge2_mid) v(xpump.ga) v(xpump.ga_mid) v(xpump.gb) v(xpump.gb_mid) v(xpump.ha) v(xpump.hb) v(xpump.ja) v(xpump.jb) v(xpump.ka) v(xpump.kb) v(xpump.late1) v(xpump.late2) v(xpump.ma) v(xpump.mb) v(xpump.ndp1) v(xpump.ndp2) v(xpump.pa) v(xpump.pb) v(xpump.ta1) v(xpump.ta2) v(xpump.ta3) v(xpump.tb1) v(xpump.tb2) v(xpump.tb3) v(p1_source) v(p1b_source) v(p2_source) v(p2b_source) i(vprobe_pump) i(vprobe_shift) i(vprobe_v2) i(vp1) i(vp1b) i(vp2) i(vp2b)
+save v(dp1) v(dp2) v(p1) v(p1b) v(p2) v(p2b) v(v2) v(vaux) v(vpd) v(xpump.pa) v(xpump.pb) v(xpump.g1) v(xpump.g2) v(xpump.ha) v(xpump.hb) v(xpump.ja) v(xpump.jb) v(xpump.ka) v(xpump.kb) v(xpump.wa) v(xpump.wb) v(xpump.ta1) v(xpump.ta2) v(xpump.ta3) v(xpump.tb1) v(xpump.tb2) v(xpump.tb3) v(p1_source) v(p1b_source) v(p2_source) v(p2b_source) i(vprobe_pump) i(vprobe_shift) i(vprobe_v2) i(vp1) i(vp1b) i(vp2) i(vp2b)
 run
 meas tran vaux_v avg v(vaux) from=$&tavg to=$&tstop
 meas tran v2_v avg v(v2) from=$&tavg to=$&tstop

@@ -48,27 +48,35 @@ let mid = -vin_avg/2
 let dmid = vin_avg/2
 
 * Phases at the non-overlap outputs
+* Each q edge is searched from an eighth of a period before its p edge, so that a q edge leading
+* its p edge gives a negative margin rather than the next cycle's edge.
 meas tran tp1r when v(p1)=$&mid rise=1 td=60e-6
-meas tran tq1r when v(q1)=$&mid rise=1 td=$&tp1r
-meas tran tq1f when v(q1)=$&mid fall=1 td=$&tq1r
 meas tran tp1f when v(p1)=$&mid fall=1 td=$&tp1r
 meas tran tp2r when v(p2)=$&mid rise=1 td=$&tp1f
-meas tran tq2r when v(q2)=$&mid rise=1 td=$&tp2r
-meas tran tq2f when v(q2)=$&mid fall=1 td=$&tq2r
 meas tran tp2f when v(p2)=$&mid fall=1 td=$&tp2r
 meas tran tnext when v(p1)=$&mid rise=1 td=$&tp2f
 let period = tnext - tp1r
 let f_khz = 1e-3 / period
+let lead = period / 8
+let from_p1r = tp1r - lead
+let from_p1f = tp1f - 3 * lead
+let from_p2r = tp2r - lead
+let from_p2f = tp2f - 3 * lead
+meas tran tq1r when v(q1)=$&mid rise=1 td=$&from_p1r
+meas tran tq1f when v(q1)=$&mid fall=1 td=$&from_p1f
+meas tran tq2r when v(q2)=$&mid rise=1 td=$&from_p2r
+meas tran tq2f when v(q2)=$&mid fall=1 td=$&from_p2f
 let m1r = tq1r - tp1r
 let m1f = tp1f - tq1f
 let m2r = tq2r - tp2r
 let m2f = tp2f - tq2f
-compose margins values $&m1r $&m1f $&m2r $&m2f
-let margin = vecmin(margins)
+* Smallest values by pairs: compose reads "1e-6 -2e-6" as one difference.
+let margin_1 = (m1r + m1f - abs(m1r - m1f)) / 2
+let margin_2 = (m2r + m2f - abs(m2r - m2f)) / 2
+let margin = (margin_1 + margin_2 - abs(margin_1 - margin_2)) / 2
 let g12 = tp2r - tp1f
 let g21 = tnext - tp2f
-compose gaps values $&g12 $&g21
-let gap = vecmin(gaps)
+let gap = (g12 + g21 - abs(g12 - g21)) / 2
 let margin_ns = margin * 1e9
 let margin_pct = 100 * margin / period
 let gap_pct = 100 * gap / period
@@ -76,19 +84,24 @@ let duty_p1_pct = 100 * (tp1f - tp1r) / period
 
 * Phases at the drive shifter outputs
 meas tran tdp1r when v(dp1)=$&dmid rise=1 td=$&tp1r
-meas tran tdq1r when v(dq1)=$&dmid rise=1 td=$&tdp1r
-meas tran tdq1f when v(dq1)=$&dmid fall=1 td=$&tdq1r
 meas tran tdp1f when v(dp1)=$&dmid fall=1 td=$&tdp1r
-meas tran tdp2r when v(dp2)=$&dmid rise=1 td=$&tdp1r
-meas tran tdq2r when v(dq2)=$&dmid rise=1 td=$&tdp2r
-meas tran tdq2f when v(dq2)=$&dmid fall=1 td=$&tdq2r
+meas tran tdp2r when v(dp2)=$&dmid rise=1 td=$&tdp1f
 meas tran tdp2f when v(dp2)=$&dmid fall=1 td=$&tdp2r
+let from_dp1r = tdp1r - lead
+let from_dp1f = tdp1f - 3 * lead
+let from_dp2r = tdp2r - lead
+let from_dp2f = tdp2f - 3 * lead
+meas tran tdq1r when v(dq1)=$&dmid rise=1 td=$&from_dp1r
+meas tran tdq1f when v(dq1)=$&dmid fall=1 td=$&from_dp1f
+meas tran tdq2r when v(dq2)=$&dmid rise=1 td=$&from_dp2r
+meas tran tdq2f when v(dq2)=$&dmid fall=1 td=$&from_dp2f
 let d1r = tdq1r - tdp1r
 let d1f = tdp1f - tdq1f
 let d2r = tdq2r - tdp2r
 let d2f = tdp2f - tdq2f
-compose drive_margins values $&d1r $&d1f $&d2r $&d2f
-let drive_margin = vecmin(drive_margins)
+let drive_margin_1 = (d1r + d1f - abs(d1r - d1f)) / 2
+let drive_margin_2 = (d2r + d2f - abs(d2r - d2f)) / 2
+let drive_margin = (drive_margin_1 + drive_margin_2 - abs(drive_margin_1 - drive_margin_2)) / 2
 let drive_margin_ns = drive_margin * 1e9
 let dhigh = 0.3 - vin_avg
 meas tran tdp1_off when v(dp1)=$&dhigh fall=1 td=$&tdp1r
@@ -97,8 +110,8 @@ meas tran tdp2_off when v(dp2)=$&dhigh fall=1 td=$&tdp2_on
 meas tran tdp1_on when v(dp1)=$&dhigh rise=1 td=$&tdp2_on
 let dg12 = tdp2_on - tdp1_off
 let dg21 = tdp1_on - tdp2_off
-compose drive_gaps values $&dg12 $&dg21
-let drive_gap_pct = 100 * vecmin(drive_gaps) / period
+let drive_gap = (dg12 + dg21 - abs(dg12 - dg21)) / 2
+let drive_gap_pct = 100 * drive_gap / period
 let drive_margin_pct = 100 * drive_margin / period
 let shift_rise_ns = (tdp1r - tp1r) * 1e9
 let shift_fall_ns = (tdp1f - tp1f) * 1e9

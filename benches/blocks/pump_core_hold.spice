@@ -14,6 +14,11 @@ Rlq1b lq1b 0 1k
 Rlq2 lq2 0 1k
 Vlq2b lq2bs 0 pwl(0 1.0 2u 1.0 12u 0)
 Rlq2b lq2bs lq2b 1k
+* dq phases held as en low leaves them: dq1 high, dq2 low
+Rdq1 v2 dq1 1k
+Rdq1b vpd dq1b 1k
+Rdq2 vpd dq2 1k
+Rdq2b v2 dq2b 1k
 Rc1 vaux c1 1k
 Rc1b vaux c1b 1k
 Rc2 vaux c2 1k
@@ -22,7 +27,7 @@ Rc2b vaux c2b 1k
 * vout held at 1.0 V
 Vhold vhold 0 1.0
 Vprobe vhold vout 0
-Xdut vpd 0 vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b pump_core
+Xdut vpd 0 vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b dq1 dq1b dq2 dq2b pump_core
 Vdrv vout vdrv 0
 
 * start from the state that en low leaves behind (p1 held), so the flying capacitors do not have to

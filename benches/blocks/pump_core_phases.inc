@@ -19,6 +19,16 @@ Vdp2 v2 dp2s pulse({3*vin} 0 {period/2} {edge} {edge} {width} {period})
 Rdp1 dp1s dp1 1k
 Rdp2 dp2s dp2 1k
 
+* drive-domain transfer phases, vpd..v2, hung from v2 and vpd
+Vdq1 v2 dq1s pulse({3*vin} 0 {nest} {edge} {edge} {qwidth} {period})
+Vdq1b dq1bs vpd pulse({3*vin} 0 {nest} {edge} {edge} {qwidth} {period})
+Vdq2 v2 dq2s pulse({3*vin} 0 {period/2+nest} {edge} {edge} {qwidth} {period})
+Vdq2b dq2bs vpd pulse({3*vin} 0 {period/2+nest} {edge} {edge} {qwidth} {period})
+Rdq1 dq1s dq1 1k
+Rdq1b dq1bs dq1b 1k
+Rdq2 dq2s dq2 1k
+Rdq2b dq2bs dq2b 1k
+
 * lifted transfer phases, gnd..0.85 x 3 Vin
 Vlq1 lq1s 0 pulse(0 {lift} {nest} {edge} {edge} {qwidth} {period})
 Vlq1b lq1bs 0 pulse({lift} 0 {nest} {edge} {edge} {qwidth} {period})
@@ -40,7 +50,7 @@ Rc2 c2s c2 1k
 Rc2b c2bs c2b 1k
 
 * core, LC2 fed from vout through a probe
-Xdut vpd 0 vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b pump_core
+Xdut vpd 0 vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b dq1 dq1b dq2 dq2b pump_core
 Vdrv vout vdrv 0
 
 * gnd reference for gate measurements

@@ -8,7 +8,9 @@ Its main figure is end-to-end efficiency at microwatt load, with its own clock a
 
 Every switch on the output path is an nfet_01v8 in an isolated p-well whose gate is boosted about 0.8 Vout above
 its own body by a keyed capacitor, with a clamp that holds the gate on the body through both plate edges. The
-clock runs from a resistor-defined bias, and no device sees more than 1.95 V at Vin 0.50 V.
+clock runs from a resistor-defined bias, and no device sees more than 1.95 V at Vin 0.50 V. The cold start runs
+on the kit's native nfet_05v0_nvt wherever a gate has only Vin of drive before the aux pump's v2 exists: in the
+ring, the phase decode, the drive shifter and the aux pump. No native sits on a path from vout.
 
 ```
  vpd ─┬─> bias_current ─> ring_oscillator ─> nonoverlap ──p, q──> drive_shifter (vpd..v2)
@@ -20,8 +22,8 @@ clock runs from a resistor-defined bias, and no device sees more than 1.95 V at 
       │                                  v2 to drive_shifter         │     level_shifter (LC1, vaux) ─c─┐
       │                                                              v                                  v
       └──────────────────────────────────────────────────────> pump_core ───────────────────────────> vout
-                                                  plate drivers, boosted switches, cold-start switches,
-                                                  LC2 on vdrv (joined to vout), 50 pF storage
+                                                  plate drivers (dp, dq), boosted switches, cold-start
+                                                  switches, LC2 on vdrv (joined to vout), 50 pF storage
 ```
 
 | pin | direction | level | function |
@@ -33,43 +35,54 @@ clock runs from a resistor-defined bias, and no device sees more than 1.95 V at 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), in the
-run of `signoff run signoff/boost.toml` of 2026-12-22 at the locked corners. The core is not drawn yet, so no
-figure is extracted. A dash means that the row is not judged at that corner; "no start" means that Vout never
-left 0 V.
+Every converter figure below comes from `signoff sim signoff/boost.toml BENCH --corner CORNER` runs of
+2026-12-23, one bench at one corner, which simulate the extracted pump_core (Magic, wiring capacitance) with the
+schematics of the other blocks (transistors with junction areas). The core row comes from `signoff sim signoff/core.toml core` runs of the same day, on the extracted
+core alone; `signoff run signoff/core.toml` passed DRC, LVS and the planted layout fault. A dash means that the
+row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 159 us | 0.832 V at 350 us | 221 us | no |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | no start | no start | no start | no |
-| bias settling at Vin 0.30 V | at most 100 us | 14.9 us | 13.4 us | 5.7 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.027 V | no start | 1.019 V | tt only |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.020 V | no start | 1.009 V | no |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 61.2 % | no start | 48.4 % | no |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.916 uW | - | - | no |
-| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.26 nA | yes |
-| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.78 V | 1.77 V | 1.74 V | yes |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 162 us | 174 us | 228 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 798 us | 0.622 V at 1 ms | 0.649 V at 1 ms | tt only |
+| the same over 10 mismatch samples, tt | at most 1000 us | 2 of 10 | - | - | no |
+| bias settling at Vin 0.30 V | at most 100 us | 74.3 us | 12.6 us | 30.8 us | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.016 V | 1.026 V | 1.025 V | yes |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.003 V | 1.018 V | 1.014 V | yes |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.3 % | 68.3 % | 49.2 % | yes |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.538 uW | - | - | yes |
+| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.25 nA | yes |
+| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.75 V | 1.77 V | 1.69 V | yes |
 | model against transistors | at most 30 mV | not built | | | no |
-| clock at Vin 0.30 V (own row) | at least 40 kHz | 120 kHz | 11.5 kHz | 293 kHz | no |
-| clock at Vin 0.40 V (printed) | | 191 kHz | 85 kHz | 229 kHz | |
-| vaux and v2 at 2 uA (own rows) | at least 1.0 and 0.7 V | 1.034 and 0.660 V | no start | 0.855 and 0.575 V | no |
-| dead-time margin at 2 uA (own row) | at least 10 ns | 1231 ns | no start | 918 ns | no |
-| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 20 mV | yes |
-| stretch: efficiency at 2 uA, tt | at least 60 % | 61.2 % | - | - | yes |
+| pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.069 V | 1.086 V | yes |
+| clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
+| clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
+| vaux at 2 uA (own row) | at least 1.0 V | 1.058 V | 1.072 V | 0.937 V | no |
+| v2 at 2 uA (own row) | at least 0.7 V | 0.695 V | 0.706 V | 0.591 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 1347 ns | 1163 ns | 917 ns | yes |
+| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.882 V | 0.852 V | no figure (time-out) | no |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 1.7 mV | yes |
+| stretch: efficiency at 2 uA, tt | at least 60 % | 66.3 % | - | - | yes |
 
-The rows that are not met are listed in `signoff/pending` with their best figure, and doc/design_notes.rst
-explains each miss.
+The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
+doc/design_notes.rst explains each miss. The benches aim at 5 minutes of one core, and the start-up benches stop
+once vout passes their threshold. Two run longer: light_loaded simulates 1.5 ms of the whole converter (11 to
+14 minutes of one core, more than 20 on a machine loaded with other runs, so its limit is 30 minutes), and a
+cold_start run that never passes 0.7 V simulates its whole 1 ms.
 
 ## Use
 
 On a fresh machine with ngspice, the kit under `$PDK_ROOT` and `signoff` installed:
 
     make sim     # the converter at the typical corner: Vout, efficiency and clock at 2 uA
-    make test    # what CI runs: unit tests of the measurements, then signoff on every configuration
+    make layout  # the drawn core, build/layout/pump_core.gds, from layout/pump_core.tcl
+    make test    # what CI runs: unit tests, the layout, then signoff on every configuration
 
 `signoff` is the sign-off command that this project needs, and it is not part of the repository. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list. The measurement code needs Python 3 with numpy and pytest (`requirements.txt`).
+pending list. The measurement code needs Python 3 with numpy and pytest (`requirements.txt`), and the layout
+needs Magic and KLayout with the kit's set-up under `$PDK_ROOT`. `make crossings` runs the blocks' shortest
+benches at the crossings of the specification's ranges, outside CI.
 
 ## Layout of the repository
 
@@ -78,5 +91,6 @@ pending list. The measurement code needs Python 3 with numpy and pytest (`requir
 | cells/ | one subcircuit a file, and the top cell pdboost.spice |
 | benches/ | ngspice decks of the signoff rows, the photodiode model, and block benches in benches/blocks/ |
 | measure/ | Python measurements that the benches call, tested in tests/ |
-| signoff/ | boost.toml, the copied limits and the pending list |
+| layout/ | the Magic script of the drawn core, and the script of its plot |
+| signoff/ | boost.toml (the converter), core.toml (the drawn core), the copied limits and the pending list |
 | doc/ | design notes and the design review |
