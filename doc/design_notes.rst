@@ -1,12 +1,12 @@
 pdboost design notes
 ====================
 
-These notes explain the first cut of the converter to a new colleague: how each block works, what the
-transistors give against the budgets of the architecture, and every failure we met on the way with its cause
-and fix.
-Unless a line says otherwise, a figure comes from the schematic (transistors with junction areas and estimated
-wire loads). Figures marked *signoff* come from ``signoff run signoff/boost.toml``; figures marked *block*
-come from the block benches in ``benches/blocks/`` run with ``signoff sim`` at the corner named.
+These notes explain the converter to a new colleague: how each block works, what the transistors give
+against the budgets of the architecture, and every failure we met on the way with its cause and fix.
+Converter figures come from ``signoff sim signoff/boost.toml`` runs, which simulate the extracted pump_core
+with the schematics of the other blocks (transistors with junction areas). Figures marked *block* come from
+the block benches in ``benches/blocks/`` run with ``signoff sim`` at the corner named, on the schematics.
+Figures in the failure rows belong to the circuit of their time, which the row describes.
 
 Domains and phases
 ------------------
@@ -255,6 +255,10 @@ extracted core loses about 20 mV against its schematic. Where a figure misses, t
   natives at Vgs = 0 load v2 with 360 to 390 nA at 70 C, and the dq-keyed plate pull-ups and the 40 fF
   cold-start coupling added about 40 nA of gate charge on v2 and vaux. Before those two changes vaux was
   1.009 V at fast_hot.
+- **The lowest ten-cycle Vout under full light and 2 uA is 0.882, 0.852 and 0.415 V.** The drive domain no
+  longer collapses: at tt vout settles at 1.16 V from 450 us to 1.5 ms. The lowest mean is the end of the
+  start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at about 330 us at tt. At
+  fast_hot the photodiode gives only about 0.37 V at 70 C.
 
 Start path at ss 0 C
 --------------------
@@ -418,7 +422,7 @@ vaux. The case is listed in ``signoff/pending``.
 Pump switches at ss 0 C
 -----------------------
 
-*Block* run (``benches/blocks/pump_core_steady.spice`` at slow_cold, Vin 0.30 V, 2 uA, ideal phases), late in
+*Block* run of the first cut (``benches/blocks/pump_core_steady.spice`` at slow_cold, Vin 0.30 V, 2 uA, ideal phases), late in
 each on phase:
 
 ====================== ============== ======================= ======== ========

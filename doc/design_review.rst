@@ -276,7 +276,7 @@ N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
    (block start_path, 40 kHz phases) and v2 0.47 V at fast_hot at its own clock. The converter passes
    0.7 V at 798 us at tt, but stalls at 0.622 V at slow_cold and 0.649 V at fast_hot (cold_start), and the
-   mismatch row fails (see signoff/pending). Efficiency at fast_hot is 49.2 %.
+   mismatch row fails with 2 of 10 samples (see signoff/pending). Efficiency at fast_hot is 49.2 %.
 N2
    Built in both pumps. In the main pump every plate now comes within 2 mV of gnd at v2 = 0.55 V, ss 0 C,
    Vin 0.30 V (block core bench on the extracted layout). The aux pump's pull-ups are bootstrapped by
@@ -292,4 +292,5 @@ N5
    Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
    passes their threshold. The light_loaded bench is the exception to the 5-minute aim: 1.5 ms of the whole
-   converter takes 11 to 14 minutes of one core, and its limit is 30 minutes.
+   converter takes 11 to 14 minutes of one core, and its limit is 30 minutes. CI took 39 minutes on 8 cores,
+   over the 30 minutes aimed at.

@@ -36,7 +36,8 @@ ring, the phase decode, the drive shifter and the aux pump. No native sits on a 
 ## Results
 
 Every converter figure below comes from `signoff sim signoff/boost.toml BENCH --corner CORNER` runs of
-2026-12-23, one bench at one corner, which simulate the extracted pump_core (Magic, wiring capacitance) with the
+2026-12-23, one bench at one corner, and the CI run of `signoff run signoff/boost.toml` on the same circuit
+gave the same figures. They simulate the extracted pump_core (Magic, wiring capacitance) with the
 schematics of the other blocks (transistors with junction areas). The core row comes from `signoff sim signoff/core.toml core` runs of the same day, on the extracted
 core alone; `signoff run signoff/core.toml` passed DRC, LVS and the planted layout fault. A dash means that the
 row is not judged at that corner.
@@ -60,7 +61,7 @@ row is not judged at that corner.
 | vaux at 2 uA (own row) | at least 1.0 V | 1.058 V | 1.072 V | 0.937 V | no |
 | v2 at 2 uA (own row) | at least 0.7 V | 0.695 V | 0.706 V | 0.591 V | no |
 | dead-time margin at 2 uA (own row) | at least 10 ns | 1347 ns | 1163 ns | 917 ns | yes |
-| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.882 V | 0.852 V | no figure (time-out) | no |
+| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.882 V | 0.852 V | 0.415 V | no |
 | clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 1.7 mV | yes |
 | stretch: efficiency at 2 uA, tt | at least 60 % | 66.3 % | - | - | yes |
 
@@ -68,7 +69,8 @@ The rows that are not met are listed in `signoff/pending` with their best figure
 doc/design_notes.rst explains each miss. The benches aim at 5 minutes of one core, and the start-up benches stop
 once vout passes their threshold. Two run longer: light_loaded simulates 1.5 ms of the whole converter (11 to
 14 minutes of one core, more than 20 on a machine loaded with other runs, so its limit is 30 minutes), and a
-cold_start run that never passes 0.7 V simulates its whole 1 ms.
+cold_start run that never passes 0.7 V simulates its whole 1 ms. A clean-clone `.ci/run` took 39 minutes on
+8 cores (209 core-minutes), over the 30 minutes aimed at, mostly because of those two.
 
 ## Use
 
