@@ -5,7 +5,7 @@ CONFIG := signoff/boost.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim test unit signoff lock review layout plot clean
+.PHONY: sim test unit signoff lock review layout plot model clean
 
 # converter at one corner: Vout, efficiency and clock at 2 uA
 sim:
@@ -52,6 +52,19 @@ crossings:
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim benches/blocks/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench/$$corner; \
 	done; done
+
+# behavioural model at each corner, outside CI: parameters and cold start from block runs at Vin 0.40 and
+# 0.30 V, then the curves and tables of the datasheet
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_RUN = build/model/$(1)_$(2)/spec/model_start/$(1)_vdd_$(2)/model_parameters.json
+
+model: layout
+	for corner in $(MODEL_CORNERS); do for vin in 0.4 0.3; do \
+		$(SIGNOFF) sim benches/model/start.toml model_start --corner $$corner --at vdd=$$vin \
+			--out build/model/$${corner}_$$vin > build/model_$${corner}_$$vin.log 2>&1 & \
+	done; done; wait
+	cat build/model_*.log
+	$(PYTHON) -m model.curves doc $(foreach corner,$(MODEL_CORNERS),$(corner)=$(call MODEL_RUN,$(corner),0.4))
 
 clean:
 	rm -rf build

@@ -114,3 +114,37 @@ def dead_time_margin(time, drive, plate, off_level, start, end, share=0.25):
     if not margins:
         raise MeasureError("no plate edge follows a falling gate")
     return float(min(margins))
+
+
+def phase_timing(time, reference, signal, count, lead=0.02):
+    """Rise and fall of signal after each rising edge of reference, as shares of reference's period.
+
+    Both are averaged over the last count whole cycles of reference, and edges are taken at half of each
+    waveform's swing over those cycles. A rise up to lead of a period ahead of its reference edge belongs
+    to that cycle (a negative share), so that a phase that rises with the reference is not lost to jitter.
+    The fall is the first one after the rise, so it can lie beyond 1 for a phase that spans the reference
+    edge.
+    """
+    time, reference = _checked(time, reference)
+    _, signal = _checked(time, signal)
+    start, end = last_cycles(time, reference, count)
+    period = (end - start) / count
+    inside = (time >= start - period) & (time <= end + period)
+    edges = crossings(time, reference, 0.5 * (reference[inside].min() + reference[inside].max()), 1)
+    edges = edges[(edges >= start - 0.5 * period) & (edges <= end - 0.5 * period)]
+    low, high = signal[inside].min(), signal[inside].max()
+    if not high > low:
+        raise MeasureError("the phase does not move")
+    rises = crossings(time, signal, 0.5 * (low + high), 1)
+    falls = crossings(time, signal, 0.5 * (low + high), -1)
+    rise_shares, fall_shares = [], []
+    for edge in edges:
+        rise = rises[(rises >= edge - lead * period) & (rises < edge + (1 - lead) * period)]
+        if len(rise) == 0:
+            raise MeasureError(f"no rising phase edge in the cycle from {edge:g} s")
+        fall = falls[falls > rise[0]]
+        if len(fall) == 0:
+            raise MeasureError(f"no falling phase edge after {rise[0]:g} s")
+        rise_shares.append((rise[0] - edge) / period)
+        fall_shares.append((fall[0] - edge) / period)
+    return float(numpy.mean(rise_shares)), float(numpy.mean(fall_shares))

@@ -1,0 +1,161 @@
+import numpy
+import pytest
+
+from measure import MeasureError, cycles, model_bench
+from model import converter
+
+
+def square(time, period, rise, fall, low=0.0, high=1.0):
+    """A phase high from rise to fall (shares of the period) in every period."""
+    share = numpy.mod(time / period, 1.0)
+    return numpy.where((share >= rise) & (share < fall), high, low)
+
+
+TIME = numpy.linspace(0, 40e-6, 40001)
+PERIOD = 4e-6
+
+
+# phase timing
+
+def test_phase_timing_known_edges():
+    reference = square(TIME, PERIOD, 0.0, 0.4)
+    rise, fall = cycles.phase_timing(TIME, reference, square(TIME, PERIOD, 0.15, 0.3), 5)
+    assert rise == pytest.approx(0.15, abs=2e-3)
+    assert fall == pytest.approx(0.30, abs=2e-3)
+
+
+def test_phase_timing_of_an_inverted_phase_differs():
+    reference = square(TIME, PERIOD, 0.0, 0.4) * (TIME < 35e-6)
+    rise, fall = cycles.phase_timing(TIME, reference, 1.0 - square(TIME, PERIOD, 0.15, 0.3), 5)
+    assert rise == pytest.approx(0.30, abs=2e-3)
+    assert fall == pytest.approx(1.15, abs=2e-3)
+
+
+def test_phase_timing_keeps_a_phase_just_ahead_of_its_reference():
+    reference = square(TIME, PERIOD, 0.0, 0.4)
+    rise, fall = cycles.phase_timing(TIME, reference, 1.0 - square(TIME, PERIOD, 0.39, 0.99), 5)
+    assert rise == pytest.approx(-0.01, abs=2e-3)
+    assert fall == pytest.approx(0.39, abs=2e-3)
+
+
+def test_phase_timing_of_a_flat_phase_fails():
+    reference = square(TIME, PERIOD, 0.0, 0.4)
+    with pytest.raises(MeasureError):
+        cycles.phase_timing(TIME, reference, numpy.zeros_like(TIME), 5)
+
+
+# ladder fit
+
+def core_vectors(share, resistance, gate, load, vin=0.39, extra=0.5e-6):
+    """A core run that holds the ladder law, with LC2 drawing gate and the input 3 (I + Igate) + extra."""
+    time = numpy.linspace(0, 40e-6, 401)
+    vout = converter.STAGES * (vin * share - resistance * (load + gate))
+    return {"time": time, "v(vout)": numpy.full_like(time, vout), "v(vpd)": numpy.full_like(time, -vin),
+            "i(vdrv)": numpy.full_like(time, gate),
+            "i(vin)": numpy.full_like(time, converter.STAGES * (load + gate) + extra)}
+
+
+WINDOW = (10e-6, 40e-6)
+
+
+def test_core_fit_recovers_the_ladder():
+    vectors = core_vectors(0.98, 30e3, 0.1e-6, 2e-6)
+    fit = model_bench.core_fit(vectors, WINDOW, 2e-6, 150e3, 300e-12, 1 / 0.98 - 1)
+    assert fit["req_ohm"] == pytest.approx(30e3)
+    # Rsw = Req - 1 / (f Cfly), the plate term is 0.5 uA / (f Vin), sum(C) = Igate / (f Vout)
+    assert fit["switch_ohm"] == pytest.approx(30e3 - 1 / (150e3 * 300e-12))
+    assert fit["plate_f"] == pytest.approx(0.5e-6 / (150e3 * 0.39))
+    assert fit["gate_f"] == pytest.approx(0.1e-6 / (150e3 * fit["vout"]))
+
+
+def test_core_fit_takes_the_shared_input():
+    vectors = core_vectors(0.98, 30e3, 0.1e-6, 2e-6)
+    plain = model_bench.core_fit(vectors, WINDOW, 2e-6, 150e3, 300e-12, 0.0)
+    # with k = 1 the same Vout needs 3 x 0.39 x 0.02 / (3 x 2.1 uA) more Req
+    assert plain["req_ohm"] - 30e3 == pytest.approx(0.39 * 0.02 / 2.1e-6)
+
+
+def test_core_fit_below_the_charge_term_fails():
+    vectors = core_vectors(0.98, 20e3, 0.1e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        model_bench.core_fit(vectors, WINDOW, 2e-6, 150e3, 300e-12, 1 / 0.98 - 1)
+
+
+def test_core_fit_drawing_less_than_three_times_fails():
+    vectors = core_vectors(0.98, 30e3, 0.1e-6, 2e-6, extra=-1e-6)
+    with pytest.raises(MeasureError):
+        model_bench.core_fit(vectors, WINDOW, 2e-6, 150e3, 300e-12, 1 / 0.98 - 1)
+
+
+def test_core_fit_without_lc2_current_fails():
+    vectors = core_vectors(0.98, 30e3, 0.1e-6, 2e-6)
+    del vectors["i(vdrv)"]
+    with pytest.raises(MeasureError):
+        model_bench.core_fit(vectors, WINDOW, 2e-6, 150e3, 300e-12, 0.0)
+
+
+# unit capacitance and error
+
+def test_unit_capacitance_from_its_charging_slope():
+    time = numpy.linspace(0, 100e-6, 101)
+    assert model_bench.unit_capacitance({"time": time, "v(unit)": time * 1e-9 / 1.9e-12}) == pytest.approx(1.9e-12)
+
+
+def test_unit_that_does_not_charge_fails():
+    time = numpy.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasureError):
+        model_bench.unit_capacitance({"time": time, "v(unit)": numpy.zeros_like(time)})
+
+
+def test_error_is_the_same_in_both_orders():
+    assert model_bench.vout_error_mv(1.030, 1.003) == pytest.approx(27.0)
+    assert model_bench.vout_error_mv(1.003, 1.030) == pytest.approx(27.0)
+
+
+# netlist and deck text
+
+def core_text(units=2, wire="", other=""):
+    lines = [".subckt pump_core vpd gnd vout " + " ".join(PLATES)]
+    for top in PLATES[::2]:
+        bottom = "b" + top[1:]
+        lines += [f"X{top}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 l=30 w=30" for index in range(units)]
+    lines += [wire, ".ends", ".subckt other ta1 ba1", other, ".ends", ""]
+    return "\n".join(lines)
+
+
+PLATES = [f"{side}{branch}{stage}" for branch in "ab" for stage in "123" for side in "tb"]
+
+
+def test_core_capacitance_counts_units_and_wire():
+    flying, share = model_bench.core_capacitance(core_text(), 1e-12)
+    assert flying == pytest.approx(4e-12)
+    assert share == 0.0
+
+
+def test_core_capacitance_splits_wire_by_its_other_end():
+    # 0.6 pF from ta1 to gnd is Cp; 0.6 pF from ta1 to ba1 adds to Cfly; neither counts in another cell
+    text = core_text(wire="Cw0 ta1 gnd 0.6p\nCw1 ba1 ta1 600f",
+                     other="X0 ta1 ba1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nCw2 ta1 gnd 1p")
+    flying, share = model_bench.core_capacitance(text, 1e-12)
+    assert flying == pytest.approx(2 * (5 * 2e-12 + 2.6e-12) / 6)
+    assert share == pytest.approx(0.6 / 2.6 / 6)
+
+
+def test_core_capacitance_with_an_empty_stage_fails():
+    text = core_text().replace(" ta3 ba3 sky130_fd_pr__cap_mim_m3_1", " ta3 gnd sky130_fd_pr__cap_mim_m3_1")
+    with pytest.raises(MeasureError):
+        model_bench.core_capacitance(text, 1e-12)
+
+
+def test_core_capacitance_with_a_garbled_value_fails():
+    with pytest.raises(MeasureError):
+        model_bench.core_capacitance(core_text(wire="Cw0 ta1 gnd six"), 1e-12)
+
+
+def test_deck_writes_out_vdd_in_expressions_only(tmp_path):
+    path = tmp_path / "deck.spice"
+    path.write_text("title\nvsource source 0 {-vdd}\n* vdd stays in comments\n.end\n")
+    text = model_bench._deck(path, "header.spice", "cells.spice", vdd=0.3)
+    assert "{-0.3}" in text
+    assert "* vdd stays in comments" in text
+    assert text.splitlines()[1] == ".include header.spice"
