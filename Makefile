@@ -5,7 +5,7 @@ CONFIG := signoff/boost.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: sim test unit signoff lock review layout plot model clean
+.PHONY: sim test unit signoff lock review layout plot model datasheet clean
 
 # converter at one corner: Vout, efficiency and clock at 2 uA
 sim:
@@ -53,18 +53,28 @@ crossings:
 		$(SIGNOFF) sim benches/blocks/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench/$$corner; \
 	done; done
 
-# behavioural model at each corner, outside CI: parameters and cold start from block runs at Vin 0.40 and
-# 0.30 V, then the curves and tables of the datasheet
+# behavioural model parameters at each corner, outside CI: block runs at Vin 0.40 and 0.30 V
 MODEL_CORNERS := tt slow_cold fast_hot
-MODEL_RUN = build/model/$(1)_$(2)/spec/model_start/$(1)_vdd_$(2)/model_parameters.json
 
 model: layout
 	for corner in $(MODEL_CORNERS); do for vin in 0.4 0.3; do \
-		$(SIGNOFF) sim benches/model/start.toml model_start --corner $$corner --at vdd=$$vin \
+		$(SIGNOFF) sim benches/model/model.toml model_start --corner $$corner --at vdd=$$vin \
 			--out build/model/$${corner}_$$vin > build/model_$${corner}_$$vin.log 2>&1 & \
 	done; done; wait
 	cat build/model_*.log
-	$(PYTHON) -m model.curves doc $(foreach corner,$(MODEL_CORNERS),$(corner)=$(call MODEL_RUN,$(corner),0.4))
+
+# datasheet curves and tables, outside CI: transistor runs at tt beside the model's curves
+LIGHT_POINTS := 0.6_0.25u 0.6_0.5u 1.22_1u 1.22_2u 2.43_2u 2.43_4u
+
+datasheet: model plot
+	$(SIGNOFF) sim $(CONFIG) steady full_light --corner tt --out build/datasheet/boost > build/datasheet_boost.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) cold_start --corner tt --at vdd=0.30 --samples 0 --out build/datasheet/cold > build/datasheet_cold.log 2>&1 & \
+	for point in $(LIGHT_POINTS); do \
+		$(SIGNOFF) sim benches/model/model.toml light --corner tt --at irradiance=$${point%_*} --at load=$${point#*_} \
+			--out build/datasheet/light_$$point > build/datasheet_light_$$point.log 2>&1 & \
+	done; wait
+	cat build/datasheet_*.log
+	$(PYTHON) -m model.datasheet build doc
 
 clean:
 	rm -rf build

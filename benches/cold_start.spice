@@ -12,11 +12,11 @@ rload vout 0 10meg
 cload vout 0 50p
 
 .control
-save vout
+save vout vpd vpin#branch
 * the rows need only the crossings, so the run ends there
 stop when v(vout) > 0.71
 tran 50n 1m uic
 set filetype=binary
-write cold_start.raw vout
+write cold_start.raw vout vpd vpin#branch
 .endc
 .end

@@ -11,11 +11,11 @@ rload vout 0 1meg
 cload vout 0 50p
 
 .control
-save vout
+save vout vpd vpin#branch
 * the row needs only the crossing, so the run ends there
 stop when v(vout) > 0.91
 tran 50n 350u uic
 set filetype=binary
-write full_light.raw vout
+write full_light.raw vout vpd vpin#branch
 .endc
 .end

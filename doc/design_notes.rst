@@ -440,6 +440,167 @@ below their 1.0 V threshold. The pump then runs on the cold-start switches alone
 main switches would get only about 0.55 V of drive at this vout. Every body sits on its switch's lower node,
 so Vsb is zero by construction.
 
+Behavioural model
+-----------------
+
+``model/converter.py`` gives the converter's steady output, input current and efficiency, the photodiode's
+operating point and the cold start, from nine figures of one corner. The steady output is
+
+    Vout = 3 (Vin k - Req (Iout + Igate)),    k = Cfly / (Cfly + Cp),    Req = Rsw + 1 / (f Cfly)
+
+where Igate = n (1/2) f sum(C) Vout is what LC2 draws from vout to boost the gates (n = 2 edges a cycle).
+The input current is three times what the ladder delivers, plus f Cplate Vin for the bottom plates and the
+overhead of the clock, the aux pump and the shifters, which scales with f Vin because it is switched charge.
+The clock follows Vin as a power law through the corner's two clock runs. Each term is a named function,
+and ``tests/test_model.py`` checks the known answers: ideal switches give 3 Vin k, and doubling f halves the
+1 / (f Cfly) term.
+
+The model bench (``measure/model_bench.py``, bench ``model`` of ``signoff/boost.toml``) takes the figures
+from block runs at the bench's corner, each on the same netlists as the converter's rows (the extracted
+pump_core, the schematics of the other blocks):
+
+- the clock alone (``benches/clock.spice``) at the bench's input, which sets the length of the next run,
+  and at the other input (0.30 V), for the clock's exponent;
+- every block but pump_core at 2 uA, loaded with pump_core's extracted port wiring and gates
+  (``benches/model/drive.spice``): the clock, each phase's timing as a share of the period, v2, vaux, the
+  lifted level, the overhead current, and the time at which vaux passes 0.9 of its final level, which is
+  when the model's pump starts;
+- pump_core alone at 2 uA, driven by bench phases at exactly that timing and those levels
+  (``benches/model/core.spice``): Req from the output, Cplate from the input current beyond three times the
+  output, sum(C) from LC2's current, and the capacitance of one MIM unit from a lone unit charged by 1 nA;
+- Cfly and Cp read from the extracted netlist: the units and the wiring between each top and bottom plate
+  make Cfly, every other capacitor on a top plate makes Cp. The switches' junctions are not counted.
+
+Rsw is then Req less 1 / (f Cfly). The bench finally runs the converter's own steady deck and prints
+``model.vout_error_mv``, the distance between the model's Vout at Vin 0.40 V through 1 kOhm and 2 uA and the
+transistors'. The parameters below come from ``make model`` runs of 2026-12-23 (block runs at Vin 0.40 V);
+the CI runs of the same day give the same block figures.
+
+================================== ============ ============ ============
+parameter                          tt           slow_cold    fast_hot
+================================== ============ ============ ============
+clock at 0.40 V (kHz)              152.1        142.3        231.3
+clock exponent                     -1.17        2.43         -0.82
+Cfly, both branches (pF)           303.7        340.6        268.9
+k = Cfly / (Cfly + Cp)             0.9991       0.9992       0.9990
+Req at 2 uA (kOhm)                 28.3         26.3         24.5
+Rsw (kOhm)                         6.63         5.62         8.46
+sum(C) of LC2's gates (pF)         0.714        0.747        0.703
+Cplate (pF)                        9.35         9.47         9.17
+overhead at 0.40 V (uA)            1.02         0.94         3.38
+cold-start switches' Rsw (kOhm)    6.26         6.19         13.5
+pump start delay (us)              50.4         110.0        33.1
+================================== ============ ============ ============
+
+The clock speeds up at the lower input at tt and fast_hot (212 and 291 kHz at 0.30 V), because the bias
+holds the ring's stage current and a smaller swing is charged sooner. At slow_cold the bias sits at its rail
+and the current falls with Vin. k is 0.999 because Magic extracts little wiring capacitance from a top plate
+to anything but its own bottom plate; the switches' junctions, which would add to Cp, are not counted. The
+bottom plates' swing is in Cplate. The model's overhead at tt (0.41 uW) is less than the overhead row's
+0.538 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
+
+At Vin 0.40 V and 2 uA the model agrees with the transistors within the specification's 30 mV at every
+corner (model bench in ``signoff run signoff/boost.toml`` of 2026-12-23). The efficiency is within 2 points.
+
+================================ ============ ============ ============
+figure                           tt           slow_cold    fast_hot
+================================ ============ ============ ============
+Vout, model (V)                  0.999        1.005        1.009
+Vout, transistors (V)            1.003        1.018        1.014
+model.vout_error_mv              4.4          13           5.3
+efficiency, model (%)            64.3         66.5         48.4
+efficiency, transistors (%)      66.3         68.3         49.2
+pump_core alone, model timing    0.999        1.013        1.017
+================================ ============ ============ ============
+
+The last row is pump_core alone under bench phases at the drive side's own timing, from which Req is
+fitted, and it lies within 5 mV of the converter. The row core_vout_loaded of ``signoff/core.toml`` reads
+57 to 69 mV higher (1.067, 1.069 and 1.086 V), because ``benches/core.spice`` opens each transfer switch
+for 0.41 of the period where the converter's q phases give 0.16 to 0.17, and its p phases span 0.49 of the
+period against 0.38 to 0.39. That bench is optimistic by this much; its row stays as locked.
+
+The cold start steps the ladder half a period at a time from every node at 0 V: each transfer settles by
+1 - exp(-t / RC) through the cold-start switches until vout passes 0.6 V (the handover of the plan) and
+through the main switches after that, and nothing pumps until the pump start delay. The input is either a
+fixed Vin or the photodiode's operating point at the load. For the cold-start switches the ``--start`` mode
+of the model bench (``benches/model/model.toml``, run by ``make model``) fits a second Req from a core run
+at 0.1 uA with LC2 fed from gnd, so that the main switches stay open. The comparison below is with the
+transistor runs of ``make datasheet`` at tt and, at the other corners, the CI runs; the model figures are
+from the ``make model`` runs of 2026-12-23 at the same input.
+
+============================================ ============== ============== ==============
+Vout past the threshold, from 0 V            tt             slow_cold      fast_hot
+============================================ ============== ============== ==============
+full light to 0.9 V, 1 MOhm: transistors     162 us         174 us         228 us
+full light to 0.9 V, 1 MOhm: model           97 us          127 us         80 us
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    798 us         0.622 V, 1 ms  0.649 V, 1 ms
+Vin 0.30 V to 0.7 V, 10 MOhm: model          1855 us        0.6 V not      0.6 V at
+                                                            passed in 2 ms 1275 us
+cold-start switches' Req at Vin 0.30 V       432 kOhm       723 kOhm       426 kOhm
+============================================ ============== ============== ==============
+
+The model's start under full light is 40 to 65 % faster than the transistors'. It takes the aux pump's
+delay and the switch resistances from runs at Vin 0.40 V, and the cause of the difference has not been
+run down. At Vin 0.30 V the model
+agrees with the transistors that slow_cold and fast_hot stall short of 0.7 V within 1 ms, but it is more
+than twice as slow at tt. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 V;
+lower on the ramp the stage bodies are lower and the switches likely conduct better. At slow_cold the
+core run's vout was still falling (0.716 V after 5 cycles, 0.671 V after 50), so that fit is not settled.
+These start times are estimates; the start rows are judged on the transistors.
+
+Under the photodiode the model's curves against load come from ``model/datasheet.py`` (``make datasheet``),
+and the transistor points from the light bench of ``benches/model/model.toml`` at tt: the photodiode at
+one irradiance from every node at 0 V, the load stepped on at 200 us, the mean of the last 50 cycles of a
+2 ms run. The model stops a curve at the last load with an operating point at an input of at least 0.25 V.
+
+====================== ========= ================================ ================================
+irradiance (mW/cm2)    load (uA) transistors: Vin, Vout, eff.     model: Vin, Vout, eff.
+====================== ========= ================================ ================================
+0.6                    0.25      0.397 V, 1.145 V, 22.3 %         0.430 V, 1.255 V, 27.1 %
+0.6                    0.5       0.324 V, 0.776 V, 33.1 %         no operating point
+1.22                   1         0.451 V, 1.217 V, 57.1 %         0.455 V, 1.257 V, 56.3 %
+1.22                   2         0.312 V, 0.351 V, 30.2 %         no operating point
+2.43                   2         0.473 V, 1.153 V, 65.0 %         0.481 V, 1.229 V, 65.0 %
+2.43                   4         0.405 V, 0.785 V, 57.0 %         0.434 V, 0.925 V, 61.7 %
+====================== ========= ================================ ================================
+
+The model places the collapse at tt between the same loads as the transistors at 0.6 and 1.22 mW/cm2
+(0.40 and 1.70 uA), and its efficiency is within 1 point where the converter runs normally. Its Vout is
+40 to 140 mV high under the photodiode, where the input is above the 0.40 V of its fit. There the transistors'
+clock (115 kHz at 0.473 V, 124 kHz at 0.451 V) is 7 % slower than the model's power law gives. At
+0.6 mW/cm2 vout was still rising at 800 us (0.731 V at 0.25 uA), so the bench runs 2 ms.
+
+Planted faults
+--------------
+
+Each [[fault]] of the sign-off configurations is a patch of a slip a designer could make, which the faults
+check applies to a copy of the project; the row named must then fail. The figures are from ``signoff sim``
+runs of 2026-12-23 on the patched copy, beside the committed circuit's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 16 34
+
+   * - patch
+     - slip
+     - row that fails
+     - figure with the slip, against without
+   * - ``tests/cases/ring_load_oversized.patch``
+     - the MIM load of ring stage 3 drawn 12 um square instead of 1.2 um
+     - clock_low_input
+     - 79.6, 22.2 and 132 kHz at tt, slow_cold and fast_hot, Vin 0.30 V, against 212, 71.3 and 291 kHz.
+       The model bench (``make model`` form, tt, Vin 0.40 V) sees the same slip: the drive side's clock
+       falls from 152 to 58.7 kHz, pump_core under that timing gives 0.773 V against 0.999 V, and its fitted
+       Req of 52.5 kOhm lies below 1 / (f Cfly) = 56.1 kOhm, so the bench stops with an error (exit 2)
+   * - ``tests/cases/bias_compensation_on_vpd.patch``
+     - the bias reference's compensation MIM returned to vpd instead of gnd
+     - bias_startup
+     - 140 and 199 us at tt and slow_cold, against 74.3 and 12.6 us (fast_hot 15.7 us against 30.8 us)
+   * - ``tests/cases/clamp_body_on_gnd.patch`` (``signoff/core.toml``)
+     - one gate clamp's ring wired to the gnd rail in the core's layout script
+     - LVS
+     - that stage's isolated well is shorted to gnd, which LVS reports
+
 Design failures
 ---------------
 
@@ -590,3 +751,21 @@ it is a committed bench.
        steady).
      - The w=12 nfet_01v8_lvt complement fell in several microseconds at 0.30 V, which closed q2's window.
      - The native decode of the row above.
+   * - The model bench's drive run ended before vaux had settled at fast_hot, and its pump start delay read
+       the end of the run.
+     - The start was taken where vaux passed 2.4 Vin, which vaux never reaches at fast_hot (0.937 V at 0.40 V).
+     - The start is where vaux passes 0.9 of its mean over the last 50 cycles.
+   * - The model bench's phase timing jumped by a whole period from one corner to the next.
+     - dp1's own rise, taken as the start of its cycle, sometimes fell a few nanoseconds ahead of the
+       reference edge and was then counted in the next cycle.
+     - A rise up to 2 % of a period ahead of its reference edge belongs to that cycle (``phase_timing``).
+   * - The model's first Vout was 64 mV above the transistors at tt, where it took pump_core's Req from
+       ``benches/core.spice``.
+     - That bench's transfer windows (0.41 of the period) are more than twice the converter's (0.16 to 0.17),
+       so the core fitted there has a lower Req than in the converter.
+     - The model bench drives pump_core at the drive side's own timing and levels (``benches/model/core.spice``):
+       4.4 mV at tt.
+   * - A clean-clone CI run failed on time-outs of steady, overhead, leakage, hold, stress and power_up.
+     - Block and model runs of our own shared the eight cores with it, so each bench took two to three times
+       as long.
+     - CI runs alone on the machine; the same circuit had passed in 39 minutes.

@@ -68,6 +68,22 @@ def mean(time, values, start, end):
     return float(numpy.sum(0.5 * (samples[1:] + samples[:-1]) * numpy.diff(points)) / (end - start))
 
 
+def energy(time, power, start, end):
+    """Integral of power over [start, end]."""
+    return mean(time, power, start, end) * (end - start)
+
+
+def peak_to_peak(time, values, start, end):
+    """Highest less lowest value within [start, end], ends interpolated."""
+    time, values = _checked(time, values)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the samples, {time[0]:g} to {time[-1]:g} s")
+    inside = values[(time > start) & (time < end)]
+    ends = numpy.interp([start, end], time, values)
+    samples = numpy.concatenate((ends, inside))
+    return float(samples.max() - samples.min())
+
+
 def efficiency_pct(power_out, power_in):
     """Output over input power, in percent; input power must be positive."""
     if not power_in > 0:

@@ -29,6 +29,9 @@ LC2_FROM_VOUT = "Vdrv vout vdrv 0"
 LC2_FROM_GND = "Vdrv 0 vdrv 0"
 START_SHARE = 0.9
 DRIVE_STOP = {True: 500e-6, False: 1.2e-3}
+# at Vin 0.40 V vaux is up within 110 us at every corner; a slower clock than the corners give
+# lengthens the run
+DRIVE_SETTLE = 120e-6
 SOURCE_OHM = 1e3
 LOAD = 2e-6
 CORE_SETTLE, CORE_AVERAGE = 25, 25
@@ -191,12 +194,18 @@ def vout_error_mv(model_v, transistor_v):
     return 1e3 * abs(model_v - transistor_v)
 
 
+def drive_stop(vdd, clock_hz):
+    """Length of the drive run: its base length, or longer where the clock leaves too few cycles to average."""
+    return max(DRIVE_STOP[vdd > LOW_INPUT + 0.05], DRIVE_SETTLE + (report.CYCLES + 1) / clock_hz)
+
+
 def corner_parameters(folder, header, cells, vdd, load=LOAD):
     """The model's parameters from the clock, drive-side and core block runs at the bench's corner and input."""
     other = LOW_INPUT if vdd > LOW_INPUT + 0.05 else REFERENCE_INPUT
     second = clock_frequency(_simulate(folder, "clock_other.sp", _deck(CLOCK_DECK, header, cells, other),
                                        "clock.raw"))
-    stop = f".csparam drive_stop={DRIVE_STOP[vdd > LOW_INPUT + 0.05]:g}\n"
+    here = clock_frequency(_simulate(folder, "clock.sp", _deck(CLOCK_DECK, header, cells), "clock.raw"))
+    stop = f".csparam drive_stop={drive_stop(vdd, here):g}\n"
     drive = drive_figures(_simulate(folder, "drive.sp", _deck(DRIVE_DECK, header, cells, ahead=stop), "drive.raw"))
     exponent = numpy.log(drive["clock_hz"] / second) / numpy.log(drive["vin"] / other)
 

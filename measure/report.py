@@ -109,6 +109,22 @@ def steady(vectors, switches=None):
     return figures
 
 
+def light(vectors):
+    """Operating point under the photodiode: the last 50 cycles."""
+    window = _window(vectors)
+
+    def efficiency():
+        _output(vectors)
+        return cycles.efficiency_pct(_power(vectors, "vout", "vload", window), _power(vectors, "vpd", "vpin", window))
+
+    figures = {}
+    _attempt(figures, "vout_v", lambda: _vout_mean(vectors, window))
+    _attempt(figures, "vin_v", lambda: -_mean(vectors, "vpd", window))
+    _attempt(figures, "efficiency_pct", efficiency)
+    _attempt(figures, "f_khz", lambda: CYCLES / (window[1] - window[0]) / 1e3)
+    return figures
+
+
 def overhead(vectors):
     """Input power less what pump_core draws at its vpd pin, plus what its LC2 draws at vdrv."""
     window = _window(vectors)
@@ -136,6 +152,7 @@ def _crossings(levels):
 
 
 BENCHES = {"clock": clock, "power_up": power_up, "steady": steady, "overhead": overhead, "light_loaded": light_loaded,
+           "light": light,
            "full_light": _crossings([0.9]), "cold_start": _crossings([0.7, 0.6])}
 
 

@@ -144,22 +144,26 @@ def _share(upper, lower, capacitance_upper, capacitance_lower, time, resistance)
     return upper - charge / capacitance_upper, lower + charge / capacitance_lower
 
 
-def cold_start(parameters, vin, load_ohm, load_f, threshold, limit_s=2e-3):
-    """Time from the input step for vout to pass threshold, from every node at 0 V; None if it never does.
+def start_trace(parameters, source, load_ohm, load_f, limit_s=2e-3):
+    """Vout against time from every node at 0 V, as (time, vout) pairs, one per half period.
 
-    The ladder is stepped half a period at a time. Each branch holds three flying capacitors of half
-    flying_f, and each stage adds k Vin, as in the steady model. A transfer settles by 1 - exp(-t / (R C))
-    through the cold-start switches until vout passes handover_v, and through the main switches after that.
-    Nothing pumps until start_delay_s, when the aux pump has brought up LC1's keys.
+    source is the input voltage, or a function that gives it from the load current. The ladder is stepped
+    half a period at a time. Each branch holds three flying capacitors of half flying_f, and each stage
+    adds k Vin, as in the steady model. A transfer settles by 1 - exp(-t / (R C)) through the cold-start
+    switches until vout passes handover_v, and through the main switches after that. Nothing pumps until
+    start_delay_s, when the aux pump has brought up LC1's keys.
     """
-    frequency = clock(parameters, vin)
-    half = 0.5 / frequency
-    step = ratio(parameters) * vin
+    input_at = source if callable(source) else (lambda current: source)
     flying = 0.5 * parameters.flying_f
     output = parameters.storage_f + load_f
     branches = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]
     vout, time, phase = 0.0, 0.0, 0
+    trace = [(time, vout)]
     while time < limit_s:
+        vin = input_at(vout / load_ohm)
+        frequency = clock(parameters, vin)
+        half = 0.5 / frequency
+        step = ratio(parameters) * vin
         if time >= parameters.start_delay_s:
             switch = parameters.start_switch_ohm if vout < parameters.handover_v else parameters.switch_ohm
             for index, stage in enumerate(branches):
@@ -179,9 +183,21 @@ def cold_start(parameters, vin, load_ohm, load_f, threshold, limit_s=2e-3):
         vout = max(0.0, vout - drain * half / output)
         time += half
         phase ^= 1
+        trace.append((time, vout))
+    return trace
+
+
+def cold_start(parameters, source, load_ohm, load_f, threshold, limit_s=2e-3):
+    """Time from the input step for vout to pass threshold; None if it never does within limit_s."""
+    for time, vout in start_trace(parameters, source, load_ohm, load_f, limit_s):
         if vout > threshold:
             return time
     return None
+
+
+def photodiode_source(parameters, irradiance, temperature_c):
+    """Input voltage under the photodiode as a function of the load current, for start_trace."""
+    return lambda current: photodiode_operating_point(parameters, irradiance, temperature_c, current)
 
 
 def at_corner(parameters, **changes):

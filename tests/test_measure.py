@@ -353,3 +353,23 @@ def test_inline_and_overhead_bench_refuse_what_they_cannot_run(tmp_path, monkeyp
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_DIR is not set"):
         overhead_bench.main([str(bench)])
+
+
+def test_energy_of_known_power():
+    time = numpy.linspace(0.0, 10e-6, 1001)
+    power = numpy.where(time < 5e-6, 2e-6, 0.0)
+    assert cycles.energy(time, power, 0.0, 10e-6) == pytest.approx(10e-12, rel=0.01)
+    assert cycles.energy(time, 2e-6 * time / 10e-6, 0.0, 10e-6) == pytest.approx(10e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        cycles.energy(time, power, 0.0, 20e-6)
+
+
+def test_peak_to_peak_of_a_sine_in_its_window():
+    time = numpy.linspace(0.0, 20e-6, 4001)
+    values = 1.0 + 0.005 * numpy.sin(2 * numpy.pi * time / 5e-6) + numpy.where(time < 10e-6, -0.5, 0.0)
+    assert cycles.peak_to_peak(time, values, 10.5e-6, 20e-6) == pytest.approx(0.010, rel=0.01)
+    assert cycles.peak_to_peak(time, values, 0.0, 20e-6) > 0.5
+    with pytest.raises(MeasureError):
+        cycles.peak_to_peak(time, values, 10e-6, 30e-6)
+    with pytest.raises(MeasureError):
+        cycles.peak_to_peak(time, numpy.full_like(time, numpy.nan), 0.0, 10e-6)

@@ -1,8 +1,10 @@
+import json
 import math
 
 import pytest
 
-from model import converter
+from measure import MeasureError
+from model import converter, datasheet
 from model.converter import ModelError, Parameters
 
 
@@ -128,6 +130,22 @@ def test_cold_start_settles_at_the_steady_output():
     assert converter.cold_start(model, 0.40, math.inf, 50e-12, steady + 0.01) is None
 
 
+def test_start_under_the_photodiode_settles_at_its_operating_point():
+    model = start_parameters(start_switch_ohm=2e3)
+    source = converter.photodiode_source(model, 2.43, 27.0)
+    trace = converter.start_trace(model, source, math.inf, 50e-12, 1e-3)
+    assert trace[-1][1] == pytest.approx(converter.output_voltage(model, source(0.0), 0.0), abs=0.01)
+    assert source(0.0) == pytest.approx(0.50, abs=0.005)
+    assert all(later[0] > earlier[0] for earlier, later in zip(trace, trace[1:]))
+
+
+def test_start_is_slower_under_less_light():
+    model = start_parameters()
+    bright = converter.cold_start(model, converter.photodiode_source(model, 2.43, 27.0), 1e6, 50e-12, 0.9)
+    dim = converter.cold_start(model, converter.photodiode_source(model, 0.6, 27.0), 1e6, 50e-12, 0.9)
+    assert bright is not None and dim is not None and dim > bright
+
+
 # garbled parameters
 
 @pytest.mark.parametrize("name, value", [("clock_hz", 0.0), ("flying_f", -1e-12), ("switch_ohm", -1.0),
@@ -135,3 +153,59 @@ def test_cold_start_settles_at_the_steady_output():
 def test_unusable_parameter_fails(name, value):
     with pytest.raises(ModelError):
         parameters(**{name: value})
+
+
+# parameter files
+
+def write_parameters(folder, text):
+    path = folder / "model" / "tt_0.4" / "spec" / "model_start" / "tt_vdd_0.4" / "model_parameters.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_parameter_file_is_read(tmp_path):
+    write_parameters(tmp_path, json.dumps(dict(reference_vin=0.4, clock_hz=155e3, clock_exponent=1.0,
+                                               flying_f=300e-12, parasitic_ratio=0.001, switch_ohm=6e3, gate_f=1e-12,
+                                               plate_f=5e-12, overhead_a=1e-6)))
+    assert datasheet.parameters(tmp_path, "tt", "0.4").clock_hz == 155e3
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.parameters(tmp_path, "tt", "0.4")
+
+
+@pytest.mark.parametrize("text", ["", "{\"reference_vin\": 0.4", "{\"reference_vin\": 0.4}",
+                                  json.dumps(dict(reference_vin=0.4, clock_hz=-1.0, clock_exponent=1.0,
+                                                  flying_f=300e-12, parasitic_ratio=0.0, switch_ohm=0.0,
+                                                  gate_f=0.0, plate_f=0.0, overhead_a=0.0, colour=1))])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    write_parameters(tmp_path, text)
+    with pytest.raises(MeasureError):
+        datasheet.parameters(tmp_path, "tt", "0.4")
+
+
+def test_printed_figures_are_read_and_a_garbled_one_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.printed_figures(tmp_path)
+    (tmp_path / "run.log").write_text("temp = 27\n")
+    (tmp_path / "post.log").write_text("vout_v = 1.002\n* f_khz not measured: no start\n")
+    assert datasheet.printed_figures(tmp_path) == {"vout_v": 1.002}
+    (tmp_path / "post.log").write_text("vin_v = 0.4x\n")
+    with pytest.raises(MeasureError):
+        datasheet.printed_figures(tmp_path)
+
+
+def test_load_curve_ends_where_the_input_collapses():
+    model = parameters(switch_ohm=5e3, overhead_a=0.5e-6)
+    rows = datasheet.load_curve(model, 0.6, 27.0)
+    assert len(rows) > 3
+    assert all(later[1] < earlier[1] for earlier, later in zip(rows, rows[1:]))
+    assert all(row[1] >= datasheet.LOWEST_INPUT for row in rows)
+    beyond = rows[-1][0] + datasheet.LOAD_STEP
+    try:
+        assert converter.photodiode_operating_point(model, 0.6, 27.0, beyond) < datasheet.LOWEST_INPUT
+    except ModelError:
+        pass
+    # the ladder draws at least three times its load, so 0.6 mW/cm2 (3.7 uA) carries less than 1.24 uA
+    assert rows[-1][0] < 3.7e-6 / 3

@@ -159,3 +159,10 @@ def test_deck_writes_out_vdd_in_expressions_only(tmp_path):
     assert "{-0.3}" in text
     assert "* vdd stays in comments" in text
     assert text.splitlines()[1] == ".include header.spice"
+
+
+def test_drive_run_lengthens_only_for_a_slow_clock():
+    assert model_bench.drive_stop(0.40, 152e3) == pytest.approx(500e-6)
+    assert model_bench.drive_stop(0.30, 71e3) == pytest.approx(1.2e-3)
+    assert model_bench.drive_stop(0.40, 58.7e3) == pytest.approx(120e-6 + 51 / 58.7e3)
+    assert model_bench.drive_stop(0.40, 58.7e3) * 58.7e3 > 51

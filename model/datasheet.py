@@ -1,0 +1,250 @@
+"""Curves and tables of the datasheet, from the model's parameter runs and the transistor runs of make datasheet.
+
+    python3 -m model.datasheet BUILD_FOLDER DOC_FOLDER
+
+BUILD_FOLDER holds model/CORNER_VIN/ (make model) and datasheet/ (make datasheet).
+"""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from measure import MeasureError, command, cycles, raw, report
+from model import converter
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+TEMPERATURE = {"tt": 27.0, "slow_cold": 0.0, "fast_hot": 70.0}
+IRRADIANCE = (0.6, 1.22, 2.43)
+LOAD_STEP = 0.05e-6
+# the model is fitted at 0.30 and 0.40 V, and the ring is not characterised below 0.25 V
+LOWEST_INPUT = 0.25
+FULL_LIGHT = 2.43
+START_LOAD_OHM = {"full_light": 1e6, "cold_start": 10e6}
+START_LOAD_F = 50e-12
+START_LEVEL = {"full_light": 0.9, "cold_start": 0.7}
+LOW_INPUT = 0.30
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+# inputs
+
+def _one(folder, pattern):
+    found = sorted(Path(folder).glob(pattern))
+    if len(found) != 1:
+        raise MeasureError(f"{folder}/{pattern}: {len(found)} files, one expected")
+    return found[0]
+
+
+def parameters(build, corner, vin):
+    path = _one(build, f"model/{corner}_{vin}/spec/*/*/model_parameters.json")
+    try:
+        return converter.Parameters(**json.loads(path.read_text()))
+    except (ValueError, TypeError, converter.ModelError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def printed_figures(folder):
+    """The 'name = number' lines that a run's post script printed."""
+    figures = {}
+    log = Path(folder) / "post.log"
+    if not log.is_file():
+        raise MeasureError(f"{folder}: no post.log")
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{log}: unparsed figure line '{line.strip()}'") from None
+    return figures
+
+
+def transistor_points(build):
+    """(irradiance, load in A, figures) of each light run at tt."""
+    points = []
+    for folder in sorted(Path(build).glob("datasheet/light_*")):
+        _, irradiance, load = folder.name.split("_")
+        run = _one(folder, "spec/light/*/light.raw").parent
+        points.append((float(irradiance), float(load.rstrip("u")) * 1e-6, printed_figures(run)))
+    if not points:
+        raise MeasureError(f"{build}/datasheet: no light run")
+    return points
+
+
+def transistor_raw(build, bench):
+    return raw.read(_one(build, f"datasheet/*/spec/{bench}/*/{bench}.raw"))
+
+
+# model curves
+
+def load_curve(model, irradiance, temperature):
+    """(load, Vin, Vout, efficiency) from LOAD_STEP up to the last load with an operating point at an input of
+    at least LOWEST_INPUT and a positive output."""
+    rows = []
+    load = LOAD_STEP
+    while True:
+        try:
+            vin = converter.photodiode_operating_point(model, irradiance, temperature, load)
+        except converter.ModelError:
+            return rows
+        vout = converter.output_voltage(model, vin, load)
+        if vin < LOWEST_INPUT or vout <= 0:
+            return rows
+        rows.append((load, vin, vout, converter.efficiency(model, vin, load)))
+        load += LOAD_STEP
+
+
+# transistor figures
+
+def ripple(vectors):
+    """Peak-to-peak vout over the last 50 cycles."""
+    window = report._window(vectors)
+    return cycles.peak_to_peak(raw.vector(vectors, "time"), raw.vector(vectors, "vout"), *window)
+
+
+def start_energy(vectors, level):
+    """Energy drawn at the input pin until vout first passes level."""
+    time = raw.vector(vectors, "time")
+    found = cycles.crossings(time, raw.vector(vectors, "vout"), level, 1)
+    if len(found) == 0:
+        raise MeasureError(f"vout never passes {level} V")
+    power = raw.vector(vectors, "vpd") * raw.vector(vectors, "vpin#branch")
+    return cycles.energy(time, power, time[0], found[0])
+
+
+# plots
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def plot_load(path, curves, points):
+    pyplot = _pyplot()
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5.5, 5.0), sharex=True)
+    for irradiance, color in zip(IRRADIANCE, ("tab:blue", "tab:orange", "tab:green")):
+        rows = curves[irradiance]
+        label = f"{irradiance:g} mW/cm2"
+        upper.plot([1e6 * row[0] for row in rows], [row[2] for row in rows], color=color, label=label)
+        lower.plot([1e6 * row[0] for row in rows], [100 * row[3] for row in rows], color=color)
+        measured = [(load, figures) for light, load, figures in points if light == irradiance]
+        upper.plot([1e6 * load for load, figures in measured], [figures.get("vout_v", math.nan) for _, figures in measured],
+                   "o", color=color)
+        lower.plot([1e6 * load for load, figures in measured],
+                   [figures.get("efficiency_pct", math.nan) for _, figures in measured], "o", color=color)
+    upper.axhline(1.0, color="grey", linewidth=0.8)
+    upper.set_ylabel("Vout (V)")
+    lower.set_ylabel("efficiency (%)")
+    lower.set_xlabel("load (uA)")
+    upper.set_title("tt: model (lines) and schematic with extracted core (dots)", fontsize=9)
+    upper.legend(fontsize=8)
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def plot_start(path, traces):
+    pyplot = _pyplot()
+    figure, panels = pyplot.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for axes, (title, (transistor, model, level)) in zip(panels, traces.items()):
+        axes.plot(1e6 * transistor[0], transistor[1], label="transistors")
+        axes.plot([1e6 * time for time, _ in model], [vout for _, vout in model], "--", label="model")
+        axes.axhline(level, color="grey", linewidth=0.8)
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("time (us)")
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("Vout (V)")
+    panels[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def plot_ripple(path, vectors):
+    pyplot = _pyplot()
+    time, vout = raw.vector(vectors, "time"), raw.vector(vectors, "vout")
+    start, end = cycles.last_cycles(time, raw.vector(vectors, report.CLOCK), 4)
+    inside = (time >= start) & (time <= end)
+    figure, axes = pyplot.subplots(figsize=(5.5, 2.6))
+    axes.plot(1e6 * (time[inside] - start), 1e3 * vout[inside])
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("Vout (mV)")
+    axes.set_title("tt, Vin 0.40 V, 2 uA: four clock cycles", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+# tables
+
+def _row(cells):
+    print("| " + " | ".join(cells) + " |")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise MeasureError("usage: python3 -m model.datasheet BUILD_FOLDER DOC_FOLDER")
+    build, doc = Path(arguments[0]), Path(arguments[1])
+    models = {corner: parameters(build, corner, "0.4") for corner in CORNERS}
+    low_models = {corner: parameters(build, corner, "0.3") for corner in CORNERS}
+    points = transistor_points(build)
+
+    print("Model against load under the photodiode: largest load with an operating point, and its input")
+    _row(["irradiance (mW/cm2)"] + [f"{corner} load (uA), Vin (V), efficiency (%)" for corner in CORNERS])
+    curves = {}
+    for irradiance in IRRADIANCE:
+        cells = [f"{irradiance:g}"]
+        for corner in CORNERS:
+            rows = load_curve(models[corner], irradiance, TEMPERATURE[corner])
+            if corner == "tt":
+                curves[irradiance] = rows
+            cells.append("none" if not rows else f"{1e6 * rows[-1][0]:.2f}, {rows[-1][1]:.3f}, {100 * rows[-1][3]:.1f}")
+        _row(cells)
+
+    print("\nTransistor points at tt against the model")
+    _row(["irradiance (mW/cm2)", "load (uA)", "Vin (V)", "Vout (V)", "efficiency (%)", "model Vin (V)",
+          "model Vout (V)", "model efficiency (%)"])
+    for irradiance, load, figures in points:
+        measured = [f"{figures[name]:.3f}" if name in figures else "not measured"
+                    for name in ("vin_v", "vout_v", "efficiency_pct")]
+        try:
+            vin = converter.photodiode_operating_point(models["tt"], irradiance, TEMPERATURE["tt"], load)
+            modelled = [f"{vin:.3f}", f"{converter.output_voltage(models['tt'], vin, load):.3f}",
+                        f"{100 * converter.efficiency(models['tt'], vin, load):.1f}"]
+        except converter.ModelError:
+            modelled = ["collapsed"] * 3
+        _row([f"{irradiance:g}", f"{1e6 * load:g}"] + measured + modelled)
+
+    steady = transistor_raw(build, "steady")
+    print(f"\nRipple at tt, Vin 0.40 V, 2 uA: {1e3 * ripple(steady):.2f} mV peak to peak over the last 50 cycles")
+
+    traces = {}
+    print("\nStart-up at tt")
+    _row(["run", "threshold (V)", "transistors (us)", "model (us)", "input energy to threshold (nJ)"])
+    for bench, title, model, source in (
+            ("full_light", "full light, 50 pF and 1 MOhm", models["tt"],
+             converter.photodiode_source(models["tt"], FULL_LIGHT, TEMPERATURE["tt"])),
+            ("cold_start", "Vin 0.30 V, 50 pF and 10 MOhm", low_models["tt"], LOW_INPUT)):
+        vectors = transistor_raw(build, bench)
+        time, vout = raw.vector(vectors, "time"), raw.vector(vectors, "vout")
+        level = START_LEVEL[bench]
+        crossing = cycles.crossings(time, vout, level, 1)
+        trace = converter.start_trace(model, source, START_LOAD_OHM[bench], START_LOAD_F, 1e-3)
+        modelled = converter.cold_start(model, source, START_LOAD_OHM[bench], START_LOAD_F, level, 1e-3)
+        _row([bench, f"{level:g}", f"{1e6 * crossing[0]:.0f}" if len(crossing) else "not reached",
+              "not reached" if modelled is None else f"{1e6 * modelled:.0f}",
+              f"{1e9 * start_energy(vectors, level):.2f}" if len(crossing) else "not reached"])
+        traces[title] = ((time, vout), [row for row in trace if row[0] <= time[-1]], level)
+
+    doc.mkdir(parents=True, exist_ok=True)
+    plot_load(doc / "efficiency_load.png", curves, points)
+    plot_start(doc / "start_up.png", traces)
+    plot_ripple(doc / "ripple.png", steady)
+
+
+if __name__ == "__main__":
+    command(main)

@@ -35,12 +35,14 @@ ring, the phase decode, the drive shifter and the aux pump. No native sits on a 
 
 ## Results
 
-Every converter figure below comes from `signoff sim signoff/boost.toml BENCH --corner CORNER` runs of
-2026-12-23, one bench at one corner, and the CI run of `signoff run signoff/boost.toml` on the same circuit
-gave the same figures. They simulate the extracted pump_core (Magic, wiring capacitance) with the
-schematics of the other blocks (transistors with junction areas). The core row comes from `signoff sim signoff/core.toml core` runs of the same day, on the extracted
-core alone; `signoff run signoff/core.toml` passed DRC, LVS and the planted layout fault. A dash means that the
-row is not judged at that corner.
+Every figure below comes from the CI runs of 2026-12-23, `signoff run signoff/boost.toml` and
+`signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
+pump_core (Magic, wiring capacitance) with the schematics of the other blocks (transistors with junction
+areas). The clock and bias rows simulate the schematics of those blocks alone, and the core row the
+extracted core alone. The model row compares the behavioural model, whose parameters come from block runs
+at the same corner, with the converter's steady run, both in the model bench. `signoff run signoff/core.toml`
+passed DRC, LVS and the planted layout fault, and the faults check of `signoff/boost.toml` caught both planted
+circuit faults. A dash means that the row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
@@ -54,7 +56,7 @@ row is not judged at that corner.
 | clock, aux pump and level shifters, tt | at most 0.8 uW | 0.538 uW | - | - | yes |
 | dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.25 nA | yes |
 | largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.75 V | 1.77 V | 1.69 V | yes |
-| model against transistors | at most 30 mV | not built | | | no |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 4.4 mV | 13 mV | 5.3 mV | yes |
 | pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.069 V | 1.086 V | yes |
 | clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
 | clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
@@ -67,10 +69,12 @@ row is not judged at that corner.
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
 doc/design_notes.rst explains each miss. The benches aim at 5 minutes of one core, and the start-up benches stop
-once vout passes their threshold. Two run longer: light_loaded simulates 1.5 ms of the whole converter (11 to
-14 minutes of one core, more than 20 on a machine loaded with other runs, so its limit is 30 minutes), and a
-cold_start run that never passes 0.7 V simulates its whole 1 ms. A clean-clone `.ci/run` took 39 minutes on
-8 cores (209 core-minutes), over the 30 minutes aimed at, mostly because of those two.
+once vout passes their threshold. Three run longer: light_loaded simulates 1.5 ms of the whole converter (11 to
+14 minutes of one core, more than 20 on a machine loaded with other runs, so its limit is 30 minutes), a
+cold_start run that never passes 0.7 V simulates its whole 1 ms, and the model bench runs its block decks
+and then the converter's steady deck. Before the model bench was added, a clean-clone `.ci/run` took
+39 minutes on 8 cores (209 core-minutes), over the 30 minutes aimed at, mostly because of the first two.
+The time-outs allow about three times a bench's run on an idle core, because CI loads every core.
 
 ## Use
 
@@ -79,12 +83,14 @@ On a fresh machine with ngspice, the kit under `$PDK_ROOT` and `signoff` install
     make sim     # the converter at the typical corner: Vout, efficiency and clock at 2 uA
     make layout  # the drawn core, build/layout/pump_core.gds, from layout/pump_core.tcl
     make test    # what CI runs: unit tests, the layout, then signoff on every configuration
+    make model   # the behavioural model's parameters at each corner, from block runs (outside CI)
+    make datasheet  # the datasheet's curves and tables: model and transistor runs at tt (outside CI)
 
 `signoff` is the sign-off command that this project needs, and it is not part of the repository. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list. The measurement code needs Python 3 with numpy and pytest (`requirements.txt`), and the layout
 needs Magic and KLayout with the kit's set-up under `$PDK_ROOT`. `make crossings` runs the blocks' shortest
-benches at the crossings of the specification's ranges, outside CI.
+benches at the crossings of the specification's ranges, outside CI. `make datasheet` also needs matplotlib.
 
 ## Layout of the repository
 
@@ -93,6 +99,7 @@ benches at the crossings of the specification's ranges, outside CI.
 | cells/ | one subcircuit a file, and the top cell pdboost.spice |
 | benches/ | ngspice decks of the signoff rows, the photodiode model, and block benches in benches/blocks/ |
 | measure/ | Python measurements that the benches call, tested in tests/ |
+| model/ | the behavioural model, and the script of the datasheet's curves and tables |
 | layout/ | the Magic script of the drawn core, and the script of its plot |
 | signoff/ | boost.toml (the converter), core.toml (the drawn core), the copied limits and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | datasheet, design notes and the design review |
