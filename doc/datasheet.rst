@@ -160,8 +160,8 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
      - 2 uA
      - at most 30 mV
      - 4.4 mV
-     - 13 mV
-     - 5.3 mV
+     - 12.9 mV
+     - 5.1 mV
      - model
    * - pump_core alone
      - 2 uA, bench phases

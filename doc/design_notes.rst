@@ -507,7 +507,7 @@ figure                           tt           slow_cold    fast_hot
 ================================ ============ ============ ============
 Vout, model (V)                  0.999        1.005        1.009
 Vout, transistors (V)            1.003        1.018        1.014
-model.vout_error_mv              4.4          13           5.3
+model.vout_error_mv              4.4          12.9         5.1
 efficiency, model (%)            64.3         66.5         48.4
 efficiency, transistors (%)      66.3         68.3         49.2
 pump_core alone, model timing    0.999        1.013        1.017

@@ -56,7 +56,7 @@ circuit faults. A dash means that the row is not judged at that corner.
 | clock, aux pump and level shifters, tt | at most 0.8 uW | 0.538 uW | - | - | yes |
 | dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.25 nA | yes |
 | largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.75 V | 1.77 V | 1.69 V | yes |
-| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 4.4 mV | 13 mV | 5.3 mV | yes |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 4.4 mV | 12.9 mV | 5.1 mV | yes |
 | pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.069 V | 1.086 V | yes |
 | clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
 | clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
@@ -74,7 +74,9 @@ once vout passes their threshold. Three run longer: light_loaded simulates 1.5 m
 cold_start run that never passes 0.7 V simulates its whole 1 ms, and the model bench runs its block decks
 and then the converter's steady deck. Before the model bench was added, a clean-clone `.ci/run` took
 39 minutes on 8 cores (209 core-minutes), over the 30 minutes aimed at, mostly because of the first two.
-The time-outs allow about three times a bench's run on an idle core, because CI loads every core.
+The time-outs leave room for a machine whose every core is loaded, as in CI. The clean-clone `.ci/run` of
+2026-12-23 with the model bench ended green (SIGNOFF OPEN for boost.toml, the faults check 2 of 2) after
+97 minutes; its mismatch samples of cold_start and light_loaded at fast_hot timed out and stay open.
 
 ## Use
 
