@@ -55,6 +55,12 @@ def _power(vectors, node, ammeter, window):
     return cycles.mean(time, raw.vector(vectors, node) * raw.vector(vectors, f"{ammeter}#branch"), *window)
 
 
+def _efficiency(vectors, window):
+    """Output power over the power drawn at the vpd pin, where the converter started."""
+    _output(vectors)
+    return cycles.efficiency_pct(_power(vectors, "vout", "vload", window), _power(vectors, "vpd", "vpin", window))
+
+
 def clock(vectors):
     start, end = cycles.last_cycles(raw.vector(vectors, "time"), raw.vector(vectors, "osc"), 5)
     return {"f_khz": 5 / (end - start) / 1e3}
@@ -86,10 +92,6 @@ def steady(vectors, switches=None):
     window = _window(vectors)
     time = raw.vector(vectors, "time")
 
-    def efficiency():
-        _output(vectors)
-        return cycles.efficiency_pct(_power(vectors, "vout", "vload", window), _power(vectors, "vpd", "vpin", window))
-
     def dead_time():
         chosen = SWITCHES if switches is None else switches
         if not chosen:
@@ -100,7 +102,7 @@ def steady(vectors, switches=None):
 
     figures = {}
     _attempt(figures, "vout_v", lambda: _vout_mean(vectors, window))
-    _attempt(figures, "efficiency_pct", efficiency)
+    _attempt(figures, "efficiency_pct", lambda: _efficiency(vectors, window))
     _attempt(figures, "f_khz", lambda: CYCLES / (window[1] - window[0]) / 1e3)
     _attempt(figures, "vaux_v", lambda: _mean(vectors, "xdut.vaux", window))
     _attempt(figures, "v2_v", lambda: _mean(vectors, "xdut.v2", window))
@@ -112,15 +114,10 @@ def steady(vectors, switches=None):
 def light(vectors):
     """Operating point under the photodiode: the last 50 cycles."""
     window = _window(vectors)
-
-    def efficiency():
-        _output(vectors)
-        return cycles.efficiency_pct(_power(vectors, "vout", "vload", window), _power(vectors, "vpd", "vpin", window))
-
     figures = {}
     _attempt(figures, "vout_v", lambda: _vout_mean(vectors, window))
     _attempt(figures, "vin_v", lambda: -_mean(vectors, "vpd", window))
-    _attempt(figures, "efficiency_pct", efficiency)
+    _attempt(figures, "efficiency_pct", lambda: _efficiency(vectors, window))
     _attempt(figures, "f_khz", lambda: CYCLES / (window[1] - window[0]) / 1e3)
     return figures
 

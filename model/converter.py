@@ -187,12 +187,14 @@ def start_trace(parameters, source, load_ohm, load_f, limit_s=2e-3):
     return trace
 
 
+def passing_time(trace, threshold):
+    """First time of a start trace at which vout is above threshold; None if it never is."""
+    return next((time for time, vout in trace if vout > threshold), None)
+
+
 def cold_start(parameters, source, load_ohm, load_f, threshold, limit_s=2e-3):
     """Time from the input step for vout to pass threshold; None if it never does within limit_s."""
-    for time, vout in start_trace(parameters, source, load_ohm, load_f, limit_s):
-        if vout > threshold:
-            return time
-    return None
+    return passing_time(start_trace(parameters, source, load_ohm, load_f, limit_s), threshold)
 
 
 def photodiode_source(parameters, irradiance, temperature_c):

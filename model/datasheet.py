@@ -8,7 +8,6 @@ BUILD_FOLDER holds model/CORNER_VIN/ (make model) and datasheet/ (make datasheet
 import json
 import math
 import re
-import sys
 from pathlib import Path
 
 from measure import MeasureError, command, cycles, raw, report
@@ -234,7 +233,7 @@ def main(arguments):
         level = START_LEVEL[bench]
         crossing = cycles.crossings(time, vout, level, 1)
         trace = converter.start_trace(model, source, START_LOAD_OHM[bench], START_LOAD_F, 1e-3)
-        modelled = converter.cold_start(model, source, START_LOAD_OHM[bench], START_LOAD_F, level, 1e-3)
+        modelled = converter.passing_time(trace, level)
         _row([bench, f"{level:g}", f"{1e6 * crossing[0]:.0f}" if len(crossing) else "not reached",
               "not reached" if modelled is None else f"{1e6 * modelled:.0f}",
               f"{1e9 * start_energy(vectors, level):.2f}" if len(crossing) else "not reached"])
