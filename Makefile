@@ -31,8 +31,15 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each with its own log, printed whole in turn
 signoff:
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	mkdir -p build
+	pids=""; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

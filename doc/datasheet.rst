@@ -84,40 +84,40 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
      - at least 1.0 V
      - 1.003 V
      - 1.018 V
-     - 1.014 V
+     - 1.013 V
      - extracted
    * - efficiency
      - 2 uA
      - at least 40 %
-     - 66.3 %
-     - 68.3 %
-     - 49.2 %
+     - 66.5 %
+     - 68.4 %
+     - 49.1 %
      - extracted
    * - Vout at power-up
      - 500 kOhm and 50 pF, from 0 V
      - at least 1.0 V
      - 1.016 V
-     - 1.026 V
+     - 1.025 V
      - 1.025 V
      - extracted
    * - start-up at full light
      - photodiode at 2.43 mW/cm2, to 0.9 V into 50 pF and 1 MOhm
      - at most 300 us
-     - 162 us
-     - 174 us
+     - 161 us
+     - 175 us
      - 228 us
      - extracted
    * - start-up at low input
      - Vin 0.30 V, to 0.7 V into 50 pF and 10 MOhm
      - at most 1000 us
-     - 798 us
-     - 0.622 V at 1 ms
-     - 0.649 V at 1 ms
+     - 803 us
+     - 0.623 V at 1 ms
+     - 0.650 V at 1 ms
      - extracted
    * - overhead power
      - clock, aux pump and level shifters, 2 uA
      - at most 0.8 uW
-     - 0.538 uW
+     - 0.534 uW
      - \-
      - \-
      - extracted
@@ -145,7 +145,7 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
    * - largest device voltage
      - Vin 0.50 V, no load
      - at most 1.95 V
-     - 1.75 V
+     - 1.74 V
      - 1.77 V
      - 1.69 V
      - extracted
@@ -154,14 +154,14 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
      - at most 5 nA
      - \-
      - \-
-     - 0.25 nA
+     - 0.28 nA
      - extracted
    * - model Vout against the transistors
      - 2 uA
      - at most 30 mV
-     - 4.4 mV
-     - 12.9 mV
-     - 5.1 mV
+     - 4.2 mV
+     - 13.0 mV
+     - 4.5 mV
      - model
    * - pump_core alone
      - 2 uA, bench phases
@@ -177,7 +177,9 @@ Curves
 ------
 
 The curves below are from ``make datasheet`` of 2026-12-23: the model with the parameters of ``make model``
-at tt, and transistor runs at tt (the extracted pump_core and the schematics of the other blocks).
+at tt, and transistor runs at tt (the extracted pump_core and the schematics of the other blocks). These runs
+used ngspice's default solver, before every configuration moved to KLU; on the steady deck at tt the two
+solvers give Vout within 0.1 mV and efficiency within 0.2 points (design notes, Run time).
 
 .. image:: efficiency_load.png
 
@@ -213,16 +215,16 @@ irradiance (mW/cm2)  load (uA) transistors: Vin, Vout, eff. model: Vin, Vout, ef
 .. image:: start_up.png
 
 Start-up from every node at 0 V at tt (transistors, with the model dashed). Under full light vout passes
-0.9 V at 162 us, and the input delivers 0.76 nJ up to then. At Vin 0.30 V through 1 kOhm vout passes 0.7 V at
-794 us in this run (798 us in CI), after 0.80 nJ from the input. The model is faster under full light
-(97 us) and slower at 0.30 V, where it does not pass 0.7 V within 1 ms. The start-up energy is the integral
-of the power into the vpd pin up to the crossing.
+0.9 V at 162 us in this run (161 us in CI), and the input delivers 0.76 nJ up to then. At Vin 0.30 V through
+1 kOhm vout passes 0.7 V at 794 us in this run (803 us in CI), after 0.80 nJ from the input. The model is
+faster under full light (97 us) and slower at 0.30 V, where it does not pass 0.7 V within 1 ms. The start-up
+energy is the integral of the power into the vpd pin up to the crossing.
 
 .. image:: ripple.png
 
 Output ripple at tt, Vin 0.40 V and 2 uA with 50 pF beside the 51 pF storage (the steady deck, run in the
-model bench of ``signoff sim signoff/boost.toml model --corner tt`` of 2026-12-23): 98.5 mV peak to peak a
-cycle on average, 103 mV over the last 50 cycles, whose means lie between 1.002 and 1.004 V.
+model bench of ``signoff sim signoff/boost.toml model --corner tt`` of 2026-12-23, default solver): 98.5 mV
+peak to peak a cycle on average, 103 mV over the last 50 cycles, whose means lie between 1.002 and 1.004 V.
 
 .. image:: pump_core_layout.png
 
@@ -243,12 +245,12 @@ Limitations
 The open items are listed with their best figures and the attempts made in ``signoff/pending``; the ones
 an integrator meets are these.
 
-- Start-up at Vin 0.30 V is met at tt only. At slow_cold and fast_hot vout rises to 0.622 and 0.649 V in
+- Start-up at Vin 0.30 V is met at tt only. At slow_cold and fast_hot vout rises to 0.623 and 0.650 V in
   1 ms and stalls below 0.7 V, and at tt 2 of 10 mismatch samples pass 0.7 V within 1 ms. At Vin 0.40 V
   and above, and under the photodiode at full light, the converter starts at every corner.
 - Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after about 330 us at
   tt, and at fast_hot the photodiode gives only about 0.37 V at 70 C, so vout stays near 0.4 V.
-- At fast_hot the aux supplies are short of their own targets (vaux 0.937 V, v2 0.591 V at 2 uA), and the
+- At fast_hot the aux supplies are short of their own targets (vaux 0.936 V, v2 0.589 V at 2 uA), and the
   overhead is 1.34 uW (model bench), against 0.41 uW at tt.
 - The isolated p-well and deep n-well junctions are not simulated; by a standalone run they would add
   about 30 pA to the dark leakage.

@@ -173,9 +173,9 @@ The benches write raw files and ``measure/`` computes the figures, so each defin
 Budgets against the transistors
 -------------------------------
 
-The table compares the budgets of the architecture with single-bench ``signoff sim signoff/boost.toml`` runs
-of 2026-12-23, which simulate the extracted pump_core and the schematics of the other blocks. A dash means the
-row is not run at that corner.
+The table compares the budgets of the architecture with the CI run of ``signoff run signoff/boost.toml`` of
+2026-12-23 (KLU solver), which simulates the extracted pump_core and the schematics of the other blocks. A dash
+means the row is not run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -200,32 +200,32 @@ row is not run at that corner.
      - 1.064, 1.044, 1.089
      - 1.003
      - 1.018
-     - 1.014
+     - 1.013
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
-     - 66.3
-     - 68.3
-     - 49.2
+     - 66.5
+     - 68.4
+     - 49.1
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
      - 1.058 and 0.695
      - 1.072 and 0.706
-     - 0.937 and 0.591
+     - 0.936 and 0.589
    * - overhead power (uW)
      - 0.51
-     - 0.538
+     - 0.534
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
-     - 162
-     - 174
+     - 161
+     - 175
      - 228
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
-     - 798
-     - 0.622 V at 1 ms
-     - 0.649 V at 1 ms
+     - 803
+     - 0.623 V at 1 ms
+     - 0.650 V at 1 ms
    * - bias settling at 0.30 V (us)
      - under 100
      - 74.3
@@ -233,14 +233,14 @@ row is not run at that corner.
      - 30.8
    * - stress at Vin 0.50 V (V)
      - under 1.95
-     - 1.75
+     - 1.74
      - 1.77
      - 1.69
    * - dark leakage (nA)
      - under 5
      - \-
      - \-
-     - 0.25
+     - 0.28
 
 Vout at tt is the lowest of the three, because the clock there (156 kHz) is the slowest at Vin 0.40 V and the
 extracted core loses about 20 mV against its schematic. Where a figure misses, the cause is known:
@@ -250,12 +250,12 @@ extracted core loses about 20 mV against its schematic. Where a figure misses, t
   about 0.7 V LC2 cannot drive its extracted key buses (about 105 fF each), so the main switches are never
   boosted and the cold-start switches carry the pump alone, with LC1 key windows of about 0.5 us. 3 um
   cold-start switches raised the level to 0.669 and 0.672 V but not to 0.7 V. At tt vout passes 0.7 V at
-  798 us, and 2 of 10 mismatch samples do.
-- **vaux and v2 are short at fast_hot (0.937 and 0.591 V), and v2 by 5 mV at tt.** The drive shifter's
+  803 us, and 2 of 10 mismatch samples do.
+- **vaux and v2 are short at fast_hot (0.936 and 0.589 V), and v2 by 5 mV at tt.** The drive shifter's
   natives at Vgs = 0 load v2 with 360 to 390 nA at 70 C, and the dq-keyed plate pull-ups and the 40 fF
   cold-start coupling added about 40 nA of gate charge on v2 and vaux. Before those two changes vaux was
   1.009 V at fast_hot.
-- **The lowest ten-cycle Vout under full light and 2 uA is 0.882, 0.852 and 0.415 V.** The drive domain no
+- **The lowest ten-cycle Vout under full light and 2 uA is 0.887, 0.845 and 0.417 V.** The drive domain no
   longer collapses: at tt vout settles at 1.16 V from 450 us to 1.5 ms. The lowest mean is the end of the
   start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at about 330 us at tt. At
   fast_hot the photodiode gives only about 0.37 V at 70 C.
@@ -366,8 +366,8 @@ vout passes 0.7 V (row)         never      \-
 =============================== ========== =========
 
 The aux supplies take a fifth of the budget, and the main pump then needs about 35 cycles to bring vout to
-0.6 V before it levels off at 0.622 V. At tt the clock is three times faster (212 kHz) and vout passes 0.7 V
-at 798 us, about 170 cycles.
+0.6 V before it levels off at 0.622 V (0.623 V in the CI run). At tt the clock is three times faster
+(212 kHz) and vout passes 0.7 V at 803 us in the CI run, about 170 cycles.
 
 Crossings
 ---------
@@ -473,8 +473,9 @@ pump_core, the schematics of the other blocks):
 
 Rsw is then Req less 1 / (f Cfly). The bench finally runs the converter's own steady deck and prints
 ``model.vout_error_mv``, the distance between the model's Vout at Vin 0.40 V through 1 kOhm and 2 uA and the
-transistors'. The parameters below come from ``make model`` runs of 2026-12-23 (block runs at Vin 0.40 V);
-the CI runs of the same day give the same block figures.
+transistors'. The parameters below come from ``make model`` runs of 2026-12-23 (block runs at Vin 0.40 V,
+ngspice's default solver); the model bench of the CI run of the same day (KLU solver) gives the same clock
+and capacitances and Rsw within 0.5 %.
 
 ================================== ============ ============ ============
 parameter                          tt           slow_cold    fast_hot
@@ -497,25 +498,26 @@ holds the ring's stage current and a smaller swing is charged sooner. At slow_co
 and the current falls with Vin. k is 0.999 because Magic extracts little wiring capacitance from a top plate
 to anything but its own bottom plate; the switches' junctions, which would add to Cp, are not counted. The
 bottom plates' swing is in Cplate. The model's overhead at tt (0.41 uW) is less than the overhead row's
-0.538 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
+0.534 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
 
 At Vin 0.40 V and 2 uA the model agrees with the transistors within the specification's 30 mV at every
-corner (model bench in ``signoff run signoff/boost.toml`` of 2026-12-23). The efficiency is within 2 points.
+corner (model bench in the CI run of ``signoff run signoff/boost.toml`` of 2026-12-23). The efficiency is
+within 2.3 points.
 
 ================================ ============ ============ ============
 figure                           tt           slow_cold    fast_hot
 ================================ ============ ============ ============
 Vout, model (V)                  0.999        1.005        1.009
-Vout, transistors (V)            1.003        1.018        1.014
-model.vout_error_mv              4.4          12.9         5.1
-efficiency, model (%)            64.3         66.5         48.4
-efficiency, transistors (%)      66.3         68.3         49.2
-pump_core alone, model timing    0.999        1.013        1.017
+Vout, transistors (V)            1.003        1.018        1.013
+model.vout_error_mv              4.2          13.0         4.5
+efficiency, model (%)            64.2         66.5         48.4
+efficiency, transistors (%)      66.5         68.4         49.1
+pump_core alone, model timing    1.000        1.013        1.018
 ================================ ============ ============ ============
 
 The last row is pump_core alone under bench phases at the drive side's own timing, from which Req is
-fitted, and it lies within 5 mV of the converter. The row core_vout_loaded of ``signoff/core.toml`` reads
-57 to 69 mV higher (1.067, 1.069 and 1.086 V), because ``benches/core.spice`` opens each transfer switch
+fitted, and it lies within 6 mV of the converter. The row core_vout_loaded of ``signoff/core.toml`` reads
+56 to 68 mV higher (1.067, 1.069 and 1.086 V), because ``benches/core.spice`` opens each transfer switch
 for 0.41 of the period where the converter's q phases give 0.16 to 0.17, and its p phases span 0.49 of the
 period against 0.38 to 0.39. That bench is optimistic by this much; its row stays as locked.
 
@@ -531,9 +533,9 @@ from the ``make model`` runs of 2026-12-23 at the same input.
 ============================================ ============== ============== ==============
 Vout past the threshold, from 0 V            tt             slow_cold      fast_hot
 ============================================ ============== ============== ==============
-full light to 0.9 V, 1 MOhm: transistors     162 us         174 us         228 us
+full light to 0.9 V, 1 MOhm: transistors     161 us         175 us         228 us
 full light to 0.9 V, 1 MOhm: model           97 us          127 us         80 us
-Vin 0.30 V to 0.7 V, 10 MOhm: transistors    798 us         0.622 V, 1 ms  0.649 V, 1 ms
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    803 us         0.623 V, 1 ms  0.650 V, 1 ms
 Vin 0.30 V to 0.7 V, 10 MOhm: model          1855 us        0.6 V not      0.6 V at
                                                             passed in 2 ms 1275 us
 cold-start switches' Req at Vin 0.30 V       432 kOhm       723 kOhm       426 kOhm

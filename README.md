@@ -46,37 +46,34 @@ circuit faults. A dash means that the row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 162 us | 174 us | 228 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 798 us | 0.622 V at 1 ms | 0.649 V at 1 ms | tt only |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 161 us | 175 us | 228 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 803 us | 0.623 V at 1 ms | 0.650 V at 1 ms | tt only |
 | the same over 10 mismatch samples, tt | at most 1000 us | 2 of 10 | - | - | no |
 | bias settling at Vin 0.30 V | at most 100 us | 74.3 us | 12.6 us | 30.8 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.016 V | 1.026 V | 1.025 V | yes |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.003 V | 1.018 V | 1.014 V | yes |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.3 % | 68.3 % | 49.2 % | yes |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.538 uW | - | - | yes |
-| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.25 nA | yes |
-| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.75 V | 1.77 V | 1.69 V | yes |
-| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 4.4 mV | 12.9 mV | 5.1 mV | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.016 V | 1.025 V | 1.025 V | yes |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.003 V | 1.018 V | 1.013 V | yes |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.5 % | 68.4 % | 49.1 % | yes |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.534 uW | - | - | yes |
+| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.28 nA | yes |
+| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.74 V | 1.77 V | 1.69 V | yes |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 4.2 mV | 13.0 mV | 4.5 mV | yes |
 | pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.069 V | 1.086 V | yes |
 | clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
 | clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
-| vaux at 2 uA (own row) | at least 1.0 V | 1.058 V | 1.072 V | 0.937 V | no |
-| v2 at 2 uA (own row) | at least 0.7 V | 0.695 V | 0.706 V | 0.591 V | no |
-| dead-time margin at 2 uA (own row) | at least 10 ns | 1347 ns | 1163 ns | 917 ns | yes |
-| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.882 V | 0.852 V | 0.415 V | no |
-| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 1.7 mV | yes |
-| stretch: efficiency at 2 uA, tt | at least 60 % | 66.3 % | - | - | yes |
+| vaux at 2 uA (own row) | at least 1.0 V | 1.058 V | 1.072 V | 0.936 V | no |
+| v2 at 2 uA (own row) | at least 0.7 V | 0.695 V | 0.706 V | 0.589 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 1341 ns | 1191 ns | 920 ns | yes |
+| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.887 V | 0.845 V | 0.417 V | no |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.0 mV | yes |
+| stretch: efficiency at 2 uA, tt | at least 60 % | 66.5 % | - | - | yes |
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
-doc/design_notes.rst explains each miss. The benches aim at 5 minutes of one core, and the start-up benches stop
-once vout passes their threshold. Three run longer: light_loaded simulates 1.5 ms of the whole converter (11 to
-14 minutes of one core, more than 20 on a machine loaded with other runs, so its limit is 30 minutes), a
-cold_start run that never passes 0.7 V simulates its whole 1 ms, and the model bench runs its block decks
-and then the converter's steady deck. Before the model bench was added, a clean-clone `.ci/run` took
-39 minutes on 8 cores (209 core-minutes), over the 30 minutes aimed at, mostly because of the first two.
-The time-outs leave room for a machine whose every core is loaded, as in CI. The clean-clone `.ci/run` of
-2026-12-23 with the model bench ended green (SIGNOFF OPEN for boost.toml, the faults check 2 of 2) after
-97 minutes; its mismatch samples of cold_start and light_loaded at fast_hot timed out and stay open.
+doc/design_notes.rst explains each miss. Every simulation uses ngspice's KLU solver. The benches aim at 5
+minutes of one core, and the start-up benches stop once vout passes their threshold. In the CI run these ran
+longer, each beside seven others: light_loaded, which simulates 1.5 ms of the whole converter (9.1 to 13.4
+minutes), the model bench, which runs its block decks and then the converter's steady deck (6.5 to 7.4
+minutes), the cold_start runs at Vin 0.30 V at tt and fast_hot and its mismatch samples, which stop only at
+0.7 V or after the whole 1 ms (5.7 to 9.0 minutes), and power_up at fast_hot (5.1 minutes). `make test` runs both configurations at once. CI_TIME
 
 ## Use
 
