@@ -260,6 +260,23 @@ extracted core loses about 20 mV against its schematic. Where a figure misses, t
   start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at about 330 us at tt. At
   fast_hot the photodiode gives only about 0.37 V at 70 C.
 
+The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
+the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
+
+============ ================== ================== ==================
+corner       vout (V)           vaux (V)           v2 (V)
+============ ================== ================== ==================
+tt           1.0028 to 1.0036   1.0580 to 1.0587   0.6945 to 0.6948
+slow_cold    1.0171 to 1.0194   1.0717 to 1.0724   0.7055 to 0.7060
+fast_hot     1.0127 to 1.0138   0.9345 to 0.9368   0.5881 to 0.5907
+============ ================== ================== ==================
+
+At slow_cold vout is still falling: by 1.2 mV over the first ten cycles of the window and by 0.3 to 0.4 mV
+over each of the next four, so the row's mean (1.018 V) lies 0.9 mV above the last ten cycles, and the level
+it settles to lies lower; at 0.4 mV every ten cycles it would take about 400 more cycles to reach 1.0 V. At
+fast_hot vout moved by 27 mV between 200 us windows before the native start path, following vaux; it now
+moves by 1.1 mV. The LC1 key k1 and the lifted c1 keep their ten-cycle means within 3.4 mV at every corner.
+
 Start path at ss 0 C
 --------------------
 
@@ -602,6 +619,48 @@ runs of 2026-12-23 on the patched copy, beside the committed circuit's.
      - one gate clamp's ring wired to the gnd rail in the core's layout script
      - LVS
      - that stage's isolated well is shorted to gnd, which LVS reports
+
+Run time
+--------
+
+Every configuration runs ngspice with its KLU solver (``klu`` in the [spice] options). On the steady deck at
+tt, beside at most one other run, ngspice took 216 s with its default solver and 177 s with KLU, and the
+figures agree: Vout 1.00319 against 1.00317 V, efficiency 66.33 against 66.46 %, clock 156.21 against
+156.24 kHz. A step limit of 100 or 200 ns in place of 50 ns did not shorten cold_start at tt (both runs were
+still going after 333 s beside three other runs, where the 50 ns run had taken 285 s beside one), so the
+limit stays at 50 ns.
+
+signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded, whose
+row is our own, starts only when every locked row's runs have started, about 17 minutes into the run. Its
+run at fast_hot (13.6 minutes) then ends the converter's sign-off. The time of each run in the clean-clone CI
+run of 2026-12-23, from its folder's file times, with up to eleven runs on the eight processors in the first
+four minutes (both configurations at once) and eight after that:
+
+==================================== ========== ========== ==========
+run (minutes)                        tt         slow_cold  fast_hot
+==================================== ========== ========== ==========
+light_loaded                         9.8        9.0        13.6
+model                                6.3        6.2        7.4
+cold_start, Vin 0.30 V               6.8        3.6        8.0
+cold_start, 10 samples at tt         2.5 to     \-         \-
+                                     10.3
+cold_start, Vin 0.25 V (stretch)     3.6        \-         \-
+power_up                             4.0        4.0        4.7
+steady                               3.4        3.1        4.2
+stress, Vin 0.50 V                   3.3        3.6        4.3
+leakage, hold                        \-         \-         3.5, 3.1
+overhead                             3.0        \-         \-
+full_light                           1.7        1.2        2.6
+clock, bias_start                    under 0.1  under 0.1  under 0.1
+core (``signoff/core.toml``)         3.7        3.9        2.6
+==================================== ========== ========== ==========
+
+The cold_start runs that stall simulate the whole 1 ms, as 8 of the 10 samples do; at slow_cold the slower
+clock (71 kHz) makes that run short. The whole ``.ci/run`` took 31 minutes 18 s, of which boost.toml's spec
+check took 1864 s with core.toml beside it; run one after the other, the two configurations had taken 33
+minutes 20 s in an earlier clean-clone run of the same circuit and benches. Starting light_loaded first would
+bring the run near the 25 minutes that the sum of the runs' times over eight processors gives, but signoff
+chooses the order.
 
 Design failures
 ---------------

@@ -69,11 +69,16 @@ circuit faults. A dash means that the row is not judged at that corner.
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
 doc/design_notes.rst explains each miss. Every simulation uses ngspice's KLU solver. The benches aim at 5
-minutes of one core, and the start-up benches stop once vout passes their threshold. In the CI run these ran
-longer, each beside seven others: light_loaded, which simulates 1.5 ms of the whole converter (9.1 to 13.4
-minutes), the model bench, which runs its block decks and then the converter's steady deck (6.5 to 7.4
-minutes), the cold_start runs at Vin 0.30 V at tt and fast_hot and its mismatch samples, which stop only at
-0.7 V or after the whole 1 ms (5.7 to 9.0 minutes), and power_up at fast_hot (5.1 minutes). `make test` runs both configurations at once. CI_TIME
+minutes of one core, and the start-up benches stop once vout passes their threshold. In the CI run, where each
+run shared the eight processors with up to ten others, these ran longer: light_loaded, which simulates 1.5 ms
+of the whole converter (9.0 to 13.6 minutes), the model bench, which runs its block decks and then the
+converter's steady deck (6.2 to 7.4 minutes), and the cold_start runs at Vin 0.30 V at tt and fast_hot and
+its mismatch samples, which stop only at 0.7 V or after the whole 1 ms (6.1 to 10.3 minutes; 2.5 and 3.7 for
+the two samples that pass). `make test` runs both configurations at once. The clean-clone `.ci/run` of
+2026-12-23 with an empty HOME ended green (SIGNOFF OPEN for boost.toml with the faults check 2 of 2, SIGNOFF
+PASS for core.toml) in 31 minutes, over the 30 minutes aimed at: signoff starts light_loaded only when every
+locked row's runs have started, 17 minutes in, and its run at fast_hot then takes 13.6 minutes (design
+notes, Run time).
 
 ## Use
 
