@@ -658,9 +658,11 @@ core (``signoff/core.toml``)         3.7        3.9        2.6
 The cold_start runs that stall simulate the whole 1 ms, as 8 of the 10 samples do; at slow_cold the slower
 clock (71 kHz) makes that run short. The whole ``.ci/run`` took 31 minutes 18 s, of which boost.toml's spec
 check took 1864 s with core.toml beside it; run one after the other, the two configurations had taken 33
-minutes 20 s in an earlier clean-clone run of the same circuit and benches. Starting light_loaded first would
-bring the run near the 25 minutes that the sum of the runs' times over eight processors gives, but signoff
-chooses the order.
+minutes 20 s in an earlier clean-clone run of the same circuit and benches. A later clean-clone run of the
+same circuit and benches, with only text changed, gave the same figures in 34 minutes 31 s: every run was
+slower on the machine that hour (light_loaded started at 20 minutes and took 14.1 at fast_hot). Starting
+light_loaded first would bring the run near the 25 minutes that the sum of the runs' times over eight
+processors gives, but signoff chooses the order.
 
 Design failures
 ---------------
@@ -830,3 +832,8 @@ it is a committed bench.
      - Block and model runs of our own shared the eight cores with it, so each bench took two to three times
        as long.
      - CI runs alone on the machine; the same circuit had passed in 39 minutes.
+   * - Listing the longest benches first in ``signoff/boost.toml`` did not start them first.
+     - signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded
+       starts 17 minutes into the run whatever the bench order.
+     - None in the configuration; both configurations run at once instead, and CI took 31 and 34.5 minutes
+       (Run time).
