@@ -835,5 +835,5 @@ it is a committed bench.
    * - Listing the longest benches first in ``signoff/boost.toml`` did not start them first.
      - signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded
        starts 17 minutes into the run whatever the bench order.
-     - None in the configuration; both configurations run at once instead, and CI took 31 and 34.5 minutes
-       (Run time).
+     - None in the configuration, whose benches went back to their order by kind of row; both configurations
+       run at once instead, and CI took 31 and 34.5 minutes (Run time).

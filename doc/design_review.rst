@@ -220,10 +220,10 @@ changes. The MIM limits of N5 were read in the kit's Magic procedure and KLayout
 Results
 -------
 
-The results below come from the CI run of ``signoff run signoff/boost.toml`` of 2026-12-23 (KLU solver) at the
-locked corners, except where a block bench is named. The converter rows simulate the extracted pump_core (``signoff/boost.toml`` lists its layout) with the schematic
-of every other block; *block* figures name their bench in ``benches/blocks/``; *core* means
-``signoff run signoff/core.toml``.
+The results below come from the CI run of ``signoff run signoff/boost.toml`` of 2026-12-23 (KLU solver) at
+the locked corners, except where a block bench is named. The converter rows simulate the extracted pump_core
+(``signoff/boost.toml`` lists its layout) with the schematic of every other block; *block* figures name
+their bench in ``benches/blocks/``; *core* means ``signoff run signoff/core.toml``.
 
 F1
    Met: Vout at 2 uA is 1.003 V at tt, 1.018 V at slow_cold and 1.013 V at fast_hot (steady), and 1.016,
