@@ -660,7 +660,8 @@ clock (71 kHz) makes that run short. The whole ``.ci/run`` took 31 minutes 18 s,
 check took 1864 s with core.toml beside it; run one after the other, the two configurations had taken 33
 minutes 20 s in an earlier clean-clone run of the same circuit and benches. A later clean-clone run of the
 same circuit and benches, with only text changed, gave the same figures in 34 minutes 31 s: every run was
-slower on the machine that hour (light_loaded started at 20 minutes and took 14.1 at fast_hot). Starting
+slower on the machine that hour (light_loaded started at 20 minutes and took 14.1 at fast_hot), and a third,
+with the benches listed in another order, in 35 minutes 8 s. Starting
 light_loaded first would bring the run near the 25 minutes that the sum of the runs' times over eight
 processors gives, but signoff chooses the order.
 
@@ -836,4 +837,4 @@ it is a committed bench.
      - signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded
        starts 17 minutes into the run whatever the bench order.
      - None in the configuration, whose benches went back to their order by kind of row; both configurations
-       run at once instead, and CI took 31 and 34.5 minutes (Run time).
+       run at once instead, and CI took 31 to 35 minutes (Run time).

@@ -294,5 +294,5 @@ N5
    passes their threshold. Over the 5-minute aim in the clean-clone CI run of 2026-12-23: light_loaded (1.5 ms
    of the whole converter, 9.0 to 13.6 minutes), the model bench (6.2 to 7.4 minutes) and the cold_start
    runs at tt and fast_hot that stop only at 0.7 V or after the whole 1 ms (6.1 to 10.3 minutes). That
-   ``.ci/run`` took 31 minutes on eight processors, and 34.5 minutes in a later run of the same circuit, over
-   the 30 minutes aimed at (design notes, Run time).
+   ``.ci/run`` took 31 minutes on eight processors, and 34.5 and 35 minutes in two later runs of the same
+   circuit, over the 30 minutes aimed at (design notes, Run time).

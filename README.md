@@ -74,9 +74,9 @@ run shared the eight processors with up to ten others, these ran longer: light_l
 of the whole converter (9.0 to 13.6 minutes), the model bench, which runs its block decks and then the
 converter's steady deck (6.2 to 7.4 minutes), and the cold_start runs at Vin 0.30 V at tt and fast_hot and
 its mismatch samples, which stop only at 0.7 V or after the whole 1 ms (6.1 to 10.3 minutes; 2.5 and 3.7 for
-the two samples that pass). `make test` runs both configurations at once. Two clean-clone `.ci/run`s of
+the two samples that pass). `make test` runs both configurations at once. Three clean-clone `.ci/run`s of
 2026-12-23 with an empty HOME, of the same circuit and benches, ended green with the same figures (SIGNOFF
-OPEN for boost.toml with the faults check 2 of 2, SIGNOFF PASS for core.toml) in 31 and 34.5 minutes, over the
+OPEN for boost.toml with the faults check 2 of 2, SIGNOFF PASS for core.toml) in 31 to 35 minutes, over the
 30 minutes aimed at: signoff starts light_loaded only when every locked row's runs have started, 17 to 20
 minutes in, and its run at fast_hot then takes 13.6 to 14.1 minutes (design notes, Run time).
 
