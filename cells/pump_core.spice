@@ -16,6 +16,21 @@ Xmc gate clamp body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 Xmr clamp gate body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends bootstrap_gate
 
+* Bootstrapped gate for one cold-start switch
+* As bootstrap_gate, with an LVT clamp. At ss 0 C and Vin 0.30 V the clamp's gate sits only about
+* 0.38 V above the body, where an nfet_01v8 passes 0.13 nA and left the switch gate about 0.15 V
+* below its body when the key rose; the LVT passes 1.7 nA, leaves 0.10 V and adds about 50 mV of drive.
+.subckt cold_bootstrap_gate key keyb gate body cg_side=4.4
+* 43 fF, sized with the cold-start switches below
+Xcg key gate sky130_fd_pr__cap_mim_m3_1 w={cg_side} l={cg_side}
+* 9 fF, as in bootstrap_gate
+Xcy keyb clamp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* LVT clamp; the restore stays nfet_01v8, which leaks less from the clamp gate while the key is low
+Xmc gate clamp body body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xmr clamp gate body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends cold_bootstrap_gate
+
 * LC2 shifter from a lifted phase pair to vdrv
 * The pull-down on lower falls first whenever input rises, so buffered outputs
 * follow the fall-before-rise order that the bootstrap gates need.
@@ -123,15 +138,15 @@ Xcs0_a ta1 c1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 p
 Xcs1_a ta2 cg1_a ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs2_a ta3 cg2_a ta2 ta2 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs3_a vout cg3_a ta3 ta3 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-Xcboot1_a c2 c2b cg1_a ta1 bootstrap_gate cg_side=4.4
-Xcboot2_a c1 c1b cg2_a ta2 bootstrap_gate cg_side=4.4
-Xcboot3_a c2 c2b cg3_a ta3 bootstrap_gate cg_side=4.4
+Xcboot1_a c2 c2b cg1_a ta1 cold_bootstrap_gate cg_side=4.4
+Xcboot2_a c1 c1b cg2_a ta2 cold_bootstrap_gate cg_side=4.4
+Xcboot3_a c2 c2b cg3_a ta3 cold_bootstrap_gate cg_side=4.4
 Xcs0_b tb1 c2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs1_b tb2 cg1_b tb1 tb1 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs2_b tb3 cg2_b tb2 tb2 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs3_b vout cg3_b tb3 tb3 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-Xcboot1_b c1 c1b cg1_b tb1 bootstrap_gate cg_side=4.4
-Xcboot2_b c2 c2b cg2_b tb2 bootstrap_gate cg_side=4.4
-Xcboot3_b c1 c1b cg3_b tb3 bootstrap_gate cg_side=4.4
+Xcboot1_b c1 c1b cg1_b tb1 cold_bootstrap_gate cg_side=4.4
+Xcboot2_b c2 c2b cg2_b tb2 cold_bootstrap_gate cg_side=4.4
+Xcboot3_b c1 c1b cg3_b tb3 cold_bootstrap_gate cg_side=4.4
 
 .ends pump_core

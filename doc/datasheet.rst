@@ -48,7 +48,7 @@ photodiode                       3.7 to 15 uA (0.6 to 2.43 mW/cm2), 200 pF, 0.50
                                  full light and 27 C
 temperature                      0 to 70 C
 load                             up to 2 uA at Vin 0.40 V for Vout of at least 1.0 V
-output capacitance               51 pF on chip; the benches add 50 pF
+output capacitance               51 pF on chip; the start-up benches add 50 pF
 process corners                  tt 27 C; slow_cold (ss, 0 C, res and cap high); fast_hot (ff, 70 C,
                                  res and cap low)
 ================================ ===================================================================
@@ -82,42 +82,49 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
    * - Vout
      - 2 uA
      - at least 1.0 V
-     - 1.003 V
-     - 1.018 V
-     - 1.013 V
+     - 1.005 V
+     - 1.021 V
+     - 1.016 V
      - extracted
    * - efficiency
      - 2 uA
      - at least 40 %
      - 66.5 %
-     - 68.4 %
-     - 49.1 %
+     - 68.8 %
+     - 49.2 %
      - extracted
    * - Vout at power-up
      - 500 kOhm and 50 pF, from 0 V
      - at least 1.0 V
-     - 1.016 V
-     - 1.025 V
-     - 1.025 V
+     - 1.017 V
+     - 1.028 V
+     - 1.026 V
      - extracted
    * - start-up at full light
      - photodiode at 2.43 mW/cm2, to 0.9 V into 50 pF and 1 MOhm
      - at most 300 us
-     - 161 us
-     - 175 us
-     - 228 us
+     - 158 us
+     - 174 us
+     - 212 us
      - extracted
    * - start-up at low input
      - Vin 0.30 V, to 0.7 V into 50 pF and 10 MOhm
      - at most 1000 us
-     - 803 us
-     - 0.623 V at 1 ms
-     - 0.650 V at 1 ms
+     - 350 us
+     - 767 us
+     - 426 us
+     - extracted
+   * - start-up at low input, mismatch
+     - as above, 10 fixed-seed samples, slowest
+     - at most 1000 us
+     - 935 us
+     - \-
+     - \-
      - extracted
    * - overhead power
      - clock, aux pump and level shifters, 2 uA
      - at most 0.8 uW
-     - 0.534 uW
+     - 0.539 uW
      - \-
      - \-
      - extracted
@@ -145,7 +152,7 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
    * - largest device voltage
      - Vin 0.50 V, no load
      - at most 1.95 V
-     - 1.74 V
+     - 1.75 V
      - 1.77 V
      - 1.69 V
      - extracted
@@ -154,20 +161,20 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
      - at most 5 nA
      - \-
      - \-
-     - 0.28 nA
+     - 0.27 nA
      - extracted
    * - model Vout against the transistors
      - 2 uA
      - at most 30 mV
-     - 4.2 mV
-     - 13.0 mV
-     - 4.5 mV
+     - 5.7 mV
+     - 13.1 mV
+     - 6.5 mV
      - model
    * - pump_core alone
      - 2 uA, bench phases
      - at least 1.0 V
      - 1.067 V
-     - 1.069 V
+     - 1.070 V
      - 1.086 V
      - core
 
@@ -177,9 +184,8 @@ Curves
 ------
 
 The curves below are from ``make datasheet`` of 2026-12-23: the model with the parameters of ``make model``
-at tt, and transistor runs at tt (the extracted pump_core and the schematics of the other blocks). These runs
-used ngspice's default solver, before every configuration moved to KLU; on the steady deck at tt the two
-solvers give Vout within 0.1 mV and efficiency within 0.2 points (design notes, Run time).
+at tt, and transistor runs at tt (the extracted pump_core and the schematics of the other blocks), all with
+ngspice's KLU solver as in CI.
 
 .. image:: efficiency_load.png
 
@@ -193,8 +199,8 @@ operating point at an input of at least 0.25 V:
 irradiance (mW/cm2)  tt                 slow_cold          fast_hot
 ==================== ================== ================== ==================
 0.6 (3.7 uA)         0.40 uA, 0.414 V   1.10 uA, 0.259 V   none
-1.22 (7.5 uA)        1.70 uA, 0.412 V   2.40 uA, 0.251 V   1.00 uA, 0.260 V
-2.43 (15 uA)         4.20 uA, 0.414 V   4.85 uA, 0.279 V   3.50 uA, 0.268 V
+1.22 (7.5 uA)        1.70 uA, 0.412 V   2.40 uA, 0.251 V   1.00 uA, 0.257 V
+2.43 (15 uA)         4.20 uA, 0.414 V   4.85 uA, 0.279 V   3.50 uA, 0.266 V
 ==================== ================== ================== ==================
 
 Each cell gives the load and the input at that load. At fast_hot the photodiode gives only 0.36 V
@@ -204,27 +210,27 @@ tt agree on where the collapse lies:
 ==================== ========= ============================ ============================
 irradiance (mW/cm2)  load (uA) transistors: Vin, Vout, eff. model: Vin, Vout, eff.
 ==================== ========= ============================ ============================
-0.6                  0.25      0.397 V, 1.145 V, 22.3 %     0.430 V, 1.255 V, 27.1 %
-0.6                  0.5       0.324 V, 0.776 V, 33.1 %     collapsed
-1.22                 1         0.451 V, 1.217 V, 57.1 %     0.455 V, 1.257 V, 56.3 %
-1.22                 2         0.312 V, 0.351 V, 30.2 %     collapsed
+0.6                  0.25      0.398 V, 1.147 V, 22.3 %     0.430 V, 1.254 V, 27.0 %
+0.6                  0.5       0.318 V, 0.807 V, 34.9 %     collapsed
+1.22                 1         0.451 V, 1.217 V, 56.9 %     0.455 V, 1.257 V, 56.2 %
+1.22                 2         0.307 V, 0.443 V, 38.7 %     collapsed
 2.43                 2         0.473 V, 1.153 V, 65.0 %     0.481 V, 1.229 V, 65.0 %
-2.43                 4         0.405 V, 0.785 V, 57.0 %     0.434 V, 0.925 V, 61.7 %
+2.43                 4         0.405 V, 0.789 V, 57.2 %     0.433 V, 0.926 V, 61.7 %
 ==================== ========= ============================ ============================
 
 .. image:: start_up.png
 
 Start-up from every node at 0 V at tt (transistors, with the model dashed). Under full light vout passes
-0.9 V at 162 us in this run (161 us in CI), and the input delivers 0.76 nJ up to then. At Vin 0.30 V through
-1 kOhm vout passes 0.7 V at 794 us in this run (803 us in CI), after 0.80 nJ from the input. The model is
-faster under full light (97 us) and slower at 0.30 V, where it does not pass 0.7 V within 1 ms. The start-up
-energy is the integral of the power into the vpd pin up to the crossing.
+0.9 V at 158 us, as in CI, and the input delivers 0.74 nJ up to then. At Vin 0.30 V through 1 kOhm vout
+passes 0.7 V at 350 us, as in CI, after 0.55 nJ from the input. The model is faster under full light (97 us)
+and slower at 0.30 V (892 us). The start-up energy is the integral of the power into the vpd pin up to the
+crossing.
 
 .. image:: ripple.png
 
-Output ripple at tt, Vin 0.40 V and 2 uA with 50 pF beside the 51 pF storage (the steady deck, run in the
-model bench of ``signoff sim signoff/boost.toml model --corner tt`` of 2026-12-23, default solver): 98.5 mV
-peak to peak a cycle on average, 103 mV over the last 50 cycles, whose means lie between 1.002 and 1.004 V.
+Output ripple at tt, Vin 0.40 V and 2 uA on the 51 pF storage alone (the steady deck, run by
+``make datasheet`` of 2026-12-23): 99.2 mV peak to peak a cycle on average, 102.5 mV over the last 50 cycles,
+whose means lie between 1.004 and 1.006 V.
 
 .. image:: pump_core_layout.png
 
@@ -245,13 +251,10 @@ Limitations
 The open items are listed with their best figures and the attempts made in ``signoff/pending``; the ones
 an integrator meets are these.
 
-- Start-up at Vin 0.30 V is met at tt only. At slow_cold and fast_hot vout rises to 0.623 and 0.650 V in
-  1 ms and stalls below 0.7 V, and at tt 2 of 10 mismatch samples pass 0.7 V within 1 ms. At Vin 0.40 V
-  and above, and under the photodiode at full light, the converter starts at every corner.
-- Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after about 330 us at
-  tt, and at fast_hot the photodiode gives only about 0.37 V at 70 C, so vout stays near 0.4 V.
-- At fast_hot the aux supplies are short of their own targets (vaux 0.936 V, v2 0.589 V at 2 uA), and the
-  overhead is 1.34 uW (model bench), against 0.41 uW at tt.
+- Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after 348 us at tt,
+  and at fast_hot the photodiode gives only 0.36 V at 70 C, so vout settles at 0.895 V.
+- At fast_hot the aux supplies are short of their own targets (vaux 0.933 V, v2 0.588 V at 2 uA), and the
+  overhead is 1.35 uW (model bench), against 0.41 uW at tt.
 - The isolated p-well and deep n-well junctions are not simulated; by a standalone run they would add
   about 30 pA to the dark leakage.
 - The model's start-up trace steps whole half periods with ideal charge sharing, and under a 1 uA load it

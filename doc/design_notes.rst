@@ -94,10 +94,12 @@ clock_lift
    an nfet_01v8 gated by the partner node. The lifted high level is 0.85 to 0.9 of 3 Vin.
 
 level_shifter (LC1)
-   Two static shifters on vaux with nfet_01v8 pull-downs, a pfet_01v8 latch and weak cross-coupled NMOS
+   Two static shifters on vaux with nfet_01v8 pull-downs, a pfet_01v8_lvt latch and weak cross-coupled NMOS
    keepers, so the state holds when the lifted phases decay. Each key follows the opposite latch node through
    two inverters, so a key falls before its complement rises. The buffer PMOS are l=1, because at l=0.5 they
-   drew 128 nA from vaux at ff 70 C (71 nA at l=1).
+   drew 128 nA from vaux at ff 70 C (71 nA at l=1). The latch PMOS are LVT at l=2: a pfet_01v8 latch passed
+   11 nA from vaux 0.83 V at ss 0 C, so each rising latch node lagged and cut the key windows at Vin 0.30 V;
+   the LVT passes 200 nA, under half of the pull-down's 464 nA.
 
 pump_core
    Two branches of three 150 pF stages, 50 pF of storage, twelve bottom-plate drivers (nfet_01v8 to vpd,
@@ -118,6 +120,14 @@ pump_core
    before kb rises, and kb to fall no later than k rises, otherwise Mr drains Y and the clamp is lost. LC2
    and LC1 give that order by taking each key from the opposite latch node. S0 (body on gnd) takes its gate
    straight from the key. LC2 uses L = 0.5 um PMOS, which leak 15 fA at ff 70 C against 0.73 nA at 0.15 um.
+   They are pfet_01v8, which keeps LC2 idle while vout is low: with LVT PMOS it switched its key buses from
+   vout during the start and the start got slower (Design failures).
+
+   The cold-start switches have the same cell with an LVT clamp (``cold_bootstrap_gate``). Their keys come
+   from LC1 on vaux, so at ss 0 C and Vin 0.30 V the clamp's gate sits only about 0.38 V above the body, where
+   an nfet_01v8 passes 0.13 nA and left the switch gate about 0.15 V below its body when the key rose. The
+   LVT passes 1.7 nA, leaves 0.10 V and adds about 50 mV of drive to each cold-start switch (Design
+   failures). The restore Mr stays nfet_01v8, which leaks less from Y.
 
 Drawn core
 ----------
@@ -143,7 +153,7 @@ beside the pocket, and every pull-down in one shared well at vpd. The four dq bu
 Magic, LVS, extraction, and the row core_vout_loaded, which runs the extracted core alone at Vin 0.40 V and
 2 uA from bench phases at the converter's clock, v2 and vaux of each corner (``benches/core.spice``). Magic
 extracts 17.6 pF of wiring capacitance in all. The runs of 2026-12-23 passed every check, with Vout of
-1.067 V at tt, 1.069 V at slow_cold and 1.086 V at fast_hot.
+1.067 V at tt, 1.070 V at slow_cold and 1.086 V at fast_hot.
 A planted slip (``tests/cases/clamp_body_on_gnd.patch``, one clamp's ring wired to the gnd rail, which
 shorts that stage's well to gnd) fails LVS, as the same run showed. The converter's own rows simulate the
 extracted core too, because ``signoff/boost.toml`` lists its layout.
@@ -198,34 +208,34 @@ means the row is not run at that corner.
      - 291
    * - Vout at 2 uA (V)
      - 1.064, 1.044, 1.089
-     - 1.003
-     - 1.018
-     - 1.013
+     - 1.005
+     - 1.021
+     - 1.016
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
      - 66.5
-     - 68.4
-     - 49.1
+     - 68.8
+     - 49.2
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
-     - 1.058 and 0.695
-     - 1.072 and 0.706
-     - 0.936 and 0.589
+     - 1.056 and 0.694
+     - 1.071 and 0.706
+     - 0.933 and 0.588
    * - overhead power (uW)
      - 0.51
-     - 0.534
+     - 0.539
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
-     - 161
-     - 175
-     - 228
+     - 158
+     - 174
+     - 212
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
-     - 803
-     - 0.623 V at 1 ms
-     - 0.650 V at 1 ms
+     - 350
+     - 767
+     - 426
    * - bias settling at 0.30 V (us)
      - under 100
      - 74.3
@@ -233,32 +243,31 @@ means the row is not run at that corner.
      - 30.8
    * - stress at Vin 0.50 V (V)
      - under 1.95
-     - 1.74
+     - 1.75
      - 1.77
      - 1.69
    * - dark leakage (nA)
      - under 5
      - \-
      - \-
-     - 0.28
+     - 0.27
 
 Vout at tt is the lowest of the three, because the clock there (156 kHz) is the slowest at Vin 0.40 V and the
 extracted core loses about 20 mV against its schematic. Where a figure misses, the cause is known:
 
-- **The start at Vin 0.30 V stalls near 0.65 V at slow_cold and fast_hot.** The aux supplies are up within
-  300 us (v2 0.52 V and vaux 0.77 V at slow_cold), and vout rises fast to 0.4 V and then levels off. Below
-  about 0.7 V LC2 cannot drive its extracted key buses (about 105 fF each), so the main switches are never
-  boosted and the cold-start switches carry the pump alone, with LC1 key windows of about 0.5 us. 3 um
-  cold-start switches raised the level to 0.669 and 0.672 V but not to 0.7 V. At tt vout passes 0.7 V at
-  803 us, and 2 of 10 mismatch samples do.
-- **vaux and v2 are short at fast_hot (0.936 and 0.589 V), and v2 by 5 mV at tt.** The drive shifter's
+- **vaux and v2 are short at fast_hot (0.933 and 0.588 V), and v2 by 6 mV at tt.** The drive shifter's
   natives at Vgs = 0 load v2 with 360 to 390 nA at 70 C, and the dq-keyed plate pull-ups and the 40 fF
   cold-start coupling added about 40 nA of gate charge on v2 and vaux. Before those two changes vaux was
   1.009 V at fast_hot.
-- **The lowest ten-cycle Vout under full light and 2 uA is 0.887, 0.845 and 0.417 V.** The drive domain no
-  longer collapses: at tt vout settles at 1.16 V from 450 us to 1.5 ms. The lowest mean is the end of the
-  start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at about 330 us at tt. At
-  fast_hot the photodiode gives only about 0.37 V at 70 C.
+- **The lowest ten-cycle Vout under full light and 2 uA is 0.900, 0.864 and 0.519 V.** The drive domain no
+  longer collapses: at tt vout settles at 1.17 V from 450 us to 1.5 ms. The lowest mean is the end of the
+  start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at 348 us at tt (367 us at
+  slow_cold). At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.895 V.
+
+The start at Vin 0.30 V is met at every corner (350, 767 and 426 us) and in all 10 mismatch samples at tt
+(307 to 935 us), with the LVT latch in LC1 and the LVT clamps in the cold-start gate cells (Design
+failures). The slowest sample leaves 65 us of the limit. Until vout is high enough for LC2 the cold-start
+switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
 the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
@@ -266,16 +275,15 @@ the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
 ============ ================== ================== ==================
 corner       vout (V)           vaux (V)           v2 (V)
 ============ ================== ================== ==================
-tt           1.0028 to 1.0036   1.0580 to 1.0587   0.6945 to 0.6948
-slow_cold    1.0171 to 1.0194   1.0717 to 1.0724   0.7055 to 0.7060
-fast_hot     1.0127 to 1.0138   0.9345 to 0.9368   0.5881 to 0.5907
+tt           1.0046 to 1.0056   1.0554 to 1.0568   0.6931 to 0.6940
+slow_cold    1.0201 to 1.0231   1.0712 to 1.0721   0.7054 to 0.7062
+fast_hot     1.0150 to 1.0162   0.9326 to 0.9339   0.5874 to 0.5888
 ============ ================== ================== ==================
 
-At slow_cold vout is still falling: by 1.2 mV over the first ten cycles of the window and by 0.3 to 0.4 mV
-over each of the next four, so the row's mean (1.018 V) lies 0.9 mV above the last ten cycles, and the level
-it settles to lies lower; at 0.4 mV every ten cycles it would take about 400 more cycles to reach 1.0 V. At
+At slow_cold vout falls by 1.9 mV over the first ten cycles of the window and by 1.1 mV over the next ten,
+and then stays within 0.2 mV, so the row's mean (1.021 V) lies 0.7 mV above the last thirty cycles. At
 fast_hot vout moved by 27 mV between 200 us windows before the native start path, following vaux; it now
-moves by 1.1 mV. The LC1 key k1 and the lifted c1 keep their ten-cycle means within 3.4 mV at every corner.
+moves by 1.2 mV. The LC2 key k1 and the LC1 key c1 keep their ten-cycle means within 3.8 mV at every corner.
 
 Start path at ss 0 C
 --------------------
@@ -340,7 +348,12 @@ start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V)
      - nfet_01v8 1/0.15
      - 0.72 (lifted)
      - 464 nA
-     - 11 nA (latch PMOS)
+     - 200 nA (latch PMOS)
+   * - LC1 latch pull-up
+     - pfet_01v8_lvt 0.42/2
+     - Vsg 0.83 (vaux)
+     - 200 nA
+     - 83 nA (a latch node of about 10 fF by vaux in 0.1 us, estimated)
    * - main plate pull-down
      - nfet_01v8 5/0.15
      - 0.85 (v2 + Vin)
@@ -361,10 +374,18 @@ start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V)
      - 0.66 (0.8 vaux)
      - 1.0 uA
      - 0.14 uA (70 nA load and 50 pF to 0.7 V)
+   * - cold-start gate clamp
+     - nfet_01v8_lvt 0.42/0.15
+     - 0.48 (Y 0.38 V above the body, gate 0.1 V below it)
+     - 1.7 nA
+     - 2.2 nA (about 55 fF by 0.1 V in the 2.5 us before the body falls)
 
-Every native and every drive-domain device has at least twice the current its load needs. The weak link is
-the transfer window. The q windows reach the cold-start gates through the drive shifter, the clock lift and
-LC1, and at 0.30 V each stage trims them, so the LC1 keys are high for only about 0.5 us of each period.
+Every native and every drive-domain device has at least twice the current its load needs. The cold-start
+gate clamp does not: its gate Y is kicked by an LC1 key of only vaux, so even as LVT it leaves the cold-start
+gate about 0.10 V below its body when the key rises (0.15 V as nfet_01v8, which passes 0.13 nA), and the
+cold-start switch of the first stage gets 0.555 V of drive while its key is high rather than the 0.66 V of
+the row above (probe run below, means over 550 to 650 us). With the LVT latch, LC1's keys are high as long as
+the lifted phases, 0.22 of each period at slow_cold.
 
 The start budget in clock cycles comes from ``benches/blocks/cold_start_probe.spice``, the cold_start deck
 with its inner nodes saved, run with ``signoff sim`` as a bench of a copy of ``signoff/boost.toml``, so on the
@@ -375,24 +396,23 @@ step                            time (us)  cycles
 =============================== ========== =========
 bias settled                    13         1
 v2 passes 1.6 Vin               215        15
-vaux passes 2.4 Vin             293        20
-vout passes 0.1 V               390        27
-vout passes 0.6 V               885        61
-vout passes 0.7 V (row)         never      \-
+vaux passes 2.4 Vin             304        21
+vout passes 0.1 V               347        24
+vout passes 0.6 V               573        40
+vout passes 0.7 V (row)         767        53
 1 ms row limit                  1000       69
 =============================== ========== =========
 
-The aux supplies take a fifth of the budget, and the main pump then needs about 35 cycles to bring vout to
-0.6 V before it levels off at 0.622 V (0.623 V in the CI run). At tt the clock is three times faster
-(212 kHz) and vout passes 0.7 V at 803 us in the CI run, about 170 cycles.
+The aux supplies take a third of the budget, and the main pump then needs about 30 cycles to bring vout to
+0.7 V. Before the LVT latch and clamp, vout passed 0.6 V at 885 us and levelled off at 0.622 V.
 
 Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow
-(``make crossings``, ``benches/blocks/crossings.toml``, schematic, runs of 2026-12-23). The slow transistors
-are taken at 0 C and the fast ones at 70 C, where each is furthest from its passives. Vin is 0.40 V unless
-named.
+(``make crossings``, ``benches/blocks/crossings.toml``, schematic, runs of 2026-12-23 of the present circuit,
+KLU solver). The slow transistors are taken at 0 C and the fast ones at 70 C, where each is furthest from its
+passives. Vin is 0.40 V unless named.
 
 .. list-table::
    :header-rows: 1
@@ -405,27 +425,27 @@ named.
      - start_path
    * - ss, res high, cap low
      - 240 kHz, margin +5.5 %
-     - lift 1.045 V
+     - lift 1.042 V
      - 1.086 V, 87.2 %
      - v2 0.729 V, vaux 1.106 V
    * - ff 70 C, Vin 0.30 V
      - 302 kHz, +6.7 %
-     - 0.790 V
-     - 0.782 V, 84.5 %
+     - 0.791 V
+     - 0.782 V, 84.5 % (default solver)
      - no start from 40 kHz phases
    * - ss 0 C, Vin 0.50 V
      - 135 kHz, +5.8 %
-     - 1.231 V
-     - 1.409 V, 88.3 %
+     - 1.232 V
+     - 1.409 V, 88.4 %
      - v2 0.911 V, vaux 1.380 V
    * - ss, res low, cap low
      - 278 kHz, +5.6 %
-     - 1.045 V
+     - 1.042 V
      - 1.086 V, 87.2 %
      - v2 0.729 V, vaux 1.106 V
    * - ff, res high, cap high
      - 202 kHz, +5.8 %
-     - 0.991 V
+     - 0.987 V
      - 1.109 V, 88.0 %
      - no start from 40 kHz phases
 
@@ -434,7 +454,10 @@ LC1 and pump_core benches hold no resistor, so res low and res high give the sam
 pump's block bench does not start at either ff crossing from 40 kHz bench phases, as at the locked fast_hot
 corner: the clamp of each start pull-down's gate lets it creep back toward gnd during a 10 us phase at 70 C.
 At its own clock there (about 290 kHz) it starts, and the converter's cold_start at fast_hot brings up v2 and
-vaux. The case is listed in ``signoff/pending``.
+vaux. The case is listed in ``signoff/pending``. With the KLU solver pump_core_steady stops at the ff 70 C,
+Vin 0.30 V crossing with "timestep too small" at 9.68 us, on this circuit and on the one before the LVT start
+devices alike; ngspice's default solver runs it (a copy of ``crossings.toml`` without ``klu``), and that
+figure is in the table.
 
 Pump switches at ss 0 C
 -----------------------
@@ -491,22 +514,21 @@ pump_core, the schematics of the other blocks):
 Rsw is then Req less 1 / (f Cfly). The bench finally runs the converter's own steady deck and prints
 ``model.vout_error_mv``, the distance between the model's Vout at Vin 0.40 V through 1 kOhm and 2 uA and the
 transistors'. The parameters below come from ``make model`` runs of 2026-12-23 (block runs at Vin 0.40 V,
-ngspice's default solver); the model bench of the CI run of the same day (KLU solver) gives the same clock
-and capacitances and Rsw within 0.5 %.
+KLU solver); the model bench of the CI run of the same day gives the same figures.
 
 ================================== ============ ============ ============
 parameter                          tt           slow_cold    fast_hot
 ================================== ============ ============ ============
 clock at 0.40 V (kHz)              152.1        142.3        231.3
-clock exponent                     -1.17        2.43         -0.82
+clock exponent                     -1.16        2.43         -0.82
 Cfly, both branches (pF)           303.7        340.6        268.9
 k = Cfly / (Cfly + Cp)             0.9991       0.9992       0.9990
-Req at 2 uA (kOhm)                 28.3         26.3         24.5
-Rsw (kOhm)                         6.63         5.62         8.46
-sum(C) of LC2's gates (pF)         0.714        0.747        0.703
-Cplate (pF)                        9.35         9.47         9.17
-overhead at 0.40 V (uA)            1.02         0.94         3.38
-cold-start switches' Rsw (kOhm)    6.26         6.19         13.5
+Req at 2 uA (kOhm)                 28.2         25.8         24.5
+Rsw (kOhm)                         6.53         5.14         8.41
+sum(C) of LC2's gates (pF)         0.717        0.745        0.702
+Cplate (pF)                        9.35         9.50         9.17
+overhead at 0.40 V (uA)            1.03         0.94         3.40
+cold-start switches' Rsw (kOhm)    6.06         4.57         12.3
 pump start delay (us)              50.4         110.0        33.1
 ================================== ============ ============ ============
 
@@ -515,7 +537,7 @@ holds the ring's stage current and a smaller swing is charged sooner. At slow_co
 and the current falls with Vin. k is 0.999 because Magic extracts little wiring capacitance from a top plate
 to anything but its own bottom plate; the switches' junctions, which would add to Cp, are not counted. The
 bottom plates' swing is in Cplate. The model's overhead at tt (0.41 uW) is less than the overhead row's
-0.534 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
+0.539 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
 
 At Vin 0.40 V and 2 uA the model agrees with the transistors within the specification's 30 mV at every
 corner (model bench in the CI run of ``signoff run signoff/boost.toml`` of 2026-12-23). The efficiency is
@@ -524,17 +546,17 @@ within 2.3 points.
 ================================ ============ ============ ============
 figure                           tt           slow_cold    fast_hot
 ================================ ============ ============ ============
-Vout, model (V)                  0.999        1.005        1.009
-Vout, transistors (V)            1.003        1.018        1.013
-model.vout_error_mv              4.2          13.0         4.5
-efficiency, model (%)            64.2         66.5         48.4
-efficiency, transistors (%)      66.5         68.4         49.1
-pump_core alone, model timing    1.000        1.013        1.018
+Vout, model (V)                  0.999        1.008        1.009
+Vout, transistors (V)            1.005        1.021        1.016
+model.vout_error_mv              5.7          13.1         6.5
+efficiency, model (%)            64.2         66.7         48.3
+efficiency, transistors (%)      66.5         68.8         49.2
+pump_core alone, model timing    1.000        1.016        1.018
 ================================ ============ ============ ============
 
 The last row is pump_core alone under bench phases at the drive side's own timing, from which Req is
 fitted, and it lies within 6 mV of the converter. The row core_vout_loaded of ``signoff/core.toml`` reads
-56 to 68 mV higher (1.067, 1.069 and 1.086 V), because ``benches/core.spice`` opens each transfer switch
+54 to 68 mV higher (1.067, 1.070 and 1.086 V), because ``benches/core.spice`` opens each transfer switch
 for 0.41 of the period where the converter's q phases give 0.16 to 0.17, and its p phases span 0.49 of the
 period against 0.38 to 0.39. That bench is optimistic by this much; its row stays as locked.
 
@@ -550,22 +572,21 @@ from the ``make model`` runs of 2026-12-23 at the same input.
 ============================================ ============== ============== ==============
 Vout past the threshold, from 0 V            tt             slow_cold      fast_hot
 ============================================ ============== ============== ==============
-full light to 0.9 V, 1 MOhm: transistors     161 us         175 us         228 us
-full light to 0.9 V, 1 MOhm: model           97 us          127 us         80 us
-Vin 0.30 V to 0.7 V, 10 MOhm: transistors    803 us         0.623 V, 1 ms  0.650 V, 1 ms
-Vin 0.30 V to 0.7 V, 10 MOhm: model          1855 us        0.6 V not      0.6 V at
-                                                            passed in 2 ms 1275 us
-cold-start switches' Req at Vin 0.30 V       432 kOhm       723 kOhm       426 kOhm
+full light to 0.9 V, 1 MOhm: transistors     158 us         174 us         212 us
+full light to 0.9 V, 1 MOhm: model           97 us          126 us         80 us
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    350 us         767 us         426 us
+Vin 0.30 V to 0.7 V, 10 MOhm: model          902 us         0.6 V at       898 us
+                                                            1468 us
+cold-start switches' Req at Vin 0.30 V       261 kOhm       463 kOhm       266 kOhm
 ============================================ ============== ============== ==============
 
-The model's start under full light is 40 to 65 % faster than the transistors'. It takes the aux pump's
+The model's start under full light is 28 to 62 % faster than the transistors'. It takes the aux pump's
 delay and the switch resistances from runs at Vin 0.40 V, and the cause of the difference has not been
-run down. At Vin 0.30 V the model
-agrees with the transistors that slow_cold and fast_hot stall short of 0.7 V within 1 ms, but it is more
-than twice as slow at tt. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 V;
-lower on the ramp the stage bodies are lower and the switches likely conduct better. At slow_cold the
-core run's vout was still falling (0.716 V after 5 cycles, 0.671 V after 50), so that fit is not settled.
-These start times are estimates; the start rows are judged on the transistors.
+run down. At Vin 0.30 V the model is two to three times slower than the transistors at tt and fast_hot, and
+at slow_cold it passes only 0.6 V, at 1468 us, where the transistors pass 0.7 V at 767 us. Its cold-start
+switches have one resistance, fitted at 0.1 uA near vout 0.76 to 0.82 V (0.757 V after 5 cycles and
+0.759 V after 50 at slow_cold); lower on the ramp the stage bodies are lower and the switches likely
+conduct better. These start times are estimates; the start rows are judged on the transistors.
 
 Under the photodiode the model's curves against load come from ``model/datasheet.py`` (``make datasheet``),
 and the transistor points from the light bench of ``benches/model/model.toml`` at tt: the photodiode at
@@ -575,26 +596,27 @@ one irradiance from every node at 0 V, the load stepped on at 200 us, the mean o
 ====================== ========= ================================ ================================
 irradiance (mW/cm2)    load (uA) transistors: Vin, Vout, eff.     model: Vin, Vout, eff.
 ====================== ========= ================================ ================================
-0.6                    0.25      0.397 V, 1.145 V, 22.3 %         0.430 V, 1.255 V, 27.1 %
-0.6                    0.5       0.324 V, 0.776 V, 33.1 %         no operating point
-1.22                   1         0.451 V, 1.217 V, 57.1 %         0.455 V, 1.257 V, 56.3 %
-1.22                   2         0.312 V, 0.351 V, 30.2 %         no operating point
+0.6                    0.25      0.398 V, 1.147 V, 22.3 %         0.430 V, 1.254 V, 27.0 %
+0.6                    0.5       0.318 V, 0.807 V, 34.9 %         no operating point
+1.22                   1         0.451 V, 1.217 V, 56.9 %         0.455 V, 1.257 V, 56.2 %
+1.22                   2         0.307 V, 0.443 V, 38.7 %         no operating point
 2.43                   2         0.473 V, 1.153 V, 65.0 %         0.481 V, 1.229 V, 65.0 %
-2.43                   4         0.405 V, 0.785 V, 57.0 %         0.434 V, 0.925 V, 61.7 %
+2.43                   4         0.405 V, 0.789 V, 57.2 %         0.433 V, 0.926 V, 61.7 %
 ====================== ========= ================================ ================================
 
 The model places the collapse at tt between the same loads as the transistors at 0.6 and 1.22 mW/cm2
 (0.40 and 1.70 uA), and its efficiency is within 1 point where the converter runs normally. Its Vout is
 40 to 140 mV high under the photodiode, where the input is above the 0.40 V of its fit. There the transistors'
 clock (115 kHz at 0.473 V, 124 kHz at 0.451 V) is 7 % slower than the model's power law gives. At
-0.6 mW/cm2 vout was still rising at 800 us (0.731 V at 0.25 uA), so the bench runs 2 ms.
+0.6 mW/cm2 vout was still rising at 800 us (0.785 V at 0.25 uA), so the bench runs 2 ms.
 
 Planted faults
 --------------
 
 Each [[fault]] of the sign-off configurations is a patch of a slip a designer could make, which the faults
 check applies to a copy of the project; the row named must then fail. The figures are from ``signoff sim``
-runs of 2026-12-23 on the patched copy, beside the committed circuit's.
+runs of 2026-12-23 on the patched copy, beside the committed circuit's; the clock and bias figures are of
+blocks that the LVT start devices did not change, and the model bench's was run again on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -609,8 +631,8 @@ runs of 2026-12-23 on the patched copy, beside the committed circuit's.
      - clock_low_input
      - 79.6, 22.2 and 132 kHz at tt, slow_cold and fast_hot, Vin 0.30 V, against 212, 71.3 and 291 kHz.
        The model bench (``make model`` form, tt, Vin 0.40 V) sees the same slip: the drive side's clock
-       falls from 152 to 58.7 kHz, pump_core under that timing gives 0.773 V against 0.999 V, and its fitted
-       Req of 52.5 kOhm lies below 1 / (f Cfly) = 56.1 kOhm, so the bench stops with an error (exit 2)
+       falls from 152 to 58.7 kHz, and the Req fitted to pump_core under that timing, 52.4 kOhm, lies below
+       1 / (f Cfly) = 56.1 kOhm, so the bench stops with an error (exit 2)
    * - ``tests/cases/bias_compensation_on_vpd.patch``
      - the bias reference's compensation MIM returned to vpd instead of gnd
      - bias_startup
@@ -838,3 +860,22 @@ it is a committed bench.
        starts 17 minutes into the run whatever the bench order.
      - None in the configuration, whose benches went back to their order by kind of row; both configurations
        run at once instead, and CI took 31 to 35 minutes (Run time).
+   * - At Vin 0.30 V vout levelled off at 0.623 V at slow_cold and 0.650 V at fast_hot within 1 ms, and at tt
+       passed 0.7 V only at 803 us (cold_start, CI run of 2026-12-23 before the fix).
+     - Until LC2 runs, the cold-start switches carry the pump, and they were short of drive twice over. LC1's
+       pfet_01v8 latch passed 11 nA from vaux at ss 0 C, so its rising nodes lagged and cut the key windows:
+       c1 was high for 0.185 of the period at slow_cold against 0.224 for its lifted phase. The cold-start gate
+       cells' nfet_01v8 clamp passed 0.13 nA with its gate 0.38 V above the body, so each kick started about
+       0.15 V below the body.
+     - An LVT latch in LC1 and an LVT clamp in the cold-start gate cells. In probe runs at slow_cold (with an
+       l=1 latch) c1 was high for 0.239 of the period, and the clamp raised the first stage's cold-start drive
+       while its key is high from 0.507 to 0.555 V (means over 550 to 650 us). The latch alone gave 571 us at
+       tt and 0.647 V at slow_cold in 1 ms; with the clamp, and the latch at l=2 for its ratio to the
+       pull-down, cold_start gives 350, 767 and 426 us at tt, slow_cold and fast_hot.
+   * - LVT PMOS (l=2) in LC2 slowed the start at Vin 0.30 V: vout reached only 0.651 V at tt and 0.571 V at
+       fast_hot in 1 ms.
+     - LC2 then switches its key buses from vout while vout is still low, an estimated 110 nA at tt (four
+       buses of about 235 fF with their gate cells, 0.55 V, 212 kHz), more than the 10 MOhm load draws, while
+       gates boosted 0.8 vout above their bodies turn the nfet_01v8 switches on only weakly at that level.
+     - LC2 keeps pfet_01v8 and stays idle until vout is high; the LC1 and clamp changes above start the
+       converter.

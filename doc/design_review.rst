@@ -226,57 +226,58 @@ the locked corners, except where a block bench is named. The converter rows simu
 their bench in ``benches/blocks/``; *core* means ``signoff run signoff/core.toml``.
 
 F1
-   Met: Vout at 2 uA is 1.003 V at tt, 1.018 V at slow_cold and 1.013 V at fast_hot (steady), and 1.016,
-   1.025 and 1.025 V at power-up.
+   Met: Vout at 2 uA is 1.005 V at tt, 1.021 V at slow_cold and 1.016 V at fast_hot (steady), and 1.017,
+   1.028 and 1.026 V at power-up.
 F2
-   Met: the smallest dead-time margin is 1341 ns at tt, 1191 ns at slow_cold and 920 ns at fast_hot (steady).
+   Met: the smallest dead-time margin is 1342 ns at tt, 1175 ns at slow_cold and 919 ns at fast_hot (steady).
    Every decode margin is +5.4 % of the period or more at the three corners and the five crossings (block
    clock_chain).
 F3
-   Met: LC1 runs from vaux, and the dark leakage is 0.28 nA at fast_hot (leakage).
+   Met: LC1 runs from vaux, and the dark leakage is 0.27 nA at fast_hot (leakage).
 F4
    The lifted phases reach 0.85 to 0.9 of 3 Vin at every crossing (block lift_shift). The cold start at
-   Vin 0.30 V still fails at slow_cold and fast_hot, for the reason in N1.
+   Vin 0.30 V is met at every corner (N1).
 F5
-   Met at every corner: steady runs at slow_cold (vout 1.018 V, efficiency 68.4 %). Overhead at tt is 0.534 uW.
+   Met at every corner: steady runs at slow_cold (vout 1.021 V, efficiency 68.8 %). Overhead at tt is 0.539 uW.
 F6
-   The aux pump now starts at Vin 0.30 V at every corner (N1). The converter's own start is open at slow_cold
-   and fast_hot (N1).
+   The aux pump starts at Vin 0.30 V at every corner, and so does the converter (N1).
 F7
-   Met: 0.28 nA at fast_hot (leakage).
+   Met: 0.27 nA at fast_hot (leakage).
 F8
-   Met: 161 us at tt, 175 us at slow_cold and 228 us at fast_hot (full_light).
+   Met: 158 us at tt, 174 us at slow_cold and 212 us at fast_hot (full_light).
 F9
    The clock is 156 kHz at tt, 142 kHz at slow_cold and 238 kHz at fast_hot at Vin 0.40 V in the converter
    (steady), and 212, 71 and 291 kHz at Vin 0.30 V (clock).
 F10
-   Met: 0.534 uW at tt (overhead).
+   Met: 0.539 uW at tt (overhead).
 F11
-   Met at slow_cold: efficiency 68.4 % (steady).
+   Met at slow_cold: efficiency 68.8 % (steady).
 F12
-   Met: 1.74 V at tt, 1.77 V at slow_cold and 1.69 V at fast_hot, Vin 0.50 V (stress). The well junctions
+   Met: 1.75 V at tt, 1.77 V at slow_cold and 1.69 V at fast_hot, Vin 0.50 V (stress). The well junctions
    are still not simulated (signoff/pending, well_junctions), so forward bias of a well is not covered.
 F13
-   Met: 0.28 nA at fast_hot (leakage).
+   Met: 0.27 nA at fast_hot (leakage).
 R1
-   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.16 V, the
-   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 2.0 mV (hold).
+   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.17 V, the
+   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 2.7 mV (hold).
 R2
-   Met: efficiency is 66.5 % at tt, 68.4 % at slow_cold and 49.1 % at fast_hot (steady). The largest stress
+   Met: efficiency is 66.5 % at tt, 68.8 % at slow_cold and 49.2 % at fast_hot (steady). The largest stress
    is 1.77 V (stress).
 R3
-   Partly met: vaux is 1.058 V at tt and 1.072 V at slow_cold but 0.936 V at fast_hot; v2 is 0.695 V at tt,
-   0.706 V at slow_cold and 0.589 V at fast_hot (own rows aux_vaux and aux_v2). Both stay listed as open.
+   Partly met: vaux is 1.056 V at tt and 1.071 V at slow_cold but 0.933 V at fast_hot; v2 is 0.694 V at tt,
+   0.706 V at slow_cold and 0.588 V at fast_hot (own rows aux_vaux and aux_v2). Both stay listed as open.
 R4
    Met: 212 kHz at tt, 71 kHz at slow_cold and 291 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
 R5
-   Met: the stopped-clock state gives 0.19 nA and the dark operating point 0.28 nA at fast_hot, and the row
+   Met: the stopped-clock state gives 0.27 nA and the dark operating point 0.25 nA at fast_hot, and the row
    takes the larger (leakage).
 N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
    (block start_path, 40 kHz phases) and v2 0.47 V at fast_hot at its own clock. The converter passes
-   0.7 V at 803 us at tt, but stalls at 0.623 V at slow_cold and 0.650 V at fast_hot (cold_start), and the
-   mismatch row fails with 2 of 10 samples (see signoff/pending). Efficiency at fast_hot is 49.1 %.
+   0.7 V at 350 us at tt, 767 us at slow_cold and 426 us at fast_hot (cold_start), and all 10 mismatch
+   samples at tt pass, the slowest at 935 us. That needed LVT devices in two places where the start path
+   still had nfet_01v8 or pfet_01v8 with too little drive: LC1's latch and the cold-start gate cells' clamp
+   (design notes, Design failures). Efficiency at fast_hot is 49.2 %.
 N2
    Built in both pumps. In the main pump every plate now comes within 2 mV of gnd at v2 = 0.55 V, ss 0 C,
    Vin 0.30 V (block core bench on the extracted layout). The aux pump's pull-ups are bootstrapped by
@@ -284,10 +285,10 @@ N2
 N3
    Kept for the start pull-downs (gates coupled from dp1 and dp2, clamped to gnd). Not kept for the native
    start pull-ups, whose gate returns to the plate, so they leak at Vgs = 0 (6.2 nW each at tt). Overhead at
-   tt is 0.534 uW, within 0.8 uW.
+   tt is 0.539 uW, within 0.8 uW.
 N4
    Met: no native is on a path from vout; the main cold-start switches are bootstrapped nfet_01v8_lvt keyed
-   from vaux, and the dark leakage is 0.28 nA at fast_hot.
+   from vaux, and the dark leakage is 0.27 nA at fast_hot.
 N5
    Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout

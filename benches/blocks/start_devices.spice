@@ -1,7 +1,7 @@
 start-path devices: drain current at the gate drive each one gets before vout passes 0.7 V
 
 * Levels during the start at Vin 0.30 V; v2 and vaux are those of the start_path block bench.
-.param vin={vdd} v2=0.545 vaux=0.83 lift={0.85*(v2+vin)} vds=0.1
+.param vin={vdd} v2=0.545 vaux=0.83 lift={0.85*(v2+vin)} vds=0.1 clamp=0.38
 
 
 * bias unit, pfet_01v8_lvt w=4 l=1, Vsg = Vin
@@ -44,10 +44,14 @@ Xclamp d_lift g_lift 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 Vd_lc1 d_lc1 0 {vds}
 Xlc1 d_lc1 g_lift 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LC1 latch PMOS against it, pfet_01v8 w=0.42 l=0.5 with Vsg = vaux
+* LC1 latch PMOS, pfet_01v8_lvt w=0.42 l=2 with Vsg = vaux: against the pull-down, and on a rising node
 Vs_latch s_latch 0 {vaux}
 Vd_latch d_latch 0 {vaux-vds}
-Xlatch d_latch 0 s_latch s_latch sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xlatch d_latch 0 s_latch s_latch sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* the pfet_01v8 w=0.42 l=0.5 latch PMOS that LC1 had before
+Vd_latch_std d_latch_std 0 {vaux-vds}
+Xlatch_std d_latch_std 0 s_latch s_latch sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * main plate pull-down, nfet_01v8 w=5, Vgs = v2 + Vin
 Vg_down g_down 0 {v2}
@@ -62,6 +66,17 @@ Xup 0 g_down s_up s_up sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd
 Vg_cold g_cold 0 {0.8*vaux}
 Vd_cold d_cold 0 {vds}
 Xcold d_cold g_cold 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* cold-start gate clamp, nfet_01v8_lvt w=0.42: its gate 0.38 V above the body and the switch gate
+* 0.1 V below it, as in the probe run at ss 0 C
+Vs_clamp s_clamp 0 -0.1
+Vg_clamp g_clamp 0 {clamp}
+Vb_clamp b_clamp 0 0
+Xcold_clamp b_clamp g_clamp s_clamp b_clamp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* the nfet_01v8 clamp that the cold-start gate cells had before
+Vb_clamp_std b_clamp_std 0 0
+Xcold_clamp_std b_clamp_std g_clamp s_clamp b_clamp_std sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * drive-shifter series PMOS against the pull-down, pfet_01v8_lvt w=0.42 l=4, Vsg = v2
 Vs_series s_series 0 {v2}
@@ -95,6 +110,12 @@ let lc1_pull_down_na = 1e9*-i(vd_lc1)
 echo "lc1_pull_down_na = $&lc1_pull_down_na"
 let lc1_latch_na = 1e9*i(vd_latch)
 echo "lc1_latch_na = $&lc1_latch_na"
+let lc1_latch_std_na = 1e9*i(vd_latch_std)
+echo "lc1_latch_std_na = $&lc1_latch_std_na"
+let cold_clamp_na = 1e9*-i(vb_clamp)
+echo "cold_clamp_na = $&cold_clamp_na"
+let cold_clamp_std_na = 1e9*-i(vb_clamp_std)
+echo "cold_clamp_std_na = $&cold_clamp_std_na"
 let plate_pull_down_na = 1e9*-i(vd_down)
 echo "plate_pull_down_na = $&plate_pull_down_na"
 let plate_pull_up_na = 1e9*i(vs_up)

@@ -46,25 +46,25 @@ circuit faults. A dash means that the row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 161 us | 175 us | 228 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 803 us | 0.623 V at 1 ms | 0.650 V at 1 ms | tt only |
-| the same over 10 mismatch samples, tt | at most 1000 us | 2 of 10 | - | - | no |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 158 us | 174 us | 212 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 350 us | 767 us | 426 us | yes |
+| the same over 10 mismatch samples, tt | at most 1000 us | 935 us (10 of 10) | - | - | yes |
 | bias settling at Vin 0.30 V | at most 100 us | 74.3 us | 12.6 us | 30.8 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.016 V | 1.025 V | 1.025 V | yes |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.003 V | 1.018 V | 1.013 V | yes |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.5 % | 68.4 % | 49.1 % | yes |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.534 uW | - | - | yes |
-| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.28 nA | yes |
-| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.74 V | 1.77 V | 1.69 V | yes |
-| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 4.2 mV | 13.0 mV | 4.5 mV | yes |
-| pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.069 V | 1.086 V | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.017 V | 1.028 V | 1.026 V | yes |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.005 V | 1.021 V | 1.016 V | yes |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.5 % | 68.8 % | 49.2 % | yes |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.539 uW | - | - | yes |
+| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.27 nA | yes |
+| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.75 V | 1.77 V | 1.69 V | yes |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 5.7 mV | 13.1 mV | 6.5 mV | yes |
+| pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.070 V | 1.086 V | yes |
 | clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
 | clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
-| vaux at 2 uA (own row) | at least 1.0 V | 1.058 V | 1.072 V | 0.936 V | no |
-| v2 at 2 uA (own row) | at least 0.7 V | 0.695 V | 0.706 V | 0.589 V | no |
-| dead-time margin at 2 uA (own row) | at least 10 ns | 1341 ns | 1191 ns | 920 ns | yes |
+| vaux at 2 uA (own row) | at least 1.0 V | 1.056 V | 1.071 V | 0.933 V | no |
+| v2 at 2 uA (own row) | at least 0.7 V | 0.694 V | 0.706 V | 0.588 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 1342 ns | 1175 ns | 919 ns | yes |
 | lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.887 V | 0.845 V | 0.417 V | no |
-| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.0 mV | yes |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.7 mV | yes |
 | stretch: efficiency at 2 uA, tt | at least 60 % | 66.5 % | - | - | yes |
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
