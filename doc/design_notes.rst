@@ -646,46 +646,46 @@ Run time
 --------
 
 Every configuration runs ngspice with its KLU solver (``klu`` in the [spice] options). On the steady deck at
-tt, beside at most one other run, ngspice took 216 s with its default solver and 177 s with KLU, and the
-figures agree: Vout 1.00319 against 1.00317 V, efficiency 66.33 against 66.46 %, clock 156.21 against
-156.24 kHz. A step limit of 100 or 200 ns in place of 50 ns did not shorten cold_start at tt (both runs were
-still going after 333 s beside three other runs, where the 50 ns run had taken 285 s beside one), so the
-limit stays at 50 ns.
+tt, beside at most one other run, ngspice took 216 s with its default solver and 177 s with KLU on the circuit
+before the LVT start devices, and the figures agree: Vout 1.00319 against 1.00317 V, efficiency 66.33 against
+66.46 %, clock 156.21 against 156.24 kHz. A step limit of 100 or 200 ns in place of 50 ns did not shorten
+cold_start at tt (both runs were still going after 333 s beside three other runs, where the 50 ns run had
+taken 285 s beside one), so the limit stays at 50 ns. A 1 us step limit on light_loaded's deck left vaux at
+0 V after 100 us, where the 200 ns limit gives 0.74 V, so that limit stays too.
 
 signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded, whose
-row is our own, starts only when every locked row's runs have started, about 17 minutes into the run. Its
-run at fast_hot (13.6 minutes) then ends the converter's sign-off. The time of each run in the clean-clone CI
-run of 2026-12-23, from its folder's file times, with up to eleven runs on the eight processors in the first
-four minutes (both configurations at once) and eight after that:
+row is our own, starts only when every locked row's runs have started, 12 minutes into the run. Its run at
+fast_hot (12.5 minutes) then ends the converter's sign-off. The time of each run in the clean-clone CI run of
+2026-12-23, from its folder's file times, with up to eleven runs on the eight processors in the first four
+minutes (both configurations at once) and eight after that:
 
 ==================================== ========== ========== ==========
 run (minutes)                        tt         slow_cold  fast_hot
 ==================================== ========== ========== ==========
-light_loaded                         9.8        9.0        13.6
-model                                6.3        6.2        7.4
-cold_start, Vin 0.30 V               6.8        3.6        8.0
-cold_start, 10 samples at tt         2.5 to     \-         \-
-                                     10.3
-cold_start, Vin 0.25 V (stretch)     3.6        \-         \-
-power_up                             4.0        4.0        4.7
-steady                               3.4        3.1        4.2
-stress, Vin 0.50 V                   3.3        3.6        4.3
-leakage, hold                        \-         \-         3.5, 3.1
-overhead                             3.0        \-         \-
-full_light                           1.7        1.2        2.6
+light_loaded                         9.2        9.0        12.5
+model                                6.2        5.7        7.0
+cold_start, Vin 0.30 V               2.8        2.2        4.1
+cold_start, 10 samples at tt         1.6 to     \-         \-
+                                     8.6
+cold_start, Vin 0.25 V (stretch)     3.8        \-         \-
+power_up                             3.3        3.4        4.9
+steady                               3.6        3.2        4.7
+stress, Vin 0.50 V                   3.7        3.9        4.2
+leakage, hold                        \-         \-         4.0, 3.1
+overhead                             3.6        \-         \-
+full_light                           1.2        0.9        2.4
 clock, bias_start                    under 0.1  under 0.1  under 0.1
-core (``signoff/core.toml``)         3.7        3.9        2.6
+core (``signoff/core.toml``)         3.7        3.8        2.7
 ==================================== ========== ========== ==========
 
-The cold_start runs that stall simulate the whole 1 ms, as 8 of the 10 samples do; at slow_cold the slower
-clock (71 kHz) makes that run short. The whole ``.ci/run`` took 31 minutes 18 s, of which boost.toml's spec
-check took 1864 s with core.toml beside it; run one after the other, the two configurations had taken 33
-minutes 20 s in an earlier clean-clone run of the same circuit and benches. A later clean-clone run of the
-same circuit and benches, with only text changed, gave the same figures in 34 minutes 31 s: every run was
-slower on the machine that hour (light_loaded started at 20 minutes and took 14.1 at fast_hot), and a third,
-with the benches listed in another order, in 35 minutes 8 s. Starting
-light_loaded first would bring the run near the 25 minutes that the sum of the runs' times over eight
-processors gives, but signoff chooses the order.
+Each cold_start run stops once vout passes 0.71 V, so a run takes about as long as its start: the two
+slowest samples pass 0.7 V at 658 and 935 us and take 6.3 and 8.6 minutes. Only the stretch run at
+Vin 0.25 V simulates the whole 1 ms. The whole ``.ci/run`` took 24 minutes 57 s, of which boost.toml's spec
+check took 1485 s with core.toml beside it. Before the LVT start devices, when eight of the ten samples and
+the slow_cold and fast_hot runs simulated the whole 1 ms, three clean-clone runs took 31 to 35 minutes and
+light_loaded started 17 to 20 minutes in. Three kinds of run exceed the plan's 5 minutes of one core for a
+bench: light_loaded, which simulates 1.5 ms of the whole converter by its row's definition, the model bench,
+which runs its block decks and then the converter's steady deck, and the two slowest mismatch samples.
 
 Design failures
 ---------------
@@ -859,7 +859,8 @@ it is a committed bench.
      - signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded
        starts 17 minutes into the run whatever the bench order.
      - None in the configuration, whose benches went back to their order by kind of row; both configurations
-       run at once instead, and CI took 31 to 35 minutes (Run time).
+       run at once instead, and CI took 31 to 35 minutes; with the faster start at Vin 0.30 V it takes 25
+       minutes (Run time).
    * - At Vin 0.30 V vout levelled off at 0.623 V at slow_cold and 0.650 V at fast_hot within 1 ms, and at tt
        passed 0.7 V only at 803 us (cold_start, CI run of 2026-12-23 before the fix).
      - Until LC2 runs, the cold-start switches carry the pump, and they were short of drive twice over. LC1's

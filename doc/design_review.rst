@@ -293,7 +293,6 @@ N5
    Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
    passes their threshold. Over the 5-minute aim in the clean-clone CI run of 2026-12-23: light_loaded (1.5 ms
-   of the whole converter, 9.0 to 13.6 minutes), the model bench (6.2 to 7.4 minutes) and the cold_start
-   runs at tt and fast_hot that stop only at 0.7 V or after the whole 1 ms (6.1 to 10.3 minutes). That
-   ``.ci/run`` took 31 minutes on eight processors, and 34.5 and 35 minutes in two later runs of the same
-   circuit, over the 30 minutes aimed at (design notes, Run time).
+   of the whole converter, 9.0 to 12.5 minutes), the model bench (5.7 to 7.0 minutes) and the two slowest
+   mismatch samples at Vin 0.30 V (6.3 and 8.6 minutes). That ``.ci/run`` took 24 minutes 57 s on eight
+   processors, within the 30 minutes aimed at (design notes, Run time).

@@ -71,14 +71,12 @@ The rows that are not met are listed in `signoff/pending` with their best figure
 doc/design_notes.rst explains each miss. Every simulation uses ngspice's KLU solver. The benches aim at 5
 minutes of one core, and the start-up benches stop once vout passes their threshold. In the CI run, where each
 run shared the eight processors with up to ten others, these ran longer: light_loaded, which simulates 1.5 ms
-of the whole converter (9.0 to 13.6 minutes), the model bench, which runs its block decks and then the
-converter's steady deck (6.2 to 7.4 minutes), and the cold_start runs at Vin 0.30 V at tt and fast_hot and
-its mismatch samples, which stop only at 0.7 V or after the whole 1 ms (6.1 to 10.3 minutes; 2.5 and 3.7 for
-the two samples that pass). `make test` runs both configurations at once. Three clean-clone `.ci/run`s of
-2026-12-23 with an empty HOME, of the same circuit and benches, ended green with the same figures (SIGNOFF
-OPEN for boost.toml with the faults check 2 of 2, SIGNOFF PASS for core.toml) in 31 to 35 minutes, over the
-30 minutes aimed at: signoff starts light_loaded only when every locked row's runs have started, 17 to 20
-minutes in, and its run at fast_hot then takes 13.6 to 14.1 minutes (design notes, Run time).
+of the whole converter (9.0 to 12.5 minutes), the model bench, which runs its block decks and then the
+converter's steady deck (5.7 to 7.0 minutes), and the two slowest of the ten mismatch samples at Vin 0.30 V,
+which pass 0.7 V at 658 and 935 us (6.3 and 8.6 minutes). `make test` runs both configurations at once. The
+clean-clone `.ci/run` of 2026-12-23 with an empty HOME ended green (SIGNOFF OPEN for boost.toml with the
+faults check 2 of 2, SIGNOFF PASS for core.toml) in 24 minutes 57 s on eight processors (design notes, Run
+time).
 
 ## Use
 
