@@ -17,17 +17,18 @@ Xmr clamp gate body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 .ends bootstrap_gate
 
 * Bootstrapped gate for one cold-start switch
-* As bootstrap_gate, with an LVT clamp. At ss 0 C and Vin 0.30 V the clamp's gate sits only about
-* 0.38 V above the body, where an nfet_01v8 passes 0.13 nA and left the switch gate about 0.15 V
-* below its body when the key rose; the LVT passes 1.7 nA, leaves 0.10 V and adds about 50 mV of drive.
+* As bootstrap_gate, with a wider LVT clamp. At ss 0 C and Vin 0.30 V the clamp's gate sits only
+* about 0.38 V above the body, where an nfet_01v8 (w=0.42) passes 0.13 nA and left the switch gate
+* about 0.15 V below its body when the key rose. The LVT passes 1.7 nA at w=0.42 and 7.7 nA at w=1.
 .subckt cold_bootstrap_gate key keyb gate body cg_side=4.4
 * 43 fF, sized with the cold-start switches below
 Xcg key gate sky130_fd_pr__cap_mim_m3_1 w={cg_side} l={cg_side}
 * 9 fF, as in bootstrap_gate
 Xcy keyb clamp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* LVT clamp; the restore stays nfet_01v8, which leaks less from the clamp gate while the key is low
-Xmc gate clamp body body sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LVT clamp, w=1: the slowest of ten mismatch samples passed 0.7 V at Vin 0.30 V at 935 us with
+* w=0.42 and at 536 us with w=1. The restore stays nfet_01v8, which leaks less from the clamp gate.
+Xmc gate clamp body body sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmr clamp gate body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cold_bootstrap_gate
 

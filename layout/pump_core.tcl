@@ -261,7 +261,7 @@ proc stage {x0 lower upper_x keys gate cold_gate {ground_keys {}}} {
         nfet_01v8_lvt cs 4.6 1.5
         nfet_01v8 mc 7.2 0.42
         nfet_01v8 mr 9.8 0.42
-        nfet_01v8_lvt cmc 12.4 0.42
+        nfet_01v8_lvt cmc 12.4 1
         nfet_01v8 cmr 15.0 0.42
     } {
         set dev($name) [fet $kind ${name}_$lower [expr {$xs + $x}] [expr {$ring_top - $w / 2.0 - 0.715}] $w 0.15]

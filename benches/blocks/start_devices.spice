@@ -67,12 +67,12 @@ Vg_cold g_cold 0 {0.8*vaux}
 Vd_cold d_cold 0 {vds}
 Xcold d_cold g_cold 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* cold-start gate clamp, nfet_01v8_lvt w=0.42: its gate 0.38 V above the body and the switch gate
+* cold-start gate clamp, nfet_01v8_lvt w=1: its gate 0.38 V above the body and the switch gate
 * 0.1 V below it, as in the probe run at ss 0 C
 Vs_clamp s_clamp 0 -0.1
 Vg_clamp g_clamp 0 {clamp}
 Vb_clamp b_clamp 0 0
-Xcold_clamp b_clamp g_clamp s_clamp b_clamp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcold_clamp b_clamp g_clamp s_clamp b_clamp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the nfet_01v8 clamp that the cold-start gate cells had before
 Vb_clamp_std b_clamp_std 0 0
