@@ -123,11 +123,11 @@ pump_core
    They are pfet_01v8, which keeps LC2 idle while vout is low: with LVT PMOS it switched its key buses from
    vout during the start and the start got slower (Design failures).
 
-   The cold-start switches have the same cell with an LVT clamp (``cold_bootstrap_gate``). Their keys come
-   from LC1 on vaux, so at ss 0 C and Vin 0.30 V the clamp's gate sits only about 0.38 V above the body, where
-   an nfet_01v8 passes 0.13 nA and left the switch gate about 0.15 V below its body when the key rose. The
-   LVT passes 1.7 nA, leaves 0.10 V and adds about 50 mV of drive to each cold-start switch (Design
-   failures). The restore Mr stays nfet_01v8, which leaks less from Y.
+   The cold-start switches have the same cell with a wider LVT clamp (``cold_bootstrap_gate``, w=1). Their
+   keys come from LC1 on vaux, so at ss 0 C and Vin 0.30 V the clamp's gate sits only 0.36 to 0.38 V above
+   the body, where an nfet_01v8 (w=0.42) passes 0.13 nA and left the switch gate about 0.15 V below its body
+   when the key rose. The LVT passes 7.7 nA, leaves 0.07 V and adds about 70 mV of drive to each cold-start
+   switch (Design failures). The restore Mr stays nfet_01v8, which leaks less from Y.
 
 Drawn core
 ----------
@@ -152,7 +152,7 @@ beside the pocket, and every pull-down in one shared well at vpd. The four dq bu
 ``signoff run signoff/core.toml`` checks the drawn core on its own: DRC in the kit's KLayout deck and in
 Magic, LVS, extraction, and the row core_vout_loaded, which runs the extracted core alone at Vin 0.40 V and
 2 uA from bench phases at the converter's clock, v2 and vaux of each corner (``benches/core.spice``). Magic
-extracts 17.6 pF of wiring capacitance in all. The runs of 2026-12-23 passed every check, with Vout of
+extracts 17.6 pF of wiring capacitance in all. The runs of 2026-12-24 passed every check, with Vout of
 1.067 V at tt, 1.070 V at slow_cold and 1.086 V at fast_hot.
 A planted slip (``tests/cases/clamp_body_on_gnd.patch``, one clamp's ring wired to the gnd rail, which
 shorts that stage's well to gnd) fails LVS, as the same run showed. The converter's own rows simulate the
@@ -184,7 +184,7 @@ Budgets against the transistors
 -------------------------------
 
 The table compares the budgets of the architecture with the CI run of ``signoff run signoff/boost.toml`` of
-2026-12-23 (KLU solver), which simulates the extracted pump_core and the schematics of the other blocks. A dash
+2026-12-24 (KLU solver), which simulates the extracted pump_core and the schematics of the other blocks. A dash
 means the row is not run at that corner.
 
 .. list-table::
@@ -210,32 +210,32 @@ means the row is not run at that corner.
      - 1.064, 1.044, 1.089
      - 1.005
      - 1.021
-     - 1.016
+     - 1.015
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
-     - 66.5
+     - 66.4
      - 68.8
      - 49.2
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
-     - 1.056 and 0.694
+     - 1.055 and 0.693
      - 1.071 and 0.706
-     - 0.933 and 0.588
+     - 0.933 and 0.589
    * - overhead power (uW)
      - 0.51
-     - 0.539
+     - 0.541
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
-     - 158
+     - 157
      - 174
      - 212
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
-     - 350
-     - 767
-     - 426
+     - 329
+     - 659
+     - 408
    * - bias settling at 0.30 V (us)
      - under 100
      - 74.3
@@ -243,9 +243,9 @@ means the row is not run at that corner.
      - 30.8
    * - stress at Vin 0.50 V (V)
      - under 1.95
-     - 1.75
+     - 1.73
      - 1.77
-     - 1.69
+     - 1.68
    * - dark leakage (nA)
      - under 5
      - \-
@@ -255,19 +255,18 @@ means the row is not run at that corner.
 Vout at tt is the lowest of the three, because the clock there (156 kHz) is the slowest at Vin 0.40 V and the
 extracted core loses about 20 mV against its schematic. Where a figure misses, the cause is known:
 
-- **vaux and v2 are short at fast_hot (0.933 and 0.588 V), and v2 by 6 mV at tt.** The drive shifter's
+- **vaux and v2 are short at fast_hot (0.933 and 0.589 V), and v2 by 7 mV at tt.** The drive shifter's
   natives at Vgs = 0 load v2 with 360 to 390 nA at 70 C, and the dq-keyed plate pull-ups and the 40 fF
   cold-start coupling added about 40 nA of gate charge on v2 and vaux. Before those two changes vaux was
   1.009 V at fast_hot.
-- **The lowest ten-cycle Vout under full light and 2 uA is 0.900, 0.864 and 0.519 V.** The drive domain no
+- **The lowest ten-cycle Vout under full light and 2 uA is 0.895, 0.867 and 0.526 V.** The drive domain no
   longer collapses: at tt vout settles at 1.17 V from 450 us to 1.5 ms. The lowest mean is the end of the
-  start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at 348 us at tt (367 us at
+  start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at 349 us at tt (366 us at
   slow_cold). At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.895 V.
 
-The start at Vin 0.30 V is met at every corner (350, 767 and 426 us) and in all 10 mismatch samples at tt
-(307 to 935 us), with the LVT latch in LC1 and the LVT clamps in the cold-start gate cells (Design
-failures). The slowest sample leaves 65 us of the limit. Until vout is high enough for LC2 the cold-start
-switches carry the pump alone.
+The start at Vin 0.30 V is met at every corner (329, 659 and 408 us) and in all 10 mismatch samples at tt
+(292 to 536 us), with the LVT latch in LC1 and the LVT clamps in the cold-start gate cells (Design
+failures). Until vout is high enough for LC2 the cold-start switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
 the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
@@ -275,15 +274,15 @@ the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
 ============ ================== ================== ==================
 corner       vout (V)           vaux (V)           v2 (V)
 ============ ================== ================== ==================
-tt           1.0046 to 1.0056   1.0554 to 1.0568   0.6931 to 0.6940
-slow_cold    1.0201 to 1.0231   1.0712 to 1.0721   0.7054 to 0.7062
-fast_hot     1.0150 to 1.0162   0.9326 to 0.9339   0.5874 to 0.5888
+tt           1.0043 to 1.0049   1.0553 to 1.0557   0.6930 to 0.6936
+slow_cold    1.0199 to 1.0227   1.0705 to 1.0720   0.7050 to 0.7061
+fast_hot     1.0149 to 1.0155   0.9326 to 0.9338   0.5881 to 0.5891
 ============ ================== ================== ==================
 
-At slow_cold vout falls by 1.9 mV over the first ten cycles of the window and by 1.1 mV over the next ten,
-and then stays within 0.2 mV, so the row's mean (1.021 V) lies 0.7 mV above the last thirty cycles. At
+At slow_cold vout falls by 1.6 mV over the first ten cycles of the window and by 1.0 mV over the next ten,
+and then stays within 0.6 mV, so the row's mean (1.021 V) lies 0.7 mV above the last thirty cycles. At
 fast_hot vout moved by 27 mV between 200 us windows before the native start path, following vaux; it now
-moves by 1.2 mV. The LC2 key k1 and the LC1 key c1 keep their ten-cycle means within 3.8 mV at every corner.
+moves by 0.6 mV. The LC2 key k1 and the LC1 key c1 keep their ten-cycle means within 2.6 mV at every corner.
 
 Start path at ss 0 C
 --------------------
@@ -375,21 +374,21 @@ start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V)
      - 1.0 uA
      - 0.14 uA (70 nA load and 50 pF to 0.7 V)
    * - cold-start gate clamp
-     - nfet_01v8_lvt 0.42/0.15
+     - nfet_01v8_lvt 1/0.15
      - 0.48 (Y 0.38 V above the body, gate 0.1 V below it)
-     - 1.7 nA
+     - 7.7 nA
      - 2.2 nA (about 55 fF by 0.1 V in the 2.5 us before the body falls)
 
-Every native and every drive-domain device has at least twice the current its load needs. The cold-start
-gate clamp does not: its gate Y is kicked by an LC1 key of only vaux, so even as LVT it leaves the cold-start
-gate about 0.10 V below its body when the key rises (0.15 V as nfet_01v8, which passes 0.13 nA), and the
-cold-start switch of the first stage gets 0.555 V of drive while its key is high rather than the 0.66 V of
-the row above (probe run below, means over 550 to 650 us). With the LVT latch, LC1's keys are high as long as
-the lifted phases, 0.22 of each period at slow_cold.
+Every native and every drive-domain device has at least twice the current its load needs, and so does the
+cold-start gate clamp. Because its gate Y is kicked by an LC1 key of only vaux, the cold-start gate still
+sits about 0.07 V below its body when the key rises (0.15 V with an nfet_01v8 clamp). The cold-start switch
+of the first stage then gets 0.577 V of drive while its key is high, rather than the 0.66 V of the row
+above (probe run below, means over 550 to 650 us). With the LVT latch, LC1's keys are high as long as the
+lifted phases, 0.21 of each period at slow_cold.
 
 The start budget in clock cycles comes from ``benches/blocks/cold_start_probe.spice``, the cold_start deck
 with its inner nodes saved, run with ``signoff sim`` as a bench of a copy of ``signoff/boost.toml``, so on the
-extracted core (slow_cold, Vin 0.30 V, 69 kHz, 2026-12-23):
+extracted core (slow_cold, Vin 0.30 V, 69 kHz, 2026-12-24):
 
 =============================== ========== =========
 step                            time (us)  cycles
@@ -397,22 +396,22 @@ step                            time (us)  cycles
 bias settled                    13         1
 v2 passes 1.6 Vin               215        15
 vaux passes 2.4 Vin             304        21
-vout passes 0.1 V               347        24
-vout passes 0.6 V               573        40
-vout passes 0.7 V (row)         767        53
+vout passes 0.1 V               339        23
+vout passes 0.6 V               530        37
+vout passes 0.7 V (row)         659        45
 1 ms row limit                  1000       69
 =============================== ========== =========
 
-The aux supplies take a third of the budget, and the main pump then needs about 30 cycles to bring vout to
+The aux supplies take a third of the budget, and the main pump then needs about 25 cycles to bring vout to
 0.7 V. Before the LVT latch and clamp, vout passed 0.6 V at 885 us and levelled off at 0.622 V.
 
 Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow
-(``make crossings``, ``benches/blocks/crossings.toml``, schematic, runs of 2026-12-23 of the present circuit,
-KLU solver). The slow transistors are taken at 0 C and the fast ones at 70 C, where each is furthest from its
-passives. Vin is 0.40 V unless named.
+(``make crossings``, ``benches/blocks/crossings.toml``, schematic, runs of the present circuit, KLU solver:
+pump_core_steady of 2026-12-24, the others of 2026-12-23). The slow transistors are taken at 0 C and the
+fast ones at 70 C, where each is furthest from its passives. Vin is 0.40 V unless named.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +425,7 @@ passives. Vin is 0.40 V unless named.
    * - ss, res high, cap low
      - 240 kHz, margin +5.5 %
      - lift 1.042 V
-     - 1.086 V, 87.2 %
+     - 1.086 V, 87.1 %
      - v2 0.729 V, vaux 1.106 V
    * - ff 70 C, Vin 0.30 V
      - 302 kHz, +6.7 %
@@ -436,17 +435,17 @@ passives. Vin is 0.40 V unless named.
    * - ss 0 C, Vin 0.50 V
      - 135 kHz, +5.8 %
      - 1.232 V
-     - 1.409 V, 88.4 %
+     - 1.409 V, 88.3 %
      - v2 0.911 V, vaux 1.380 V
    * - ss, res low, cap low
      - 278 kHz, +5.6 %
      - 1.042 V
-     - 1.086 V, 87.2 %
+     - 1.086 V, 87.1 %
      - v2 0.729 V, vaux 1.106 V
    * - ff, res high, cap high
      - 202 kHz, +5.8 %
      - 0.987 V
-     - 1.109 V, 88.0 %
+     - 1.109 V, 87.9 %
      - no start from 40 kHz phases
 
 Every phase is present at every crossing, and the smallest decode margin is +5.5 % of the period. The lift,
@@ -513,7 +512,7 @@ pump_core, the schematics of the other blocks):
 
 Rsw is then Req less 1 / (f Cfly). The bench finally runs the converter's own steady deck and prints
 ``model.vout_error_mv``, the distance between the model's Vout at Vin 0.40 V through 1 kOhm and 2 uA and the
-transistors'. The parameters below come from ``make model`` runs of 2026-12-23 (block runs at Vin 0.40 V,
+transistors'. The parameters below come from ``make model`` runs of 2026-12-24 (block runs at Vin 0.40 V,
 KLU solver); the model bench of the CI run of the same day gives the same figures.
 
 ================================== ============ ============ ============
@@ -523,12 +522,12 @@ clock at 0.40 V (kHz)              152.1        142.3        231.3
 clock exponent                     -1.16        2.43         -0.82
 Cfly, both branches (pF)           303.7        340.6        268.9
 k = Cfly / (Cfly + Cp)             0.9991       0.9992       0.9990
-Req at 2 uA (kOhm)                 28.2         25.8         24.5
-Rsw (kOhm)                         6.53         5.14         8.41
-sum(C) of LC2's gates (pF)         0.717        0.745        0.702
+Req at 2 uA (kOhm)                 28.2         25.7         24.5
+Rsw (kOhm)                         6.56         5.10         8.44
+sum(C) of LC2's gates (pF)         0.718        0.745        0.701
 Cplate (pF)                        9.35         9.50         9.17
 overhead at 0.40 V (uA)            1.03         0.94         3.40
-cold-start switches' Rsw (kOhm)    6.06         4.57         12.3
+cold-start switches' Rsw (kOhm)    6.26         4.68         12.9
 pump start delay (us)              50.4         110.0        33.1
 ================================== ============ ============ ============
 
@@ -537,21 +536,21 @@ holds the ring's stage current and a smaller swing is charged sooner. At slow_co
 and the current falls with Vin. k is 0.999 because Magic extracts little wiring capacitance from a top plate
 to anything but its own bottom plate; the switches' junctions, which would add to Cp, are not counted. The
 bottom plates' swing is in Cplate. The model's overhead at tt (0.41 uW) is less than the overhead row's
-0.539 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
+0.541 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
 
 At Vin 0.40 V and 2 uA the model agrees with the transistors within the specification's 30 mV at every
-corner (model bench in the CI run of ``signoff run signoff/boost.toml`` of 2026-12-23). The efficiency is
+corner (model bench in the CI run of ``signoff run signoff/boost.toml`` of 2026-12-24). The efficiency is
 within 2.3 points.
 
 ================================ ============ ============ ============
 figure                           tt           slow_cold    fast_hot
 ================================ ============ ============ ============
 Vout, model (V)                  0.999        1.008        1.009
-Vout, transistors (V)            1.005        1.021        1.016
-model.vout_error_mv              5.7          13.1         6.5
+Vout, transistors (V)            1.005        1.021        1.015
+model.vout_error_mv              5.4          12.7         6.3
 efficiency, model (%)            64.2         66.7         48.3
-efficiency, transistors (%)      66.5         68.8         49.2
-pump_core alone, model timing    1.000        1.016        1.018
+efficiency, transistors (%)      66.4         68.8         49.2
+pump_core alone, model timing    0.9998       1.016        1.018
 ================================ ============ ============ ============
 
 The last row is pump_core alone under bench phases at the drive side's own timing, from which Req is
@@ -567,26 +566,24 @@ fixed Vin or the photodiode's operating point at the load. For the cold-start sw
 of the model bench (``benches/model/model.toml``, run by ``make model``) fits a second Req from a core run
 at 0.1 uA with LC2 fed from gnd, so that the main switches stay open. The comparison below is with the
 transistor runs of ``make datasheet`` at tt and, at the other corners, the CI runs; the model figures are
-from the ``make model`` runs of 2026-12-23 at the same input.
+from the ``make model`` runs of 2026-12-24 at the same input.
 
 ============================================ ============== ============== ==============
 Vout past the threshold, from 0 V            tt             slow_cold      fast_hot
 ============================================ ============== ============== ==============
-full light to 0.9 V, 1 MOhm: transistors     158 us         174 us         212 us
-full light to 0.9 V, 1 MOhm: model           97 us          126 us         80 us
-Vin 0.30 V to 0.7 V, 10 MOhm: transistors    350 us         767 us         426 us
-Vin 0.30 V to 0.7 V, 10 MOhm: model          902 us         0.6 V at       898 us
-                                                            1468 us
-cold-start switches' Req at Vin 0.30 V       261 kOhm       463 kOhm       266 kOhm
+full light to 0.9 V, 1 MOhm: transistors     157 us         174 us         212 us
+full light to 0.9 V, 1 MOhm: model           97 us          127 us         80 us
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    329 us         659 us         408 us
+Vin 0.30 V to 0.7 V, 10 MOhm: model          793 us         1524 us        856 us
+cold-start switches' Req at Vin 0.30 V       233 kOhm       352 kOhm       257 kOhm
 ============================================ ============== ============== ==============
 
-The model's start under full light is 28 to 62 % faster than the transistors'. It takes the aux pump's
+The model's start under full light is 27 to 62 % faster than the transistors'. It takes the aux pump's
 delay and the switch resistances from runs at Vin 0.40 V, and the cause of the difference has not been
-run down. At Vin 0.30 V the model is two to three times slower than the transistors at tt and fast_hot, and
-at slow_cold it passes only 0.6 V, at 1468 us, where the transistors pass 0.7 V at 767 us. Its cold-start
-switches have one resistance, fitted at 0.1 uA near vout 0.76 to 0.82 V (0.757 V after 5 cycles and
-0.759 V after 50 at slow_cold); lower on the ramp the stage bodies are lower and the switches likely
-conduct better. These start times are estimates; the start rows are judged on the transistors.
+run down. At Vin 0.30 V the model is two to two and a half times slower than the transistors at every
+corner. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
+the ramp the stage bodies are lower and the switches likely conduct better. These start times are
+estimates; the start rows are judged on the transistors.
 
 Under the photodiode the model's curves against load come from ``model/datasheet.py`` (``make datasheet``),
 and the transistor points from the light bench of ``benches/model/model.toml`` at tt: the photodiode at
@@ -596,19 +593,19 @@ one irradiance from every node at 0 V, the load stepped on at 200 us, the mean o
 ====================== ========= ================================ ================================
 irradiance (mW/cm2)    load (uA) transistors: Vin, Vout, eff.     model: Vin, Vout, eff.
 ====================== ========= ================================ ================================
-0.6                    0.25      0.398 V, 1.147 V, 22.3 %         0.430 V, 1.254 V, 27.0 %
-0.6                    0.5       0.318 V, 0.807 V, 34.9 %         no operating point
-1.22                   1         0.451 V, 1.217 V, 56.9 %         0.455 V, 1.257 V, 56.2 %
-1.22                   2         0.307 V, 0.443 V, 38.7 %         no operating point
-2.43                   2         0.473 V, 1.153 V, 65.0 %         0.481 V, 1.229 V, 65.0 %
-2.43                   4         0.405 V, 0.789 V, 57.2 %         0.433 V, 0.926 V, 61.7 %
+0.6                    0.25      0.398 V, 1.146 V, 22.3 %         0.430 V, 1.254 V, 27.0 %
+0.6                    0.5       0.317 V, 0.809 V, 35.1 %         no operating point
+1.22                   1         0.451 V, 1.217 V, 57.1 %         0.455 V, 1.256 V, 56.2 %
+1.22                   2         0.306 V, 0.445 V, 39.0 %         no operating point
+2.43                   2         0.473 V, 1.153 V, 64.9 %         0.481 V, 1.229 V, 64.9 %
+2.43                   4         0.405 V, 0.789 V, 57.3 %         0.433 V, 0.926 V, 61.7 %
 ====================== ========= ================================ ================================
 
 The model places the collapse at tt between the same loads as the transistors at 0.6 and 1.22 mW/cm2
 (0.40 and 1.70 uA), and its efficiency is within 1 point where the converter runs normally. Its Vout is
-40 to 140 mV high under the photodiode, where the input is above the 0.40 V of its fit. There the transistors'
+39 to 137 mV high under the photodiode, where the input is above the 0.40 V of its fit. There the transistors'
 clock (115 kHz at 0.473 V, 124 kHz at 0.451 V) is 7 % slower than the model's power law gives. At
-0.6 mW/cm2 vout was still rising at 800 us (0.785 V at 0.25 uA), so the bench runs 2 ms.
+0.6 mW/cm2 vout was still rising at 800 us (0.795 V at 0.25 uA), so the bench runs 2 ms.
 
 Planted faults
 --------------
@@ -654,38 +651,39 @@ taken 285 s beside one), so the limit stays at 50 ns. A 1 us step limit on light
 0 V after 100 us, where the 200 ns limit gives 0.74 V, so that limit stays too.
 
 signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded, whose
-row is our own, starts only when every locked row's runs have started, 12 minutes into the run. Its run at
-fast_hot (12.5 minutes) then ends the converter's sign-off. The time of each run in the clean-clone CI run of
-2026-12-23, from its folder's file times, with up to eleven runs on the eight processors in the first four
+row is our own, starts only when every locked row's runs have started, 10 to 11 minutes into the run. Its run
+at fast_hot (12.0 minutes) then ends the converter's sign-off. The time of each run in the clean-clone CI run
+of 2026-12-24, from its folder's file times, with up to eleven runs on the eight processors in the first four
 minutes (both configurations at once) and eight after that:
 
 ==================================== ========== ========== ==========
 run (minutes)                        tt         slow_cold  fast_hot
 ==================================== ========== ========== ==========
-light_loaded                         9.2        9.0        12.5
-model                                6.2        5.7        7.0
-cold_start, Vin 0.30 V               2.8        2.2        4.1
-cold_start, 10 samples at tt         1.6 to     \-         \-
-                                     8.6
-cold_start, Vin 0.25 V (stretch)     3.8        \-         \-
-power_up                             3.3        3.4        4.9
-steady                               3.6        3.2        4.7
-stress, Vin 0.50 V                   3.7        3.9        4.2
-leakage, hold                        \-         \-         4.0, 3.1
-overhead                             3.6        \-         \-
-full_light                           1.2        0.9        2.4
+light_loaded                         9.0        8.3        12.0
+model                                6.2        6.0        6.8
+cold_start, Vin 0.30 V               2.4        1.7        3.2
+cold_start, 10 samples at tt         1.3 to     \-         \-
+                                     5.0
+cold_start, Vin 0.25 V (stretch)     3.6        \-         \-
+power_up                             3.4        3.4        4.4
+steady                               3.1        3.1        4.1
+stress, Vin 0.50 V                   3.4        3.7        4.3
+leakage, hold                        \-         \-         3.9, 3.0
+overhead                             3.3        \-         \-
+full_light                           1.1        1.0        1.9
 clock, bias_start                    under 0.1  under 0.1  under 0.1
-core (``signoff/core.toml``)         3.7        3.8        2.7
+core (``signoff/core.toml``)         3.0        3.1        2.2
 ==================================== ========== ========== ==========
 
-Each cold_start run stops once vout passes 0.71 V, so a run takes about as long as its start: the two
-slowest samples pass 0.7 V at 658 and 935 us and take 6.3 and 8.6 minutes. Only the stretch run at
-Vin 0.25 V simulates the whole 1 ms. The whole ``.ci/run`` took 24 minutes 57 s, of which boost.toml's spec
-check took 1485 s with core.toml beside it. Before the LVT start devices, when eight of the ten samples and
-the slow_cold and fast_hot runs simulated the whole 1 ms, three clean-clone runs took 31 to 35 minutes and
-light_loaded started 17 to 20 minutes in. Three kinds of run exceed the plan's 5 minutes of one core for a
-bench: light_loaded, which simulates 1.5 ms of the whole converter by its row's definition, the model bench,
-which runs its block decks and then the converter's steady deck, and the two slowest mismatch samples.
+Each cold_start run stops once vout passes 0.71 V, so a run takes about as long as its start: the slowest
+sample passes 0.7 V at 536 us and takes 5.0 minutes (303 s). Only the stretch run at Vin 0.25 V simulates the
+whole 1 ms. The whole ``.ci/run`` took 23 minutes 34 s, of which boost.toml's spec check took 1403 s with
+core.toml beside it. Before the LVT start devices, when eight of the ten samples and the slow_cold and
+fast_hot runs simulated the whole 1 ms, three clean-clone runs took 31 to 35 minutes and light_loaded started
+17 to 20 minutes in; with the first, narrower LVT clamp (w=0.42) one took 24 minutes 57 s. Over the plan's
+5 minutes of one core for a bench are light_loaded, which simulates 1.5 ms of the whole converter by its row's
+definition, the model bench, which runs its block decks and then the converter's steady deck, and by 3 s the
+slowest mismatch sample.
 
 Design failures
 ---------------
@@ -859,7 +857,7 @@ it is a committed bench.
      - signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded
        starts 17 minutes into the run whatever the bench order.
      - None in the configuration, whose benches went back to their order by kind of row; both configurations
-       run at once instead, and CI took 31 to 35 minutes; with the faster start at Vin 0.30 V it takes 25
+       run at once instead, and CI took 31 to 35 minutes; with the faster start at Vin 0.30 V it takes 24
        minutes (Run time).
    * - At Vin 0.30 V vout levelled off at 0.623 V at slow_cold and 0.650 V at fast_hot within 1 ms, and at tt
        passed 0.7 V only at 803 us (cold_start, CI run of 2026-12-23 before the fix).
@@ -869,10 +867,13 @@ it is a committed bench.
        cells' nfet_01v8 clamp passed 0.13 nA with its gate 0.38 V above the body, so each kick started about
        0.15 V below the body.
      - An LVT latch in LC1 and an LVT clamp in the cold-start gate cells. In probe runs at slow_cold (with an
-       l=1 latch) c1 was high for 0.239 of the period, and the clamp raised the first stage's cold-start drive
-       while its key is high from 0.507 to 0.555 V (means over 550 to 650 us). The latch alone gave 571 us at
-       tt and 0.647 V at slow_cold in 1 ms; with the clamp, and the latch at l=2 for its ratio to the
-       pull-down, cold_start gives 350, 767 and 426 us at tt, slow_cold and fast_hot.
+       l=1 latch) c1 was high for 0.239 of the period, and a w=0.42 clamp raised the first stage's cold-start
+       drive while its key is high from 0.507 to 0.555 V (means over 550 to 650 us), and w=1 to 0.577 V. The
+       latch alone gave 571 us at tt and 0.647 V at slow_cold in 1 ms; with the w=0.42 clamp, and the latch
+       at l=2 for its ratio to the pull-down, cold_start gave 350, 767 and 426 us at tt, slow_cold and
+       fast_hot, but the slowest of the ten mismatch samples passed 0.7 V only at 935 us. The w=1 clamp
+       (7.7 nA against 1.7 nA) gives 329, 659 and 408 us, and 292 to 536 us over the samples (CI run of
+       2026-12-24).
    * - LVT PMOS (l=2) in LC2 slowed the start at Vin 0.30 V: vout reached only 0.651 V at tt and 0.571 V at
        fast_hot in 1 ms.
      - LC2 then switches its key buses from vout while vout is still low, an estimated 110 nA at tt (four

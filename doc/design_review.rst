@@ -220,16 +220,16 @@ changes. The MIM limits of N5 were read in the kit's Magic procedure and KLayout
 Results
 -------
 
-The results below come from the CI run of ``signoff run signoff/boost.toml`` of 2026-12-23 (KLU solver) at
+The results below come from the CI run of ``signoff run signoff/boost.toml`` of 2026-12-24 (KLU solver) at
 the locked corners, except where a block bench is named. The converter rows simulate the extracted pump_core
 (``signoff/boost.toml`` lists its layout) with the schematic of every other block; *block* figures name
 their bench in ``benches/blocks/``; *core* means ``signoff run signoff/core.toml``.
 
 F1
-   Met: Vout at 2 uA is 1.005 V at tt, 1.021 V at slow_cold and 1.016 V at fast_hot (steady), and 1.017,
-   1.028 and 1.026 V at power-up.
+   Met: Vout at 2 uA is 1.005 V at tt, 1.021 V at slow_cold and 1.015 V at fast_hot (steady), and 1.017,
+   1.028 and 1.025 V at power-up.
 F2
-   Met: the smallest dead-time margin is 1342 ns at tt, 1175 ns at slow_cold and 919 ns at fast_hot (steady).
+   Met: the smallest dead-time margin is 1350 ns at tt, 1187 ns at slow_cold and 920 ns at fast_hot (steady).
    Every decode margin is +5.4 % of the period or more at the three corners and the five crossings (block
    clock_chain).
 F3
@@ -238,34 +238,34 @@ F4
    The lifted phases reach 0.85 to 0.9 of 3 Vin at every crossing (block lift_shift). The cold start at
    Vin 0.30 V is met at every corner (N1).
 F5
-   Met at every corner: steady runs at slow_cold (vout 1.021 V, efficiency 68.8 %). Overhead at tt is 0.539 uW.
+   Met at every corner: steady runs at slow_cold (vout 1.021 V, efficiency 68.8 %). Overhead at tt is 0.541 uW.
 F6
    The aux pump starts at Vin 0.30 V at every corner, and so does the converter (N1).
 F7
    Met: 0.27 nA at fast_hot (leakage).
 F8
-   Met: 158 us at tt, 174 us at slow_cold and 212 us at fast_hot (full_light).
+   Met: 157 us at tt, 174 us at slow_cold and 212 us at fast_hot (full_light).
 F9
    The clock is 156 kHz at tt, 142 kHz at slow_cold and 238 kHz at fast_hot at Vin 0.40 V in the converter
    (steady), and 212, 71 and 291 kHz at Vin 0.30 V (clock).
 F10
-   Met: 0.539 uW at tt (overhead).
+   Met: 0.541 uW at tt (overhead).
 F11
    Met at slow_cold: efficiency 68.8 % (steady).
 F12
-   Met: 1.75 V at tt, 1.77 V at slow_cold and 1.69 V at fast_hot, Vin 0.50 V (stress). The well junctions
+   Met: 1.73 V at tt, 1.77 V at slow_cold and 1.68 V at fast_hot, Vin 0.50 V (stress). The well junctions
    are still not simulated (signoff/pending, well_junctions), so forward bias of a well is not covered.
 F13
    Met: 0.27 nA at fast_hot (leakage).
 R1
-   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.17 V, the
-   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 2.7 mV (hold).
+   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.16 V, the
+   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 2.9 mV (hold).
 R2
-   Met: efficiency is 66.5 % at tt, 68.8 % at slow_cold and 49.2 % at fast_hot (steady). The largest stress
+   Met: efficiency is 66.4 % at tt, 68.8 % at slow_cold and 49.2 % at fast_hot (steady). The largest stress
    is 1.77 V (stress).
 R3
-   Partly met: vaux is 1.056 V at tt and 1.071 V at slow_cold but 0.933 V at fast_hot; v2 is 0.694 V at tt,
-   0.706 V at slow_cold and 0.588 V at fast_hot (own rows aux_vaux and aux_v2). Both stay listed as open.
+   Partly met: vaux is 1.055 V at tt and 1.071 V at slow_cold but 0.933 V at fast_hot; v2 is 0.693 V at tt,
+   0.706 V at slow_cold and 0.589 V at fast_hot (own rows aux_vaux and aux_v2). Both stay listed as open.
 R4
    Met: 212 kHz at tt, 71 kHz at slow_cold and 291 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
 R5
@@ -274,8 +274,8 @@ R5
 N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
    (block start_path, 40 kHz phases) and v2 0.47 V at fast_hot at its own clock. The converter passes
-   0.7 V at 350 us at tt, 767 us at slow_cold and 426 us at fast_hot (cold_start), and all 10 mismatch
-   samples at tt pass, the slowest at 935 us. That needed LVT devices in two places where the start path
+   0.7 V at 329 us at tt, 659 us at slow_cold and 408 us at fast_hot (cold_start), and all 10 mismatch
+   samples at tt pass, the slowest at 536 us. That needed LVT devices in two places where the start path
    still had nfet_01v8 or pfet_01v8 with too little drive: LC1's latch and the cold-start gate cells' clamp
    (design notes, Design failures). Efficiency at fast_hot is 49.2 %.
 N2
@@ -285,14 +285,14 @@ N2
 N3
    Kept for the start pull-downs (gates coupled from dp1 and dp2, clamped to gnd). Not kept for the native
    start pull-ups, whose gate returns to the plate, so they leak at Vgs = 0 (6.2 nW each at tt). Overhead at
-   tt is 0.539 uW, within 0.8 uW.
+   tt is 0.541 uW, within 0.8 uW.
 N4
    Met: no native is on a path from vout; the main cold-start switches are bootstrapped nfet_01v8_lvt keyed
    from vaux, and the dark leakage is 0.27 nA at fast_hot.
 N5
    Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
-   passes their threshold. Over the 5-minute aim in the clean-clone CI run of 2026-12-23: light_loaded (1.5 ms
-   of the whole converter, 9.0 to 12.5 minutes), the model bench (5.7 to 7.0 minutes) and the two slowest
-   mismatch samples at Vin 0.30 V (6.3 and 8.6 minutes). That ``.ci/run`` took 24 minutes 57 s on eight
-   processors, within the 30 minutes aimed at (design notes, Run time).
+   passes their threshold. Over the 5-minute aim in the clean-clone CI run of 2026-12-24: light_loaded (1.5 ms
+   of the whole converter, 8.3 to 12.0 minutes), the model bench (6.0 to 6.8 minutes) and, by 3 s, the
+   slowest mismatch sample at Vin 0.30 V. That ``.ci/run`` took 23 minutes 34 s on eight processors, within
+   the 30 minutes aimed at (design notes, Run time).

@@ -35,7 +35,7 @@ ring, the phase decode, the drive shifter and the aux pump. No native sits on a 
 
 ## Results
 
-Every figure below comes from the CI runs of 2026-12-23, `signoff run signoff/boost.toml` and
+Every figure below comes from the CI runs of 2026-12-24, `signoff run signoff/boost.toml` and
 `signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
 pump_core (Magic, wiring capacitance) with the schematics of the other blocks (transistors with junction
 areas). The clock and bias rows simulate the schematics of those blocks alone, and the core row the
@@ -46,37 +46,36 @@ circuit faults. A dash means that the row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 158 us | 174 us | 212 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 350 us | 767 us | 426 us | yes |
-| the same over 10 mismatch samples, tt | at most 1000 us | 935 us (10 of 10) | - | - | yes |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 157 us | 174 us | 212 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 329 us | 659 us | 408 us | yes |
+| the same over 10 mismatch samples, tt | at most 1000 us | 536 us (10 of 10) | - | - | yes |
 | bias settling at Vin 0.30 V | at most 100 us | 74.3 us | 12.6 us | 30.8 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.017 V | 1.028 V | 1.026 V | yes |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.005 V | 1.021 V | 1.016 V | yes |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.5 % | 68.8 % | 49.2 % | yes |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.539 uW | - | - | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.017 V | 1.028 V | 1.025 V | yes |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.005 V | 1.021 V | 1.015 V | yes |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.4 % | 68.8 % | 49.2 % | yes |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.541 uW | - | - | yes |
 | dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.27 nA | yes |
-| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.75 V | 1.77 V | 1.69 V | yes |
-| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 5.7 mV | 13.1 mV | 6.5 mV | yes |
+| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.73 V | 1.77 V | 1.68 V | yes |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 5.4 mV | 12.7 mV | 6.3 mV | yes |
 | pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.070 V | 1.086 V | yes |
 | clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
 | clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
-| vaux at 2 uA (own row) | at least 1.0 V | 1.056 V | 1.071 V | 0.933 V | no |
-| v2 at 2 uA (own row) | at least 0.7 V | 0.694 V | 0.706 V | 0.588 V | no |
-| dead-time margin at 2 uA (own row) | at least 10 ns | 1342 ns | 1175 ns | 919 ns | yes |
-| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.887 V | 0.845 V | 0.417 V | no |
-| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.7 mV | yes |
-| stretch: efficiency at 2 uA, tt | at least 60 % | 66.5 % | - | - | yes |
+| vaux at 2 uA (own row) | at least 1.0 V | 1.055 V | 1.071 V | 0.933 V | no |
+| v2 at 2 uA (own row) | at least 0.7 V | 0.693 V | 0.706 V | 0.589 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 1350 ns | 1187 ns | 920 ns | yes |
+| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.895 V | 0.867 V | 0.526 V | no |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.9 mV | yes |
+| stretch: efficiency at 2 uA, tt | at least 60 % | 66.4 % | - | - | yes |
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
 doc/design_notes.rst explains each miss. Every simulation uses ngspice's KLU solver. The benches aim at 5
 minutes of one core, and the start-up benches stop once vout passes their threshold. In the CI run, where each
 run shared the eight processors with up to ten others, these ran longer: light_loaded, which simulates 1.5 ms
-of the whole converter (9.0 to 12.5 minutes), the model bench, which runs its block decks and then the
-converter's steady deck (5.7 to 7.0 minutes), and the two slowest of the ten mismatch samples at Vin 0.30 V,
-which pass 0.7 V at 658 and 935 us (6.3 and 8.6 minutes). `make test` runs both configurations at once. The
-clean-clone `.ci/run` of 2026-12-23 with an empty HOME ended green (SIGNOFF OPEN for boost.toml with the
-faults check 2 of 2, SIGNOFF PASS for core.toml) in 24 minutes 57 s on eight processors (design notes, Run
-time).
+of the whole converter (8.3 to 12.0 minutes), the model bench, which runs its block decks and then the
+converter's steady deck (6.0 to 6.8 minutes), and the slowest of the ten mismatch samples at Vin 0.30 V,
+which passes 0.7 V at 536 us (5.0 minutes). `make test` runs both configurations at once. The clean-clone
+`.ci/run` of 2026-12-24 with an empty HOME ended green (SIGNOFF OPEN for boost.toml with the faults check
+2 of 2, SIGNOFF PASS for core.toml) in 23 minutes 34 s on eight processors (design notes, Run time).
 
 ## Use
 
