@@ -678,12 +678,13 @@ core (``signoff/core.toml``)         3.0        3.1        2.2
 Each cold_start run stops once vout passes 0.71 V, so a run takes about as long as its start: the slowest
 sample passes 0.7 V at 536 us and takes 5.0 minutes (303 s). Only the stretch run at Vin 0.25 V simulates the
 whole 1 ms. The whole ``.ci/run`` took 23 minutes 34 s, of which boost.toml's spec check took 1403 s with
-core.toml beside it. Before the LVT start devices, when eight of the ten samples and the slow_cold and
-fast_hot runs simulated the whole 1 ms, three clean-clone runs took 31 to 35 minutes and light_loaded started
-17 to 20 minutes in; with the first, narrower LVT clamp (w=0.42) one took 24 minutes 57 s. Over the plan's
-5 minutes of one core for a bench are light_loaded, which simulates 1.5 ms of the whole converter by its row's
-definition, the model bench, which runs its block decks and then the converter's steady deck, and by 3 s the
-slowest mismatch sample.
+core.toml beside it; a second clean-clone run, after text changes only, gave the same figures in 26 minutes 20
+s, with every run 10 to 17 % slower on the machine that hour. Before the LVT start devices, when eight of the
+ten samples and the slow_cold and fast_hot runs simulated the whole 1 ms, three clean-clone runs took 31 to 35
+minutes and light_loaded started 17 to 20 minutes in; with the first, narrower LVT clamp (w=0.42) one took 24
+minutes 57 s. Over the plan's 5 minutes of one core for a bench are light_loaded, which simulates 1.5 ms of
+the whole converter by its row's definition, the model bench, which runs its block decks and then the
+converter's steady deck, and by 3 s the slowest mismatch sample.
 
 Design failures
 ---------------

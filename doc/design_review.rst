@@ -294,5 +294,6 @@ N5
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
    passes their threshold. Over the 5-minute aim in the clean-clone CI run of 2026-12-24: light_loaded (1.5 ms
    of the whole converter, 8.3 to 12.0 minutes), the model bench (6.0 to 6.8 minutes) and, by 3 s, the
-   slowest mismatch sample at Vin 0.30 V. That ``.ci/run`` took 23 minutes 34 s on eight processors, within
-   the 30 minutes aimed at (design notes, Run time).
+   slowest mismatch sample at Vin 0.30 V. That ``.ci/run`` took 23 minutes 34 s on eight processors, and a
+   second one after text changes only 26 minutes 20 s, within the 30 minutes aimed at (design notes, Run
+   time).

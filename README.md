@@ -75,7 +75,8 @@ of the whole converter (8.3 to 12.0 minutes), the model bench, which runs its bl
 converter's steady deck (6.0 to 6.8 minutes), and the slowest of the ten mismatch samples at Vin 0.30 V,
 which passes 0.7 V at 536 us (5.0 minutes). `make test` runs both configurations at once. The clean-clone
 `.ci/run` of 2026-12-24 with an empty HOME ended green (SIGNOFF OPEN for boost.toml with the faults check
-2 of 2, SIGNOFF PASS for core.toml) in 23 minutes 34 s on eight processors (design notes, Run time).
+2 of 2, SIGNOFF PASS for core.toml) in 23 minutes 34 s on eight processors, and a second one, after text
+changes only, with the same figures in 26 minutes 20 s (design notes, Run time).
 
 ## Use
 
