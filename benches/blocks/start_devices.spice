@@ -68,7 +68,7 @@ Vd_cold d_cold 0 {vds}
 Xcold d_cold g_cold 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * cold-start gate clamp, nfet_01v8_lvt w=1: its gate 0.38 V above the body and the switch gate
-* 0.1 V below it, as in the probe run at ss 0 C
+* 0.1 V below it, as in the slow_cold probe run with the w=0.42 clamp (0.36 and 0.07 V with w=1)
 Vs_clamp s_clamp 0 -0.1
 Vg_clamp g_clamp 0 {clamp}
 Vb_clamp b_clamp 0 0
