@@ -50,15 +50,19 @@ review:
 	$(SIGNOFF) sim $(CONFIG) steady --corner slow_cold --at vdd=0.30
 	$(SIGNOFF) sim benches/blocks/blocks.toml aux_loop --corner slow_cold --at vdd=0.30
 
-# block benches at the crossings of the input, process and passive ranges, outside CI
+# block benches at the crossings of the input, process and passive ranges, and the converter at the
+# slowest clock's crossing on the drawn core, outside CI
 CROSSINGS := ss_res_high_cap_low ff_hot_low_input ss_cold_high_input ss_res_low_cap_low ff_res_high_cap_high
 CROSSING_BENCHES := clock_chain lift_shift pump_core_steady start_path
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim benches/blocks/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench/$$corner; \
+		$(SIGNOFF) sim benches/blocks/crossings.toml $$bench --corner $$corner --schematic \
+			--out build/crossings/$$bench/$$corner; \
 	done; done
+	$(SIGNOFF) sim benches/blocks/crossings.toml steady --corner ss_res_high_cap_low \
+		--out build/crossings/steady/ss_res_high_cap_low
 
 # behavioural model parameters at each corner, outside CI: block runs at Vin 0.40 and 0.30 V
 MODEL_CORNERS := tt slow_cold fast_hot

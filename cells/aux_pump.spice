@@ -24,13 +24,15 @@ Xmr clamp gate plate plate sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * Flying capacitors
 * pa carries Ca1, Ca3 and Cb2; pb the others.
-* 20 pF: carries the v2 and vaux charge
-Xca1 ta1 pa sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-Xca2 ta2 pb sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+* 28 pF: carries the v2 and vaux charge. The gate charge that the drive domain takes from v2 every
+* cycle sags v2 by about that charge over this capacitance; 20 pF left v2 at 0.636 V at fast_hot,
+* and 25 pF left vaux 1 mV short of 1.0 V there at the 269 kHz clock.
+Xca1 ta1 pa sky130_fd_pr__cap_mim_m3_1 w=118.1 l=118.1
+Xca2 ta2 pb sky130_fd_pr__cap_mim_m3_1 w=118.1 l=118.1
 * 8 pF: carries the vaux charge only
 Xca3 ta3 pa sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-Xcb1 tb1 pb sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
-Xcb2 tb2 pa sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+Xcb1 tb1 pb sky130_fd_pr__cap_mim_m3_1 w=118.1 l=118.1
+Xcb2 tb2 pa sky130_fd_pr__cap_mim_m3_1 w=118.1 l=118.1
 Xcb3 tb3 pb sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 
 * Storage, 5 pF each
@@ -62,43 +64,48 @@ Xsvb tb2 dp2b v2 v2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * no drive. The n set, keyed by dp1 and dp2, swings up to gnd from the first cycle and seeds the
 * pump, and n1 stays the t1-to-t2 switch once v2 is up. The m set takes its gates from the start
 * gates below: each is about Vin above its lower node when on and Vin below it when off.
-* At least 3 um: 3 uA at ss 0 C and 0.30 V against 1 uA to move 20 pF by Vin in a quarter period
-* at 40 kHz. n0 and m0 are 8 um, because t1's whole charge passes them before s0 has any drive.
-Xn0a ta1 dp1 gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xn1a ta2 dp2 ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xn0b tb1 dp2 gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xn1b tb2 dp1 tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xm0a ta1 wb gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xm1a ta2 na ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xm0b tb1 wa gnd gnd sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xm1b tb2 nb tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Copies of the kit's w=1 l=2 bin, 0.72 uA each at ss 0 C and 0.30 V. n1 and m1 are four
+* (2.9 uA against 1.34 uA to move 28 pF by Vin in a quarter period at 40 kHz). n0 and m0 are
+* eight, because t1's whole charge passes them before s0 has any drive; four slowed the start.
+Xn0a ta1 dp1 gnd gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn1a ta2 dp2 ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn0b tb1 dp2 gnd gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn1b tb2 dp1 tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm0a ta1 wb gnd gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm1a ta2 na ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm0b tb1 wa gnd gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xm1b tb2 nb tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate inverters
 * Each NMOS is native, because at start its rails are within Vin of each other. Once pumping
 * it sees 2 to 3 Vin when on and at least Vin below its source when off.
 * Small devices: each inverter drives one switch gate of about 40 fF in a quarter period of microseconds.
+* The natives are the smallest bin, w=0.42 l=1. At w=1 l=8 their gates, switched every cycle
+* from the pump nodes, cost 15 mV of vaux at tt.
+* The h and k PMOS are l=1 because their gate sits at their source for a whole phase. At l=0.35
+* the four drew about 100 nA from t3 at ff 70 C, most of vaux's load there.
 
 * j, rails t1 and the other branch's t2
-Xjna ja jb ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xjna ja jb ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xjpa ja jb tb2 tb2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xjnb jb ja tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xjnb jb ja tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xjpb jb ja ta2 ta2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * h, rails t1 and t3
-Xhna ha jb ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xhpa ha jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhnb hb ja tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xhpb hb ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhna ha jb ta1 ta1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhpa ha jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhnb hb ja tb1 tb1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xhpb hb ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * k, rails t2 and the other branch's t3
-Xkna ka ha ta2 ta2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkpa ka ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xknb kb hb tb2 tb2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkpb kb jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkna ka ha ta2 ta2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkpa ka ja tb3 tb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xknb kb hb tb2 tb2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkpb kb jb ta3 ta3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bottom-plate drivers, drive domain
 * Pull-downs sit in the vpd well, each pull-up in a well on its plate.
-* w=4 brings the 48 pF plate within 15 mV of its rail 0.3 us after the edge at tt, 0.40 V.
+* w=4 brings the 64 pF plate within 15 mV of its rail 0.3 us after the edge at tt, 0.40 V.
 Xdna pa dp1 vpd vpd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xuppa gnd bga pa pa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbga dp2 dp1 bga pa aux_pullup_gate
@@ -114,11 +121,12 @@ Xbgb dp1 dp2 bgb pb aux_pullup_gate
 * rides on the plate. The gate then stays one capacitor voltage (about Vin) above the plate through
 * the whole stroke and the plate reaches gnd, which no gate at a fixed level could do at start.
 * The own phase returns w to the plate.
-* 7 um: 7 uA at ss 0 C and 0.30 V against 2.3 uA to move 48 pF by Vin in a quarter period at 40 kHz
-Xsdna pa g1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
-Xsupa gnd wa pa pa sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
-Xsdnb pb g2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
-Xsupb gnd wb pb pb sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
+* Eight copies of w=1 l=2: 5.8 uA at ss 0 C and 0.30 V against 3.1 uA to move 64 pF by Vin in a
+* quarter period at 40 kHz
+Xsdna pa g1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupa gnd wa pa pa sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsdnb pb g2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsupb gnd wb pb pb sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start gates
 * Each PMOS joins its gate to a top plate while the other phase is high. The native returns it to
@@ -140,16 +148,19 @@ Xnnb nb dp2 pb pb sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 
 * Complements of dp1 and dp2 for the start gates
 * Native pull-downs, so they follow at start; l=0.5 PMOS leak 10 nA at ff 70 C.
+* The natives are l=8, because with dp low they sit at Vgs = 0 and draw from v2 (4 nA at ff 70 C).
 Xdp1b_up dp1b dp1 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xdp1b_down dp1b dp1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdp1b_down dp1b dp1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdp2b_up dp2b dp2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xdp2b_down dp2b dp2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdp2b_down dp2b dp2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull-down gates, coupled from dp1 and dp2 and clamped to gnd
-* 125 fF, about three times the native gate on each
+* 125 fF, about two and a half times the native gates on each
+* The clamps are w=1 l=25, whose leakage at ff 70 C (1.2 nA) is close to that of w=0.42 l=8, so a
+* gate held below gnd creeps back no faster.
 Xcg1 dp1 g1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 Xcg2 dp2 g2 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
-Xkg1 gnd g1 g1 g1 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkg2 gnd g2 g2 g2 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xkg1 gnd g1 g1 g1 sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xkg2 gnd g2 g2 g2 sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends aux_pump

@@ -26,8 +26,10 @@ Xinv_dp1_out_down dp1 dp1_mid vpd vpd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 a
 * so the aux pump's start gates move. Once v2 is up the upper one is reversed and off, and
 * both only add to the output stage's own edges. The upper one sits on the substrate, so it has
 * no body effect while dp1 is below gnd.
-Xassist_dp1_up gnd p1 dp1 gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xassist_dp1_down dp1 p1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l=8: at l=2 the upper one drew 146 nA from gnd into dp1 at ff 70 C while dp1 sat at vpd, its
+* source forward-biased to the substrate, and both leaked into dp1 from v2 while it was high.
+Xassist_dp1_up gnd p1 dp1 gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xassist_dp1_down dp1 p1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p2 shifter
 Xpull_high_p2 high_p2 p2b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,8 +42,8 @@ Xinv_dp2_a_up dp2_mid high_p2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 
 Xinv_dp2_a_down dp2_mid high_p2 vpd vpd sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xinv_dp2_out_up dp2 dp2_mid v2 v2 sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xinv_dp2_out_down dp2 dp2_mid vpd vpd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xassist_dp2_up gnd p2 dp2 gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xassist_dp2_down dp2 p2b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xassist_dp2_up gnd p2 dp2 gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xassist_dp2_down dp2 p2b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * q1 shifter
 Xpull_high_q1 high_q1 q1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -53,12 +55,13 @@ Xcross_low_q1 low_q1 high_q1 gate_low_q1 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l
 * dq1 and dq1b from cross-coupled NORs, so each rises only after the other has fallen.
 * The clock lift needs this order, because its clamps are keyed by the partner node.
 * Series pull-ups are four times the pull-down width, because two PMOS share each path.
-Xnor_dq1_up1 dq1_stack low_q1 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xnor_dq1_up2 dq1 dq1b dq1_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* They are l=1: at l=0.35 the off pull-ups of both dq shifters drew 125 nA from v2 at ff 70 C.
+Xnor_dq1_up1 dq1_stack low_q1 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xnor_dq1_up2 dq1 dq1b dq1_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xnor_dq1_down1 dq1 low_q1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnor_dq1_down2 dq1 dq1b vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xnor_dq1b_up1 dq1b_stack high_q1 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xnor_dq1b_up2 dq1b dq1 dq1b_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xnor_dq1b_up1 dq1b_stack high_q1 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xnor_dq1b_up2 dq1b dq1 dq1b_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xnor_dq1b_down1 dq1b high_q1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnor_dq1b_down2 dq1b dq1 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -71,13 +74,13 @@ Xgate_low_q2 gate_low_q2 q2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12
 Xcross_low_q2 low_q2 high_q2 gate_low_q2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * dq2 and dq2b from cross-coupled NORs, so each rises only after the other has fallen.
 * The clock lift needs this order, because its clamps are keyed by the partner node.
-* Series pull-ups are four times the pull-down width, because two PMOS share each path.
-Xnor_dq2_up1 dq2_stack low_q2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xnor_dq2_up2 dq2 dq2b dq2_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* Series pull-ups are four times the pull-down width, because two PMOS share each path, and l=1.
+Xnor_dq2_up1 dq2_stack low_q2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xnor_dq2_up2 dq2 dq2b dq2_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xnor_dq2_down1 dq2 low_q2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnor_dq2_down2 dq2 dq2b vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xnor_dq2b_up1 dq2b_stack high_q2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-Xnor_dq2b_up2 dq2b dq2 dq2b_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xnor_dq2b_up1 dq2b_stack high_q2 v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xnor_dq2b_up2 dq2b dq2 dq2b_stack v2 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Xnor_dq2b_down1 dq2b high_q2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnor_dq2b_down2 dq2b dq2 vpd vpd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -9,28 +9,47 @@ Vg_bias g_bias 0 {-vin}
 Vd_bias d_bias 0 {-vin+vds}
 Xbias d_bias g_bias 0 0 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ring switch, native w=0.42 l=8, Vgs = Vin
+.include cells/ring_oscillator.spice
+
+* ring switch, sixteen natives w=0.42 l=1 in series, Vgs = Vin
 Vg_ring g_ring 0 0
 Vd_ring d_ring 0 {-vin+vds}
 Vs_ring s_ring 0 {-vin}
-Xring d_ring g_ring s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xring d_ring g_ring s_ring s_ring native_chain16
 
 * drive-shifter pull-down, native w=1 l=4, Vgs = Vin
 Vg_shift g_shift 0 0
 Vd_shift d_shift 0 {-vin+vds}
 Xshift d_shift g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* drive-shifter start assist, native w=1 l=2, Vgs = Vin
+* drive-shifter start assist, native w=1 l=8, Vgs = Vin
 Vd_assist d_assist 0 {-vin+vds}
-Xassist d_assist g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xassist d_assist g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* aux start driver, native w=7 l=2, Vgs = Vin
+* aux start driver, eight natives w=1 l=2, Vgs = Vin
 Vd_driver d_driver 0 {-vin+vds}
-Xdriver d_driver g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=7 l=2 ad=2.03 as=2.03 pd=14.6 ps=14.6
+Xdriver d_driver g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* aux start switch to gnd, native w=8 l=2, Vgs = Vin
+* aux start switch to gnd, eight natives w=1 l=2, Vgs = Vin
 Vd_start d_start 0 {-vin+vds}
-Xstart d_start g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xstart d_start g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* aux start switch from t1 to t2, four natives w=1 l=2, Vgs = Vin
+Vd_transfer d_transfer 0 {-vin+vds}
+Xtransfer d_transfer g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* aux gate-inverter pull-down, native w=0.42 l=1, Vgs = Vin
+Vd_inverter d_inverter 0 {-vin+vds}
+Xinverter d_inverter g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* aux dp complement pull-down, native w=1 l=8, Vgs = Vin
+Vd_complement d_complement 0 {-vin+vds}
+Xcomplement d_complement g_shift s_ring s_ring sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* aux start pull-down gate clamp, native w=1 l=25 from g1 to gnd, g1 0.2 V above gnd
+Vg_gate_clamp g_gate_clamp 0 0.2
+Vd_gate_clamp d_gate_clamp 0 0
+Xgate_clamp d_gate_clamp g_gate_clamp g_gate_clamp g_gate_clamp sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * aux LVT switch once pumping, w=2 l=0.15, Vgs = 2 Vin
 Vg_aux g_aux 0 {vin}
@@ -102,6 +121,14 @@ let aux_start_driver_na = 1e9*-i(vd_driver)
 echo "aux_start_driver_na = $&aux_start_driver_na"
 let aux_start_switch_na = 1e9*-i(vd_start)
 echo "aux_start_switch_na = $&aux_start_switch_na"
+let aux_transfer_switch_na = 1e9*-i(vd_transfer)
+echo "aux_transfer_switch_na = $&aux_transfer_switch_na"
+let aux_inverter_na = 1e9*-i(vd_inverter)
+echo "aux_inverter_na = $&aux_inverter_na"
+let aux_complement_na = 1e9*-i(vd_complement)
+echo "aux_complement_na = $&aux_complement_na"
+let aux_gate_clamp_na = 1e9*i(vd_gate_clamp)
+echo "aux_gate_clamp_na = $&aux_gate_clamp_na"
 let aux_lvt_switch_na = 1e9*-i(vd_aux)
 echo "aux_lvt_switch_na = $&aux_lvt_switch_na"
 let lift_clamp_na = 1e9*-i(vd_lift)
