@@ -64,10 +64,36 @@ Xload ibias ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd
 Xcomp gnd error sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Start-up
-* kick holds its gate at gnd while vpd falls at power-up, pulling ibias down until the
-* reference runs and Xrelease discharges it. It draws nothing once started.
-Xkick ibias kick vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrelease kick gate_n vpd vpd sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Xhold gnd kick sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* The loop also rests with no current at all (error at vpd, ibias at gnd). The start-up watches
+* one unit's current and, while there is none, pulls error up towards gnd.
+
+* Zero-current detector
+* One unit (3.3 nA at ff 70 C) holds sense at gnd against the bleed (1.2 nA there). With no current
+* the bleed takes sense to vpd. Its 24 pA at ss 0 C and 0.16 nA at tt flow all the time.
+Xsense sense ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbleed sense vpd vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Buffers: start high and run at vpd with no current
+* l=4 keeps Xstart_p's leakage low while the loop runs, when sense sits at gnd.
+Xstart_p start sense gnd gnd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstart_n start sense vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrun_p run start gnd gnd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrun_n run start vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Injector into error
+* Once the loop runs, feed is clamped to vpd and Xinject's gate sits at gnd, so Xinject is off by
+* the whole span from error to gnd and none of Xfeed's leakage (4.3 nA at ff 70 C) reaches error.
+* The n-wells of Xfeed and Xinject follow run. At vpd they give ten times the current at ss 0 C,
+* and they are forward-biased by Vin until the loop runs; the kit does not model the
+* well-to-substrate junction.
+* m=2: from the zero-current state at ss 0 C the loop settles in 59 us, against 82 us with one.
+Xfeed feed run gnd run sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xclamp feed run vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l=0.5 because l=0.35 leaked 1.6 % of the tt current out of error.
+Xinject error run feed run sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Kick on ibias
+* Too weak to matter at ss 0 C, but its leakage at ff 70 C is 0.4 % of the current there.
+Xkick ibias start vpd vpd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_current
