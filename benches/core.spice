@@ -1,59 +1,9 @@
 pump_core alone at Vin 0.40 V and 2 uA, phases from bench sources
 
-* Clock, v2 and vaux are those that the converter gives at each corner at 2 uA (steady runs of
-* 2026-12-23): 156 kHz, 0.695 V and 1.058 V at tt, 142 kHz, 0.706 V and 1.072 V at slow_cold,
-* 238 kHz, 0.591 V and 0.937 V at fast_hot. The corner is told apart by its temperature in the
-* control section.
-.param vin={vdd} v2_level=0.70 vaux_level=1.00 lift={0.85*3*vin}
-.param freq=200k period={1/freq} edge=20n gap=70n nest=250n skew=40n
-.param width={period/2-gap-edge} qwidth={width-2*nest}
-
-* input: Vin through 1 kOhm beside 200 pF
-Vin vpdsrc 0 {-vin}
-Rin vpdsrc vpd 1k
-Cpd vpd 0 200p
-
-* drive-domain plate phases, vpd to v2
-Vv2 v2 0 {v2_level}
-Vdp1 v2 dp1s pulse({v2_level+vin} 0 0 {edge} {edge} {width} {period})
-Vdp2 v2 dp2s pulse({v2_level+vin} 0 {period/2} {edge} {edge} {width} {period})
-Rdp1 dp1s dp1 1k
-Rdp2 dp2s dp2 1k
-
-* lifted transfer phases, nested inside the plate phases
-Vlq1 lq1s 0 pulse(0 {lift} {nest} {edge} {edge} {qwidth} {period})
-Vlq1b lq1bs 0 pulse({lift} 0 {nest} {edge} {edge} {qwidth} {period})
-Vlq2 lq2s 0 pulse(0 {lift} {period/2+nest} {edge} {edge} {qwidth} {period})
-Vlq2b lq2bs 0 pulse({lift} 0 {period/2+nest} {edge} {edge} {qwidth} {period})
-Rlq1 lq1s lq1 1k
-Rlq1b lq1bs lq1b 1k
-Rlq2 lq2s lq2 1k
-Rlq2b lq2bs lq2b 1k
-
-* drive-domain transfer phases, vpd to v2
-Vdq1 v2 dq1s pulse({v2_level+vin} 0 {nest} {edge} {edge} {qwidth} {period})
-Vdq1b dq1bs vpd pulse({v2_level+vin} 0 {nest} {edge} {edge} {qwidth} {period})
-Vdq2 v2 dq2s pulse({v2_level+vin} 0 {period/2+nest} {edge} {edge} {qwidth} {period})
-Vdq2b dq2bs vpd pulse({v2_level+vin} 0 {period/2+nest} {edge} {edge} {qwidth} {period})
-Rdq1 dq1s dq1 1k
-Rdq1b dq1bs dq1b 1k
-Rdq2 dq2s dq2 1k
-Rdq2b dq2bs dq2b 1k
-
-* LC1 keys, gnd to vaux; each key falls one skew before its complement rises
-Vaux vaux 0 {vaux_level}
-Vc1 c1s 0 pulse(0 {vaux_level} {nest+skew} {edge} {edge} {qwidth-skew} {period})
-Vc1b c1bs 0 pulse({vaux_level} 0 {nest} {edge} {edge} {qwidth+skew} {period})
-Vc2 c2s 0 pulse(0 {vaux_level} {period/2+nest+skew} {edge} {edge} {qwidth-skew} {period})
-Vc2b c2bs 0 pulse({vaux_level} 0 {period/2+nest} {edge} {edge} {qwidth+skew} {period})
-Rc1 c1s c1 1k
-Rc1b c1bs c1b 1k
-Rc2 c2s c2 1k
-Rc2b c2bs c2b 1k
-
-* core, LC2 fed from vout
-Xdut vpd 0 vout vdrv vaux dp1 dp2 lq1 lq1b lq2 lq2b c1 c1b c2 c2b dq1 dq1b dq2 dq2b pump_core
-Vdrv vout vdrv 0
+* Defaults for the include; the control section sets each corner's figures
+.param freq=191k p1_rise=0 p1_fall=0.41 p2_rise=0.53 p2_fall=0.88 q1_rise=0.13 q1_fall=0.39
++ q2_rise=0.60 q2_fall=0.79 v2_level=0.71 vaux_level=1.08 lift_level=1.05
+.include benches/core_phases.inc
 Iload vout 0 2u
 
 * start near the operating point, at the end of p2
@@ -64,25 +14,32 @@ Iload vout 0 2u
 + v(xdut.bb3)={-vin} v(xdut.tb3)={2*vin-0.07}
 
 .control
-let clock = 156e3
-let v2_corner = 0.695
-let vaux_corner = 1.058
+* Converter's drive at 2 uA, a row a corner, told apart by temperature
+* The figures are the .param lines at the head of core.sp in the model bench's run folder
+* (signoff sim signoff/boost.toml model --corner CORNER). Shares are of the period from dp1's rise.
+* columns: freq p1_fall p2_rise p2_fall q1_rise q1_fall q2_rise q2_fall v2_level vaux_level lift_level
+compose drive_tt values 190.6e3 0.4101 0.5316 0.8811 0.1334 0.3863 0.6037 0.7911 0.7112 1.0778 1.0460
+compose drive_sc values 173.2e3 0.4324 0.5536 0.9539 0.1458 0.3990 0.5998 0.8066 0.7175 1.0865 1.0481
+compose drive_fh values 263.5e3 0.4264 0.5309 0.7848 0.0798 0.3784 0.6117 0.7917 0.6664 1.0331 1.0062
+let drive = drive_tt
 if $temp < 10
-  let clock = 142e3
-  let v2_corner = 0.706
-  let vaux_corner = 1.072
+  let drive = drive_sc
 end
 if $temp > 50
-  let clock = 238e3
-  let v2_corner = 0.591
-  let vaux_corner = 0.937
+  let drive = drive_fh
 end
-alterparam freq = $&clock
-alterparam v2_level = $&v2_corner
-alterparam vaux_level = $&vaux_corner
+
+set names = ( freq p1_fall p2_rise p2_fall q1_rise q1_fall q2_rise q2_fall v2_level vaux_level lift_level )
+let n = 0
+foreach name $names
+  let value = drive[n]
+  alterparam $name = $&value
+  let n = n + 1
+end
 reset
 
 * 30 cycles to settle, then the mean over 50
+let clock = drive[0]
 let start = 30/clock
 let stop = 80/clock
 save vout
