@@ -82,100 +82,100 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
    * - Vout
      - 2 uA
      - at least 1.0 V
-     - 1.005 V
-     - 1.021 V
-     - 1.015 V
+     - 1.048 V
+     - 1.054 V
+     - 1.059 V
      - extracted
    * - efficiency
      - 2 uA
      - at least 40 %
-     - 66.4 %
-     - 68.8 %
-     - 49.2 %
+     - 64.4 %
+     - 67.8 %
+     - 50.4 %
      - extracted
    * - Vout at power-up
      - 500 kOhm and 50 pF, from 0 V
      - at least 1.0 V
-     - 1.017 V
-     - 1.028 V
-     - 1.025 V
+     - 1.050 V
+     - 1.054 V
+     - 1.060 V
      - extracted
    * - start-up at full light
      - photodiode at 2.43 mW/cm2, to 0.9 V into 50 pF and 1 MOhm
      - at most 300 us
-     - 157 us
-     - 174 us
-     - 212 us
+     - 161 us
+     - 179 us
+     - 190 us
      - extracted
    * - start-up at low input
      - Vin 0.30 V, to 0.7 V into 50 pF and 10 MOhm
      - at most 1000 us
-     - 329 us
-     - 659 us
-     - 408 us
+     - 298 us
+     - 730 us
+     - 223 us
      - extracted
    * - start-up at low input, mismatch
      - as above, 10 fixed-seed samples, slowest
      - at most 1000 us
-     - 536 us
+     - 458 us
      - \-
      - \-
      - extracted
    * - overhead power
      - clock, aux pump and level shifters, 2 uA
      - at most 0.8 uW
-     - 0.541 uW
+     - 0.703 uW
      - \-
      - \-
      - extracted
    * - clock frequency
      - Vin 0.30 V
      - at least 40 kHz
-     - 212 kHz
-     - 71.3 kHz
-     - 291 kHz
+     - 245 kHz
+     - 81.4 kHz
+     - 311 kHz
      - schematic (bias, ring, non-overlap)
    * - clock frequency
      - 2 uA
      -
-     - 156 kHz
-     - 142 kHz
-     - 238 kHz
+     - 196 kHz
+     - 172 kHz
+     - 269 kHz
      - extracted
    * - bias settling
      - Vin 0.30 V, from 0 V, to within 10 %
      - at most 100 us
-     - 74.3 us
-     - 12.6 us
-     - 30.8 us
+     - 71.0 us
+     - 17.9 us
+     - 27.9 us
      - schematic (bias)
    * - largest device voltage
      - Vin 0.50 V, no load
      - at most 1.95 V
      - 1.73 V
      - 1.77 V
-     - 1.68 V
+     - 1.65 V
      - extracted
    * - dark leakage from vout
      - 1.0 V on vout, en low, dark
      - at most 5 nA
      - \-
      - \-
-     - 0.27 nA
+     - 0.25 nA
      - extracted
    * - model Vout against the transistors
      - 2 uA
      - at most 30 mV
-     - 5.4 mV
-     - 12.7 mV
-     - 6.3 mV
+     - 2.9 mV
+     - 10.1 mV
+     - 3.5 mV
      - model
    * - pump_core alone
-     - 2 uA, bench phases
+     - 2 uA, the converter's phase timing
      - at least 1.0 V
-     - 1.067 V
-     - 1.070 V
-     - 1.086 V
+     - 1.046 V
+     - 1.051 V
+     - 1.063 V
      - core
 
 Dark leakage is judged at fast_hot alone, where it is largest.
@@ -192,45 +192,47 @@ ngspice's KLU solver as in CI.
 Vout and efficiency against load under the photodiode, at tt. The lines are the model and the dots the
 transistors (light bench: from every node at 0 V, the load stepped on at 200 us, mean of the last 50 cycles
 of 2 ms). The converter collapses when the load asks for more than the photodiode gives: the input then
-falls to 0.31 to 0.32 V and vout well below 1.0 V. The model gives the largest load with an
+falls to about 0.29 to 0.30 V and vout well below 1.0 V. The model gives the largest load with an
 operating point at an input of at least 0.25 V:
 
 ==================== ================== ================== ==================
 irradiance (mW/cm2)  tt                 slow_cold          fast_hot
 ==================== ================== ================== ==================
-0.6 (3.7 uA)         0.40 uA, 0.414 V   1.10 uA, 0.259 V   none
-1.22 (7.5 uA)        1.70 uA, 0.412 V   2.40 uA, 0.251 V   1.00 uA, 0.258 V
-2.43 (15 uA)         4.20 uA, 0.414 V   4.85 uA, 0.279 V   3.50 uA, 0.266 V
+0.6 (3.7 uA)         0.40 uA, 0.340 V   1.10 uA, 0.252 V   none
+1.22 (7.5 uA)        1.70 uA, 0.315 V   2.35 uA, 0.267 V   1.10 uA, 0.256 V
+2.43 (15 uA)         4.20 uA, 0.333 V   4.85 uA, 0.269 V   3.60 uA, 0.259 V
 ==================== ================== ================== ==================
 
 Each cell gives the load and the input at that load. At fast_hot the photodiode gives only 0.36 V
 open circuit at 0.6 mW/cm2 and 70 C, which the overhead there pulls below 0.25 V. The transistor points at
-tt agree on where the collapse lies:
+tt against the model:
 
 ==================== ========= ============================ ============================
 irradiance (mW/cm2)  load (uA) transistors: Vin, Vout, eff. model: Vin, Vout, eff.
 ==================== ========= ============================ ============================
-0.6                  0.25      0.398 V, 1.146 V, 22.3 %     0.430 V, 1.254 V, 27.0 %
-0.6                  0.5       0.317 V, 0.809 V, 35.1 %     collapsed
-1.22                 1         0.451 V, 1.217 V, 57.1 %     0.455 V, 1.256 V, 56.2 %
-1.22                 2         0.306 V, 0.445 V, 39.0 %     collapsed
-2.43                 2         0.473 V, 1.153 V, 64.9 %     0.481 V, 1.229 V, 64.9 %
-2.43                 4         0.405 V, 0.789 V, 57.3 %     0.433 V, 0.926 V, 61.7 %
+0.6                  0.25      0.342 V, 0.992 V, 20.5 %     0.408 V, 1.197 V, 22.4 %
+0.6                  0.5       0.300 V, 0.710 V, 32.4 %     0.124 V, 0.354 V, 38.6 %
+1.22                 1         0.446 V, 1.247 V, 52.8 %     0.448 V, 1.265 V, 51.1 %
+1.22                 2         0.286 V, 0.204 V, 19.1 %     collapsed
+2.43                 2         0.474 V, 1.244 V, 64.8 %     0.478 V, 1.283 V, 62.9 %
+2.43                 4         0.397 V, 0.893 V, 63.0 %     0.415 V, 0.984 V, 65.7 %
 ==================== ========= ============================ ============================
+
+At 0.6 mW/cm2 and 0.25 uA the transistors sit just below 1.0 V (0.992 V), where the model gives 1.197 V;
+the cause of that gap was not looked into.
 
 .. image:: start_up.png
 
 Start-up from every node at 0 V at tt (transistors, with the model dashed). Under full light vout passes
-0.9 V at 157 us, as in CI, and the input delivers 0.73 nJ up to then. At Vin 0.30 V through 1 kOhm vout
-passes 0.7 V at 329 us, as in CI, after 0.54 nJ from the input. The model is faster under full light (97 us)
-and slower at 0.30 V (784 us). The start-up energy is the integral of the power into the vpd pin up to the
+0.9 V at 161 us, as in CI, and the input delivers 0.73 nJ up to then. At Vin 0.30 V through 1 kOhm vout
+passes 0.7 V at 298 us, as in CI, after 0.54 nJ from the input. The model is faster under full light (89 us)
+and slower at 0.30 V (667 us). The start-up energy is the integral of the power into the vpd pin up to the
 crossing.
 
 .. image:: ripple.png
 
 Output ripple at tt, Vin 0.40 V and 2 uA on the 51 pF storage alone (the steady deck, run by
-``make datasheet`` of 2026-12-24): 98.9 mV peak to peak a cycle on average, 102.9 mV over the last 50 cycles,
-whose means lie between 1.003 and 1.006 V.
+``make datasheet`` of 2026-12-24): 79.5 mV peak to peak over the last 50 cycles.
 
 .. image:: pump_core_layout.png
 
@@ -241,9 +243,10 @@ Area
 
 The drawn core's bounding box is 1332.9 by 555.2 um, 0.740 mm2 (``make layout``; the row core_area of
 ``signoff run signoff/core.toml`` of 2026-12-24 reads pump_core.area_um2 from the same GDS). The other
-blocks are schematics, so their area is an estimate from their devices: 0.054 mm2 of MIM (0.053 mm2 of it
-in the aux pump), 0.0105 mm2 of poly resistor body in the bias, and under 0.001 mm2 of gate. With MIM
-spacing, wells, guard rings and wiring we put them at about 0.1 mm2, so the IP is about 0.84 mm2 (estimate).
+blocks are schematics, so their area is an estimate from their devices: 0.070 mm2 of MIM (0.069 mm2 of it
+in the aux pump), 0.0105 mm2 of poly resistor body in the bias, and under 0.002 mm2 of gate. With MIM
+spacing, wells, guard rings and wiring we put them at about 0.12 mm2, so the IP is about 0.86 mm2
+(estimate).
 
 Limitations
 -----------
@@ -251,10 +254,12 @@ Limitations
 The open items are listed with their best figures and the attempts made in ``signoff/pending``; the ones
 an integrator meets are these.
 
-- Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after 349 us at tt,
-  and at fast_hot the photodiode gives only 0.36 V at 70 C, so vout settles at 0.895 V.
-- At fast_hot the aux supplies are short of their own targets (vaux 0.933 V, v2 0.589 V at 2 uA), and the
-  overhead is 1.35 uW (model bench), against 0.41 uW at tt.
+- Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after 314 us at tt,
+  and at fast_hot the photodiode gives only 0.37 V at 70 C, so vout settles at 0.95 V.
+- At fast_hot v2 is short of its own target (0.654 V against 0.7 V at 2 uA), and the overhead is 1.33 uW
+  (model bench), against 0.53 uW at tt.
+- At the ss 0 C, res high, cap low crossing Vout at 2 uA is 0.980 V (``make crossings``, extracted core).
+- The stretch start at Vin 0.25 V is not met: vout reaches 0.238 V in 1 ms at tt on the extracted core.
 - The isolated p-well and deep n-well junctions are not simulated; by a standalone run they would add
   about 30 pA to the dark leakage.
 - The model's start-up trace steps whole half periods with ideal charge sharing, and under a 1 uA load it

@@ -39,28 +39,48 @@ bias_current
    NMOS amplifier drives the common gate instead of a PMOS diode, because pfet_01v8_lvt needs almost 0.3 V of
    Vsg for a few nA at ss 0 C but leaks 74 nA/um with no drive at ff 70 C, and no diode covers both at
    Vin 0.30 V. A 1 pF MIM on the error node is the dominant pole; with the ring's 17 units of gate on
-   ``ibias``, 0.45 pF undershot and settled in 92 us at tt. The start-up device draws nothing once
-   the loop runs. ``ibias`` is a voltage, and every load copies the unit current with its own
+   ``ibias``, 0.45 pF undershot and settled in 92 us at tt. ``ibias`` is a voltage, and every load copies the unit current with its own
    pfet_01v8_lvt (w=4, l=1). The unit is that long because at ff 70 C a w=1, l=0.5 device leaks 10.6 nA with
    no gate drive, more than the unit current, which pinned the loop. The four units of the degenerated source
    are separate instances, so that a mismatch run draws each of them.
 
+   The loop also rests with no current at all, with the error node at vpd and ``ibias`` at gnd. The first
+   start-up kicked ``ibias`` only while vpd fell, so from that state the loop did not start within 2 ms at
+   slow_cold. The start-up now watches the current instead. One more unit (Xsense) holds node ``sense`` at
+   gnd against a native bleed (w=1, l=25) whenever the loop runs, and two small inverters turn a missing
+   current into ``start`` high and ``run`` at vpd. Then Xfeed and Xinject pull the error node up toward gnd
+   and Xkick pulls ``ibias`` down. Once the loop runs, ``feed`` is clamped to vpd and Xinject sits off by
+   the whole span from the error node to gnd, so none of Xfeed's leakage (4.3 nA at ff 70 C) reaches the
+   error node. The n-wells of Xfeed and Xinject follow ``run``, which gives them about ten times the current
+   at ss 0 C. Those wells are forward-biased by Vin against the substrate until the loop runs, a junction
+   that the kit does not model. The start-up adds 0.2 nA at tt and about 6 nA at fast_hot to the cell's
+   current, and it moves the unit current by at most 0.11 % (bench bias_start at the three corners).
+
 ring_oscillator
-   Five current-starved inverters, each fed by three bias units on top and sunk by four native sink units
-   (nfet_05v0_nvt, w=0.42, l=8) mirrored from two native diodes; stage 4 is a NAND with en. The switches are
-   natives too (w=0.42, l=8), because an nfet_01v8_lvt with 0.30 V of drive passes only 47 to 70 pA/um at
-   ss 0 C. A native does not turn off at Vgs = 0, but at l=8 it leaks about 1 nA at ff 70 C, so three top
-   units still bring each high level within 20 mV of gnd. At ss 0 C and 0.30 V the bias sits at its rail and
-   both edges are device-limited; at ff 70 C the four sinks set the clock. 1.2 um MIM loads on the stages set
-   the frequency. With en at vpd the ring stops with osc high.
+   Five current-starved inverters, each fed by five bias units on top and sunk by four native sink units
+   (nfet_05v0_nvt, w=1, l=25) mirrored from one native diode that two bias units feed; stage 4 is a NAND
+   with en. Each switch is sixteen natives of w=0.42, l=1 in series, because an nfet_01v8_lvt with 0.30 V
+   of drive passes only 47 to 70 pA/um at ss 0 C, and the kit models a w=0.42 native only up to l=1. The
+   chain leaks 2.7 nA at Vgs = 0 at ff 70 C, about what two w=1, l=8 in series leak, on less than half
+   their gate area; one w=1, l=8 leaked 4 nA and let the high levels sag 60 to 170 mV. A w=1 sink carries
+   2.4 times the current of the old w=0.42 one, so each stage has five top units where it had three, and
+   the diode takes two units, so that at ff 70 C, where it sits only 55 mV above vpd, each sink copies
+   1.07 units rather than 1.17. More than five top units load ``ibias`` enough to slow the bias loop at
+   0.40 to 0.50 V. The stage loads are the decode gates; stage 3 has none and carries a 1 um MIM instead.
+   With en at vpd the ring stops with osc high.
 
 nonoverlap
-   Each phase is a NOR of one ring node and the complement of another, so p1 spans four tenths of the period,
-   q1 the middle two of them, and every margin is one ring edge and tracks the clock over corners. The
-   complements, the NOR pull-downs and the output buffers' pull-downs are natives, because the first decode
-   with nfet_01v8_lvt pull-downs fell several microseconds late a stage at ss 0 C, 0.30 V and lost q2 above
-   about 20 kHz. Their lengths (l=4 in the complements, l=2 in the NORs) split the switching-point skew
-   between ss 0 C, where the natives are strong, and ff 70 C, where the PMOS are.
+   Each phase is a NOR of one ring node and the complement of another. p1 and p2 span four tenths of the
+   period each, q2 the middle two tenths of p2, and q1 the last three tenths of p1, so q1 opens one ring
+   edge after p1 rises and closes with p1, a decode delay ahead of it. The wider q1 gives LC2's keys more
+   of the period at the ss 0 C crossing. The complements, the NOR pull-downs and the output buffers'
+   pull-downs are natives, because the first decode with nfet_01v8_lvt pull-downs fell several
+   microseconds late a stage at ss 0 C, 0.30 V and lost q2 above about 20 kHz. The natives are chains of
+   two or four w=0.42, l=1 devices, which switch 30 to 42 mV below the unbinned w=0.42, l=4 they replace
+   and have less than half the gate of a w=1, l=4. The q1 and p2 NORs have chains of two, so q1 falls
+   before p1 and p2 rises later at ff 70 C, where the PMOS are strong. tap3's complement has four PMOS
+   pairs: p2 falls through it while p1 rises straight from osc, and with one pair the gap between them was
+   0.86 us at ss 0 C and 0.30 V against 2.2 us on the other edge (Design failures).
 
 drive_shifter
    Four vpd-referenced shifters to the drive domain. Each latch node has an LVT pull-down and two PMOS in
@@ -73,8 +93,9 @@ drive_shifter
    moves the aux pump's start gates.
 
 aux_pump
-   Two antiphase branches of an inverting and two boosting stages, 96 pF of MIM in all, with taps v2 and
-   vaux. Once pumping, every LVT switch gate is driven by a small inverter whose rails are two pump nodes 2 Vin
+   Two antiphase branches of an inverting and two boosting stages, 128 pF of MIM in all, with taps v2 and
+   vaux. The first two capacitors of each branch are 28 pF, because the gate charge that the drive domain
+   takes from v2 each cycle sags v2 by about that charge over them. Once pumping, every LVT switch gate is driven by a small inverter whose rails are two pump nodes 2 Vin
    apart (3 Vin for the inter-stage switches), so each switch gets about 2 Vin when on and is reversed when
    off. The plates have drive-domain drivers like the main pump's, each pull-up gate bootstrapped by
    ``aux_pullup_gate`` (a coupling MIM from the other phase and a clamp to the plate).
@@ -82,7 +103,8 @@ aux_pump
    The start is native. From 0 V every top plate follows its bottom plate down to vpd, so the LVT switches
    see almost no drive, and an nfet_01v8_lvt with Vin of drive passes only 47 to 70 pA/um at ss 0 C. Native
    start drivers on both plates and native start switches beside the first two stages carry the pump until v2
-   exists. The start pull-downs take their gates from dp1 and dp2 through 125 fF and a clamp to gnd, so
+   exists. The start drivers are eight copies and the start switches four or eight copies of the kit's w=1,
+   l=2 bin (5.8 uA and 2.9 uA at ss 0 C and 0.30 V). The start pull-downs take their gates from dp1 and dp2 through 125 fF and a clamp to gnd, so
    once v2 is up their off level is about 2 Vin below vpd, where a native leaks picoamps. The start pull-ups
    take theirs from start gates that ride on the first top plate, so each stays about Vin above its plate
    through the whole stroke. The t1-to-t2 transfer is left to the dp-keyed natives, and the v2 taps are
@@ -158,6 +180,73 @@ A planted slip (``tests/cases/clamp_body_on_gnd.patch``, one clamp's ring wired 
 shorts that stage's well to gnd) fails LVS, as the same run showed. The converter's own rows simulate the
 extracted core too, because ``signoff/boost.toml`` lists its layout.
 
+What the drawn core costs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic core holds no wiring, and the kit's cap_mim_m3_1 model has no capacitance from its metal3
+bottom plate to the substrate. Magic extracts both, so the schematic's efficiency is the optimistic one and
+the extracted figure is the one to quote. To split the difference we ran the steady deck at tt (Vin 0.40 V
+through 1 kOhm, 2 uA) six times: on the schematic core, on the extracted core, and on the schematic core with
+one group of Magic's extracted wiring capacitors added to its netlist. A capacitor joins the group of the
+first of its two nets that belongs to one: the plates (the six bottom and six top plates), the gate cells
+(the transfer, cold-start and bootstrapped pull-up gates), the buses coming into the core (dp, dq, the
+lifted phases and LC1's keys), and LC2 (its keys and vdrv). Capacitors on nets inside a gate cell or LC2
+(2.4 pF, most of it vout and vpd to gnd) stay out of every group. The runs are ``signoff sim ... steady
+--corner tt`` on the circuit of commit d9c873c (the converter of 2026-12-24, 156 kHz), with a copy of
+``signoff/boost.toml`` naming each variant as pump_core's schematic; the input current is the mean at the
+vpd pin over the last 50 cycles.
+
+=================================== ========= ========= =========== ========== ========== ==========
+pump_core                           wiring    Vout (V)  efficiency  input (uA) added (uA) v2, vaux
+=================================== ========= ========= =========== ========== ========== ==========
+schematic                           none      1.0207    82.8 %      6.46       \-         0.743, 1.128
+with the plates' wiring             14.2 pF   1.0196    75.2 %      7.10       0.64       0.742, 1.126
+with the buses' wiring              0.72 pF   1.0176    75.8 %      7.02       0.55       0.700, 1.066
+with LC2's wiring                   0.26 pF   1.0163    79.4 %      6.70       0.24       0.743, 1.127
+with the gate cells' wiring         0.09 pF   1.0193    81.7 %      6.53       0.07       0.742, 1.125
+extracted                           17.6 pF   1.0046    66.4 %      7.87       1.41       0.693, 1.056
+=================================== ========= ========= =========== ========== ========== ==========
+
+The four groups add up to 1.50 uA against the 1.41 uA that the whole extraction adds, so they interact only
+a little. The largest term is the plates. Each bottom plate has 1.25 pF to the substrate (7.5 pF in all)
+that is charged to -Vin and returned to gnd every cycle, about 7.5 pF x 0.39 V x 156 kHz = 0.46 uA straight
+from the input; the 0.97 pF that each bottom plate has to its own top plate adds to Cfly and costs nothing.
+The buses are next, although they carry only 0.72 pF: dp and dq swing 3 Vin from v2 and the LC1 keys swing
+vaux, and the aux pump makes that charge from the input at two to three times its amount, so v2 and vaux
+also fall by 43 and 62 mV. LC2's key buses swing vout and cost three times their charge at the input. The
+gate cells' wiring is small in current but takes boost. The transfer gates rise 0.82 V above their bodies on
+the extracted core and 0.97 V on the schematic (largest gate-to-body voltage over the last 20 us). The gate
+nodes' own wiring (about 8.5 fF each beside a 39 fF coupling MIM) takes 0.045 V of that and the plates'
+wiring 0.025 V. The rest goes with the wiring inside the gate cells, about 6 fF on each clamp's gate beside
+its 9 fF coupling MIM, which no run above holds on its own.
+
+The same holds for the photodiode run at full light and 2 uA made earlier outside CI (80.8 % on the
+schematic core, 65.9 % on the extracted one): the extracted figure is right, and the difference is these
+four terms.
+
+Output margin
+~~~~~~~~~~~~~
+
+The plan's output formula leaves out the drop across the 1 kOhm source and the current that LC2 and the gate
+cells draw from vout, and it reads 16 to 55 mV above the extracted runs. The margin is therefore budgeted
+from the extracted runs themselves. At 156 kHz the extracted core gave 1.0046 V at tt, 16 mV under its
+schematic (table above), so the row kept 4.6 mV. Three levers were weighed at tt:
+
+- **Clock.** The output resistance falls with the clock, with no area; the drive, LC1, LC2 and aux-pump
+  charge grows with it and is paid from the 0.8 uW overhead budget.
+- **Switch resistance.** Wider transfer switches need larger coupling capacitors in every gate cell and more
+  key charge from vout, and the drawn core would have to be redrawn.
+- **Cfly.** The six flying capacitors are 83 units of 30 um MIM each; 10 % more Cfly lowers the output
+  resistance by about 10 % (about 4 mV at 2 uA, from the model's 20.4 kOhm at tt) for about 0.05 mm2.
+
+The clock is the cheapest, and the specification asks for a clock near 200 kHz anyway. From 156 to 196 kHz,
+with q1 widened to three ring edges, Vout at tt rose by 43 mV. At 196 kHz
+(CI run of ``signoff run signoff/boost.toml``, 2026-12-24) Vout is 1.0476 V at tt, 1.0537 V at
+slow_cold and 1.0586 V at fast_hot, and the overhead at tt is 0.703 uW (0.541 uW at 156 kHz). Efficiency at
+tt fell from 66.4 to 64.4 %. At the ss 0 C, res high, cap low crossing Vout is 0.988 V at 175 kHz: there the lower MIM
+capacitance lowers the gate boost (stage 2's gate peaks at 1.35 V against 1.58 V at slow_cold) and LC2's
+keys are high for 0.20 and 0.155 of the period against 0.244 and 0.202, both read on the circuit with 25 pF aux capacitors, which gave 0.980 V there (``signoff/pending``).
+
 Measurements
 ------------
 
@@ -198,75 +287,72 @@ means the row is not run at that corner.
      - fast_hot
    * - clock at Vin 0.40 V (kHz)
      - 200, 150, 300
-     - 156
-     - 142
-     - 238
+     - 196
+     - 172
+     - 269
    * - clock at Vin 0.30 V (kHz)
      - at least 40
-     - 212
-     - 71.3
-     - 291
+     - 245
+     - 81.4
+     - 311
    * - Vout at 2 uA (V)
      - 1.064, 1.044, 1.089
-     - 1.005
-     - 1.021
-     - 1.015
+     - 1.048
+     - 1.054
+     - 1.059
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
-     - 66.4
-     - 68.8
-     - 49.2
+     - 64.4
+     - 67.8
+     - 50.4
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
-     - 1.055 and 0.693
-     - 1.071 and 0.706
-     - 0.933 and 0.589
+     - 1.072 and 0.711
+     - 1.090 and 0.725
+     - 1.010 and 0.654
    * - overhead power (uW)
      - 0.51
-     - 0.541
+     - 0.703
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
-     - 157
-     - 174
-     - 212
+     - 161
+     - 179
+     - 190
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
-     - 329
-     - 659
-     - 408
+     - 298
+     - 730
+     - 223
    * - bias settling at 0.30 V (us)
      - under 100
-     - 74.3
-     - 12.6
-     - 30.8
+     - 71.0
+     - 17.9
+     - 27.9
    * - stress at Vin 0.50 V (V)
      - under 1.95
      - 1.73
      - 1.77
-     - 1.68
+     - 1.65
    * - dark leakage (nA)
      - under 5
      - \-
      - \-
-     - 0.27
+     - 0.25
 
-Vout at tt is the lowest of the three, because the clock there (156 kHz) is the slowest at Vin 0.40 V and the
-extracted core loses about 20 mV against its schematic. Where a figure misses, the cause is known:
+Vout meets the 1.03 V margin rows at every corner. The overhead at tt is above the plan's 0.51 uW, because the
+clock is now 196 kHz, but within the specification's 0.8 uW. Where a figure misses, the cause is known:
 
-- **vaux and v2 are short at fast_hot (0.933 and 0.589 V), and v2 by 7 mV at tt.** The drive shifter's
-  natives at Vgs = 0 load v2 with 360 to 390 nA at 70 C, and the dq-keyed plate pull-ups and the 40 fF
-  cold-start coupling added about 40 nA of gate charge on v2 and vaux. Before those two changes vaux was
-  1.009 V at fast_hot.
-- **The lowest ten-cycle Vout under full light and 2 uA is 0.895, 0.867 and 0.526 V.** The drive domain no
-  longer collapses: at tt vout settles at 1.17 V from 450 us to 1.5 ms. The lowest mean is the end of the
-  start ramp, because with the 2 uA sink on from 0 V vout passes 1.0 V only at 349 us at tt (366 us at
-  slow_cold). At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.895 V.
+- **v2 is short at fast_hot (0.654 V).** At 70 C the drive domain's gate charge and leakage load v2 with
+  about 280 nA, 125 nA of it through the drive shifter's LVT NOR pull-ups, and the clock there is 269 kHz.
+  By the charge it takes, the aux capacitors would need about 37 pF against 28 pF.
+- **The lowest ten-cycle Vout under full light and 2 uA is 0.997, 1.004 and 0.643 V.** At tt vout passes
+  1.0 V at 314 us and settles at 1.25 V, so the lowest mean is the end of the start ramp. At fast_hot the
+  photodiode gives only 0.37 V at 70 C, and vout settles at 0.95 V.
 
-The start at Vin 0.30 V is met at every corner (329, 659 and 408 us) and in all 10 mismatch samples at tt
-(292 to 536 us), with the LVT latch in LC1 and the LVT clamps in the cold-start gate cells (Design
-failures). Until vout is high enough for LC2 the cold-start switches carry the pump alone.
+The start at Vin 0.30 V is met at every corner (298, 730 and 223 us) and in all 10 mismatch samples at tt
+(231 to 458 us). Until vout is high enough for LC2 the cold-start switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
 the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
@@ -274,15 +360,13 @@ the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
 ============ ================== ================== ==================
 corner       vout (V)           vaux (V)           v2 (V)
 ============ ================== ================== ==================
-tt           1.0043 to 1.0049   1.0553 to 1.0557   0.6930 to 0.6936
-slow_cold    1.0199 to 1.0227   1.0705 to 1.0720   0.7050 to 0.7061
-fast_hot     1.0149 to 1.0155   0.9326 to 0.9338   0.5881 to 0.5891
+tt           1.0475 to 1.0477   1.0712 to 1.0726   0.7113 to 0.7116
+slow_cold    1.0532 to 1.0553   1.0899 to 1.0906   0.7244 to 0.7248
+fast_hot     1.0585 to 1.0587   1.0085 to 1.0114   0.6528 to 0.6540
 ============ ================== ================== ==================
 
-At slow_cold vout falls by 1.6 mV over the first ten cycles of the window and by 1.0 mV over the next ten,
-and then stays within 0.6 mV, so the row's mean (1.021 V) lies 0.7 mV above the last thirty cycles. At
-fast_hot vout moved by 27 mV between 200 us windows before the native start path, following vaux; it now
-moves by 0.6 mV. The LC2 key k1 and the LC1 key c1 keep their ten-cycle means within 2.6 mV at every corner.
+At slow_cold vout still moves by 2.1 mV over the window, and vaux at fast_hot by 2.9 mV; vaux there stays
+above 1.0 V in every ten-cycle mean.
 
 Start path at ss 0 C
 --------------------
@@ -290,7 +374,7 @@ Start path at ss 0 C
 Every device that must switch before vout passes 0.7 V is listed below with the drive it gets and the
 current it then carries at ss 0 C and Vin 0.30 V, against what its load needs. The currents are from the
 block bench ``benches/blocks/start_devices.spice`` (``signoff sim benches/blocks/blocks.toml start_devices
---corner slow_cold --at vdd=0.30``, schematic, run of 2026-12-23), each device alone at the drive given and
+--corner slow_cold --at vdd=0.30``, schematic, run of 2026-12-24), each device alone at the drive given and
 0.1 V across it. The loads assume a 40 kHz clock, so a quarter period of 6.25 us, and the levels of the
 start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V).
 
@@ -309,9 +393,9 @@ start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V)
      - 0.65 nA
      - sets the clock
    * - ring switch
-     - nfet_05v0_nvt 0.42/8
+     - nfet_05v0_nvt 0.42/1, sixteen in series
      - 0.30
-     - 32 nA
+     - 40 nA
      - 2.6 nA (four sink units)
    * - shifter latch pull-down
      - nfet_05v0_nvt 1/4
@@ -319,20 +403,40 @@ start, v2 = 0.55 V and vaux = 0.83 V (block start_path at slow_cold, Vin 0.30 V)
      - 335 nA
      - 2.9 nA (series PMOS)
    * - shifter start assist
-     - nfet_05v0_nvt 1/2
+     - nfet_05v0_nvt 1/8
      - 0.30
-     - 719 nA
+     - 159 nA
      - 12 nA (0.25 pF on dp)
    * - aux start driver
-     - nfet_05v0_nvt 7/2
+     - nfet_05v0_nvt 1/2, m=8
      - 0.30
-     - 5.4 uA
-     - 2.3 uA (48 pF by Vin)
+     - 5.75 uA
+     - 3.1 uA (64 pF by Vin)
    * - aux start switch to gnd
-     - nfet_05v0_nvt 8/2
+     - nfet_05v0_nvt 1/2, m=8
      - 0.30
-     - 6.2 uA
-     - 1.0 uA (20 pF by Vin)
+     - 5.75 uA
+     - 1.3 uA (28 pF by Vin)
+   * - aux t1-to-t2 switch
+     - nfet_05v0_nvt 1/2, m=4
+     - 0.30
+     - 2.88 uA
+     - 1.3 uA (28 pF by Vin)
+   * - aux gate inverter pull-down
+     - nfet_05v0_nvt 0.42/1
+     - 0.30
+     - 818 nA
+     - 1.9 nA (about 40 fF by Vin in a quarter period)
+   * - aux dp complement pull-down
+     - nfet_05v0_nvt 1/8
+     - 0.30
+     - 159 nA
+     - 1.9 nA (about 40 fF by Vin in a quarter period)
+   * - aux start pull-down gate clamp
+     - nfet_05v0_nvt 1/25
+     - 0.2 (gate 0.2 V above gnd)
+     - 23 nA
+     - 4.3 nA (125 fF by 0.2 V in a quarter period)
    * - aux LVT switch, pumping
      - nfet_01v8_lvt 2/0.15
      - 0.60
@@ -388,30 +492,33 @@ lifted phases, 0.21 of each period at slow_cold.
 
 The start budget in clock cycles comes from ``benches/blocks/cold_start_probe.spice``, the cold_start deck
 with its inner nodes saved, run with ``signoff sim`` as a bench of a copy of ``signoff/boost.toml``, so on the
-extracted core (slow_cold, Vin 0.30 V, 69 kHz, 2026-12-24):
+extracted core (slow_cold, Vin 0.30 V, 76 kHz, 2026-12-24):
 
 =============================== ========== =========
 step                            time (us)  cycles
 =============================== ========== =========
-bias settled                    13         1
-v2 passes 1.6 Vin               215        15
-vaux passes 2.4 Vin             304        21
-vout passes 0.1 V               339        23
-vout passes 0.6 V               530        37
-vout passes 0.7 V (row)         659        45
-1 ms row limit                  1000       69
+bias settled                    18         1
+v2 passes 1.6 Vin               329        25
+vaux passes 2.4 Vin             407        31
+vout passes 0.1 V               438        33
+vout passes 0.6 V               608        45
+vout passes 0.7 V (row)         730        55
+1 ms row limit                  1000       76
 =============================== ========== =========
 
-The aux supplies take a third of the budget, and the main pump then needs about 25 cycles to bring vout to
-0.7 V. Before the LVT latch and clamp, vout passed 0.6 V at 885 us and levelled off at 0.622 V.
+The aux supplies take over 40 % of the budget, and the main pump then needs about 25 cycles to bring vout to
+0.7 V. With the 69 kHz clock, 20 pF aux capacitors and the unbinned natives v2 passed 1.6 Vin at 215 us and
+vout 0.7 V at 659 us. Before
+the LVT latch and clamp, vout passed 0.6 V at 885 us and levelled off at 0.622 V.
 
 Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow
-(``make crossings``, ``benches/blocks/crossings.toml``, schematic, runs of the present circuit, KLU solver:
-pump_core_steady of 2026-12-24, the others of 2026-12-23). The slow transistors are taken at 0 C and the
-fast ones at 70 C, where each is furthest from its passives. Vin is 0.40 V unless named.
+(``make crossings`` commands, ``benches/blocks/crossings.toml``, schematic, KLU solver, runs of 2026-12-24 on
+the present circuit), and the converter's steady deck on the extracted core at the crossing with the slowest
+clock. The slow transistors are taken at 0 C and the fast ones at 70 C, where each is furthest from its
+passives. Vin is 0.40 V unless named.
 
 .. list-table::
    :header-rows: 1
@@ -423,40 +530,43 @@ fast ones at 70 C, where each is furthest from its passives. Vin is 0.40 V unles
      - pump_core_steady
      - start_path
    * - ss, res high, cap low
-     - 240 kHz, margin +5.5 %
+     - 242 kHz, margin +3.7 %
      - lift 1.042 V
      - 1.086 V, 87.1 %
-     - v2 0.729 V, vaux 1.106 V
+     - v2 0.745 V, vaux 1.121 V
    * - ff 70 C, Vin 0.30 V
-     - 302 kHz, +6.7 %
+     - 321 kHz, -0.57 %
      - 0.791 V
-     - 0.782 V, 84.5 % (default solver)
+     - stops at 9.68 us
      - no start from 40 kHz phases
    * - ss 0 C, Vin 0.50 V
-     - 135 kHz, +5.8 %
+     - 176 kHz, +2.2 %
      - 1.232 V
      - 1.409 V, 88.3 %
-     - v2 0.911 V, vaux 1.380 V
+     - v2 0.931 V, vaux 1.404 V
    * - ss, res low, cap low
-     - 278 kHz, +5.6 %
+     - 268 kHz, +3.9 %
      - 1.042 V
      - 1.086 V, 87.1 %
-     - v2 0.729 V, vaux 1.106 V
+     - v2 0.745 V, vaux 1.121 V
    * - ff, res high, cap high
-     - 202 kHz, +5.8 %
+     - 249 kHz, -0.27 %
      - 0.987 V
      - 1.109 V, 87.9 %
-     - no start from 40 kHz phases
+     - v2 0.650 V, vaux 0.996 V
 
-Every phase is present at every crossing, and the smallest decode margin is +5.5 % of the period. The lift,
+Every phase is present at every crossing. The decode margin, the smallest time between a q edge and the p
+edge that bounds it, is negative at both ff crossings: q2 falls 18 and 11 ns after p2. The four PMOS pairs in
+tap3's complement that the start at ss 0 C needs (Design failures) make p2 fall early where the PMOS are
+strong; one pair gives +5.7 and +4.0 % there, two pairs +2.9 and +1.9 % (block runs of copies). The
+converter's own dead-time row, on the transfer gates and plates, is met at every locked corner. The lift,
 LC1 and pump_core benches hold no resistor, so res low and res high give the same figures there. The aux
-pump's block bench does not start at either ff crossing from 40 kHz bench phases, as at the locked fast_hot
-corner: the clamp of each start pull-down's gate lets it creep back toward gnd during a 10 us phase at 70 C.
-At its own clock there (about 290 kHz) it starts, and the converter's cold_start at fast_hot brings up v2 and
-vaux. The case is listed in ``signoff/pending``. With the KLU solver pump_core_steady stops at the ff 70 C,
-Vin 0.30 V crossing with "timestep too small" at 9.68 us, on this circuit and on the one before the LVT start
-devices alike; ngspice's default solver runs it (a copy of ``crossings.toml`` without ``klu``), and that
-figure is in the table.
+pump's block bench does not start at the ff 70 C, Vin 0.30 V crossing from 40 kHz bench phases, as at the
+locked fast_hot corner: the clamp of each start pull-down's gate lets it creep back toward gnd during a
+10 us phase at 70 C. At its own clock there it starts, and the converter's cold_start at fast_hot brings up
+v2 and vaux. With the KLU solver pump_core_steady stops at that crossing with "timestep too small" at
+9.68 us. The converter's steady deck at ss 0 C, res high, cap low gives 0.988 V at 175 kHz (63.5 %), short
+of 1.0 V (Output margin). All four cases are listed in ``signoff/pending``.
 
 Pump switches at ss 0 C
 -----------------------
@@ -612,8 +722,8 @@ Planted faults
 
 Each [[fault]] of the sign-off configurations is a patch of a slip a designer could make, which the faults
 check applies to a copy of the project; the row named must then fail. The figures are from ``signoff sim``
-runs of 2026-12-23 on the patched copy, beside the committed circuit's; the clock and bias figures are of
-blocks that the LVT start devices did not change, and the model bench's was run again on the present circuit.
+runs of 2026-12-24 on the patched copy, beside the committed circuit's (binned natives, 196 kHz clock).
+The model bench was not run on the patched ring.
 
 .. list-table::
    :header-rows: 1
@@ -624,16 +734,13 @@ blocks that the LVT start devices did not change, and the model bench's was run 
      - row that fails
      - figure with the slip, against without
    * - ``tests/cases/ring_load_oversized.patch``
-     - the MIM load of ring stage 3 drawn 12 um square instead of 1.2 um
+     - the MIM load of ring stage 3 drawn 10 um square instead of 1 um
      - clock_low_input
-     - 79.6, 22.2 and 132 kHz at tt, slow_cold and fast_hot, Vin 0.30 V, against 212, 71.3 and 291 kHz.
-       The model bench (``make model`` form, tt, Vin 0.40 V) sees the same slip: the drive side's clock
-       falls from 152 to 58.7 kHz, and the Req fitted to pump_core under that timing, 52.4 kOhm, lies below
-       1 / (f Cfly) = 56.1 kOhm, so the bench stops with an error (exit 2)
+     - 115.6, 34.1 and 178.3 kHz at tt, slow_cold and fast_hot, Vin 0.30 V, against 245, 81.4 and 311 kHz
    * - ``tests/cases/bias_compensation_on_vpd.patch``
      - the bias reference's compensation MIM returned to vpd instead of gnd
      - bias_startup
-     - 140 and 199 us at tt and slow_cold, against 74.3 and 12.6 us (fast_hot 15.7 us against 30.8 us)
+     - 93.6 and 199 us at tt and slow_cold, against 71.0 and 17.9 us (fast_hot 0.9 us against 27.9 us)
    * - ``tests/cases/clamp_body_on_gnd.patch`` (``signoff/core.toml``)
      - one gate clamp's ring wired to the gnd rail in the core's layout script
      - LVS
@@ -651,40 +758,36 @@ taken 285 s beside one), so the limit stays at 50 ns. A 1 us step limit on light
 0 V after 100 us, where the 200 ns limit gives 0.74 V, so that limit stays too.
 
 signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded, whose
-row is our own, starts only when every locked row's runs have started, 10 to 11 minutes into the run. Its run
-at fast_hot (12.0 minutes) then ends the converter's sign-off. The time of each run in the clean-clone CI run
-of 2026-12-24, from its folder's file times, with up to eleven runs on the eight processors in the first four
-minutes (both configurations at once) and eight after that:
+row is our own, starts only when every locked row's runs have started. The time of each run in the first
+clean-clone CI run of 2026-12-24 on the present circuit, from its folder's file times, with up to eleven runs
+on the eight processors (both configurations at once):
 
 ==================================== ========== ========== ==========
 run (minutes)                        tt         slow_cold  fast_hot
 ==================================== ========== ========== ==========
-light_loaded                         9.0        8.3        12.0
-model                                6.2        6.0        6.8
-cold_start, Vin 0.30 V               2.4        1.7        3.2
-cold_start, 10 samples at tt         1.3 to     \-         \-
-                                     5.0
-cold_start, Vin 0.25 V (stretch)     3.6        \-         \-
-power_up                             3.4        3.4        4.4
-steady                               3.1        3.1        4.1
-stress, Vin 0.50 V                   3.4        3.7        4.3
-leakage, hold                        \-         \-         3.9, 3.0
-overhead                             3.3        \-         \-
-full_light                           1.1        1.0        1.9
-clock, bias_start                    under 0.1  under 0.1  under 0.1
-core (``signoff/core.toml``)         3.0        3.1        2.2
+light_loaded                         15.1       13.6       16.6
+model                                11.1       9.0        11.7
+cold_start, Vin 0.30 V               3.3        3.1        3.2
+cold_start, 10 samples at tt         1.4 to     \-         \-
+                                     6.5
+cold_start, Vin 0.25 V (stretch)     7.1        \-         \-
+power_up                             8.9        7.4        9.8
+steady                               7.6        5.9        9.2
+stress, Vin 0.50 V                   7.8        8.1        10.1
+leakage, hold                        \-         \-         7.3, 4.9
+overhead                             6.8        \-         \-
+full_light                           2.4        2.1        2.9
+clock, bias_start, bias_zero         under 0.4  under 0.4  under 0.4
+core (``signoff/core.toml``)         2.4        2.8        1.8
 ==================================== ========== ========== ==========
 
-Each cold_start run stops once vout passes 0.71 V, so a run takes about as long as its start: the slowest
-sample passes 0.7 V at 536 us and takes 5.0 minutes (303 s). Only the stretch run at Vin 0.25 V simulates the
-whole 1 ms. The whole ``.ci/run`` took 23 minutes 34 s, of which boost.toml's spec check took 1403 s with
-core.toml beside it; a second clean-clone run, after text changes only, gave the same figures in 26 minutes 20
-s, with every run 10 to 17 % slower on the machine that hour. Before the LVT start devices, when eight of the
-ten samples and the slow_cold and fast_hot runs simulated the whole 1 ms, three clean-clone runs took 31 to 35
-minutes and light_loaded started 17 to 20 minutes in; with the first, narrower LVT clamp (w=0.42) one took 24
-minutes 57 s. Over the plan's 5 minutes of one core for a bench are light_loaded, which simulates 1.5 ms of
-the whole converter by its row's definition, the model bench, which runs its block decks and then the
-converter's steady deck, and by 3 s the slowest mismatch sample.
+The runs of the converter's steady state take two to three times as long as on the circuit of 2026-12-23
+(steady 3.1 to 4.1 minutes then): the clock is 26 % faster, so a run of the same number of cycles holds more
+edges, and each ring switch is now sixteen devices. Each cold_start run stops once vout passes 0.71 V; only
+the stretch run at Vin 0.25 V simulates the whole 1 ms. That ``.ci/run`` took 37 minutes 37 s, over the
+30 minutes aimed at; it ended with SIGNOFF FAIL only because a pending row named the stretch row, which
+signoff does not count as failing, and that row now stands under a key of its own. Over the plan's 5 minutes
+of one core for a bench are every converter run at 0.40 and 0.50 V, the model bench and light_loaded.
 
 Design failures
 ---------------
@@ -882,3 +985,44 @@ it is a committed bench.
        gates boosted 0.8 vout above their bodies turn the nfet_01v8 switches on only weakly at that level.
      - LC2 keeps pfet_01v8 and stays idle until vout is high; the LC1 and clamp changes above start the
        converter.
+   * - pdboost did not load in the kit's binned library (``sky130.lib.spice``): ngspice stopped on 66
+       natives with "could not find a valid modelname".
+     - The natives sat at W = 0.42 um with L = 2, 4 or 8 um and at W = 3, 7 or 8 um with L = 2 um, where the
+       kit has no bin. The continuous models that signoff loads extrapolate there without a word.
+     - Every native at a binned size, a wider one as m copies and a longer w=0.42 one as a series chain of
+       l=1 devices; ``tests/test_kit_library.py`` loads pdboost in the binned library at tt.
+   * - A ring switch of one w=1, l=8 native leaked 4 nA at Vgs = 0 at ff 70 C, and the ring's high levels
+       sagged 60 to 170 mV below gnd.
+     - Three top units could not hold a high level against that leak.
+     - Sixteen w=0.42, l=1 natives in series (2.7 nA there).
+   * - With w=1 sinks and one bias unit into the diode, each sink copied 1.17 units at ff 70 C.
+     - The diode sat only 55 mV above vpd, partly in triode.
+     - Two units into one w=1, l=25 diode; each sink copies 1.07 units.
+   * - With eight top units a stage, ibias sagged to half for about 200 us after a step to 0.50 V at tt.
+     - Their gates slowed the bias loop.
+     - Five top units a stage.
+   * - A three-edge q2 window left q2 50 ns of dead time at slow_cold in the converter.
+     - A window that ends one edge before the next p rises pairs a rising tap with a falling one, and at
+       ss 0 C the decode sees falling taps about a ring edge late.
+     - q2 stays two edges wide on taps of the same sense; only q1 spans three.
+   * - With the binned decode, vout reached only 0.42 V in 1 ms at slow_cold, Vin 0.30 V, and v2 sagged from
+       0.54 to 0.46 V (cold_start_probe on the extracted core).
+     - p2 falls through tap3's complement, whose PMOS pair pulls up slowly at ss 0 C, while p1 rises straight
+       from osc. The gap between them was 0.86 us against 2.2 us on the other edge (clock bench at slow_cold,
+       0.30 V), and the drive shifter moved dp1 and dp2 together at that edge. The same decode passed at
+       60 kHz, and the old decode with the new ring passed.
+     - Four PMOS pairs in tap3's complement (gap 1.16 us); a chain of four in p2's NOR, which moves p2 later
+       still, gave 0.20 V in 1 ms.
+   * - The bias reference did not start within 2 ms at slow_cold from its zero-current state.
+     - Its kick acted only while vpd fell.
+     - A current detector (Xsense against a native bleed) that keeps the start path on while no current
+       flows. On the way: a native injector did not turn off at ff 70 C; a PMOS-only injector was too weak
+       at ss 0 C; a native kick on ibias moved the unit current by 46 % at fast_hot; a latching detector
+       stayed on at fast_hot; a forward-body kick let go too early; and Xinject at l=0.35 leaked 1.6 % of the
+       unit current into the error node.
+   * - The aux pump's v2 was 0.589 V at fast_hot.
+     - At 70 C the h and k PMOS at l=0.5 leaked about 100 nA from t3; the start assists at l=2 drew 146 nA;
+       the LVT NOR pull-ups of the drive shifter draw 125 nA of v2's 279 nA load, and natives little of it.
+     - h and k PMOS at l=1, assists at l=8 and binned natives; 25 pF aux capacitors in place of 20 pF gave v2
+       0.661 V at fast_hot, and 28 pF (for vaux at the faster clock) 0.654 V, still short of 0.7 V
+       (``signoff/pending``). Four copies of n0 and m0 in place of eight gave 0.662 V and slowed the start.

@@ -1,12 +1,13 @@
 pdboost design review
 =====================
 
-The architecture (pdboost architecture) was reviewed three times against the specification alone, by working
+The architecture (pdboost architecture) was reviewed against the specification alone, by working
 concrete cases through it. Each finding below came with a worked failing case. The first review's findings
 (1 to 13) were fixed in revision 2 of the architecture before design work started. The second review's cases
 (R1 to R5) were found by reading revision 2, and their fixes went into the first cut of the circuits. The
 third review's cases (N1 to N5) were found in revision 3, which added the native start and the drawn core.
-Every case below held for the revision it was raised against.
+The last cases (K1 to K4, and V5 from the review of revision 4) were found on the converter that met the
+specification. Every case below held for the circuit it was raised against.
 
 The result column names the entry under Results that says what the covering run gave.
 
@@ -217,6 +218,65 @@ changes. The MIM limits of N5 were read in the kit's Magic procedure and KLayout
      - ``signoff run signoff/core.toml`` (LVS, core_vout_loaded); CI time
      - N5
 
+Review of the converter that meets the specification
+----------------------------------------------------
+
+The converter of revision 3, once it met every row of the specification, was read as a design review reads
+it: the netlists, the CI run's waveforms window by window, and runs outside CI on the landed circuit. Four
+faults came out of it (K1 to K4), and the review of revision 4 added V5 to the output margin. Revision 4
+carries the fixes below; its regulated mode and drawn drive side are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 14 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - result
+   * - K1
+     - 66 nfet_05v0_nvt instances sit at sizes the kit has no model for (W = 0.42 um at L = 2, 4 and 8 um,
+       and W = 3, 7 and 8 um at L = 2 um). The kit's binned library stops on each with "could not find a
+       valid modelname", and the continuous models that signoff loads only extrapolate there.
+     - every start row, and an integrator's first simulation
+     - every native at a binned size, a wider one as m copies of a binned size
+     - ``tests/test_kit_library.py`` loads pdboost in the kit's binned library at tt; start rows and the
+       start-path table rerun
+     - K1
+   * - K2
+     - Vout at 2 uA is 1.0046 V at tt on the extracted core (4.6 mV of margin), with the ring at 156 kHz
+       where the specification asks for near 200 kHz.
+     - vout_loaded and power_up at tt, on any change of wiring
+     - clock of 180 to 220 kHz at tt, margin taken from the extracted shortfalls (V5)
+     - own rows vout_margin and power_up_margin (1.03 V) at every corner, clock_typical at tt; the ss 0 C,
+       res high, cap low crossing
+     - K2
+   * - K3
+     - The core row's bench opens each transfer switch for 0.41 of the period where the converter's q
+       phases give 0.16 to 0.17, and its p phases span 0.49 against 0.38 to 0.39, so core_vout_loaded reads
+       54 to 68 mV above the core in use.
+     - core_vout_loaded is no check of the drawn core in use
+     - the core bench takes the converter's clock, phase timing and levels at each corner
+     - ``signoff run signoff/core.toml`` (core_vout_loaded)
+     - K3
+   * - K4
+     - From its zero-current state (vpd at its level, the error node at vpd) the bias loop does not start
+       within 2 ms at slow_cold, and no bench reaches that state.
+     - bias_startup and every start row, on a slow or glitched input
+     - a start-up path that leaves the zero-current state at every corner
+     - own row bias_zero_current, from that state by initial conditions, at every corner
+     - K4
+   * - V5
+     - The plan's output formula reads 16 to 55 mV above the extracted runs, because it leaves out the
+       drop across the 1 kOhm source and the current that LC2 and the gate cells draw from vout. At
+       200 kHz slow_cold keeps only about 28 mV.
+     - vout_loaded at a crossing; the margin claim
+     - the margin is budgeted from the extracted runs (design notes, What the drawn core costs)
+     - steady at every corner and at the crossing; overhead at tt
+     - V5
+
 Results
 -------
 
@@ -226,74 +286,96 @@ the locked corners, except where a block bench is named. The converter rows simu
 their bench in ``benches/blocks/``; *core* means ``signoff run signoff/core.toml``.
 
 F1
-   Met: Vout at 2 uA is 1.005 V at tt, 1.021 V at slow_cold and 1.015 V at fast_hot (steady), and 1.017,
-   1.028 and 1.025 V at power-up.
+   Met: Vout at 2 uA is 1.048 V at tt, 1.054 V at slow_cold and 1.059 V at fast_hot (steady), and 1.050,
+   1.054 and 1.060 V at power-up.
 F2
-   Met: the smallest dead-time margin is 1350 ns at tt, 1187 ns at slow_cold and 920 ns at fast_hot (steady).
-   Every decode margin is +5.4 % of the period or more at the three corners and the five crossings (block
-   clock_chain).
+   Met at the locked corners: the smallest dead-time margin is 687 ns at tt, 739 ns at slow_cold and 527 ns
+   at fast_hot (steady). The decode margin is +2.2 % of the period or more at the three ss crossings but
+   -0.57 and -0.27 % at the two ff crossings (block clock_chain), listed in ``signoff/pending``.
 F3
-   Met: LC1 runs from vaux, and the dark leakage is 0.27 nA at fast_hot (leakage).
+   Met: LC1 runs from vaux, and the dark leakage is 0.25 nA at fast_hot (leakage).
 F4
    The lifted phases reach 0.85 to 0.9 of 3 Vin at every crossing (block lift_shift). The cold start at
    Vin 0.30 V is met at every corner (N1).
 F5
-   Met at every corner: steady runs at slow_cold (vout 1.021 V, efficiency 68.8 %). Overhead at tt is 0.541 uW.
+   Met at every corner: steady runs at slow_cold (vout 1.054 V, efficiency 67.8 %). Overhead at tt is 0.703 uW.
 F6
    The aux pump starts at Vin 0.30 V at every corner, and so does the converter (N1).
 F7
-   Met: 0.27 nA at fast_hot (leakage).
+   Met: 0.25 nA at fast_hot (leakage).
 F8
-   Met: 157 us at tt, 174 us at slow_cold and 212 us at fast_hot (full_light).
+   Met: 161 us at tt, 179 us at slow_cold and 190 us at fast_hot (full_light).
 F9
-   The clock is 156 kHz at tt, 142 kHz at slow_cold and 238 kHz at fast_hot at Vin 0.40 V in the converter
-   (steady), and 212, 71 and 291 kHz at Vin 0.30 V (clock).
+   The clock is 196 kHz at tt, 172 kHz at slow_cold and 269 kHz at fast_hot at Vin 0.40 V in the converter
+   (steady), and 245, 81 and 311 kHz at Vin 0.30 V (clock).
 F10
-   Met: 0.541 uW at tt (overhead).
+   Met: 0.703 uW at tt (overhead).
 F11
-   Met at slow_cold: efficiency 68.8 % (steady).
+   Met at slow_cold: efficiency 67.8 % (steady).
 F12
-   Met: 1.73 V at tt, 1.77 V at slow_cold and 1.68 V at fast_hot, Vin 0.50 V (stress). The well junctions
+   Met: 1.73 V at tt, 1.77 V at slow_cold and 1.65 V at fast_hot, Vin 0.50 V (stress). The well junctions
    are still not simulated (signoff/pending, well_junctions), so forward bias of a well is not covered.
 F13
-   Met: 0.27 nA at fast_hot (leakage).
+   Met: 0.25 nA at fast_hot (leakage).
 R1
    Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.16 V, the
-   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 2.9 mV (hold).
+   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 5.3 mV (hold).
 R2
-   Met: efficiency is 66.4 % at tt, 68.8 % at slow_cold and 49.2 % at fast_hot (steady). The largest stress
+   Met: efficiency is 64.4 % at tt, 67.8 % at slow_cold and 50.4 % at fast_hot (steady). The largest stress
    is 1.77 V (stress).
 R3
-   Partly met: vaux is 1.055 V at tt and 1.071 V at slow_cold but 0.933 V at fast_hot; v2 is 0.693 V at tt,
-   0.706 V at slow_cold and 0.589 V at fast_hot (own rows aux_vaux and aux_v2). Both stay listed as open.
+   Partly met: vaux is 1.072, 1.090 and 1.010 V at tt, slow_cold and fast_hot (own row aux_vaux, met); v2 is
+   0.711 V at tt and 0.725 V at slow_cold but 0.654 V at fast_hot (own row aux_v2), which stays listed as open.
 R4
-   Met: 212 kHz at tt, 71 kHz at slow_cold and 291 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
+   Met: 245 kHz at tt, 81 kHz at slow_cold and 311 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
 R5
-   Met: the stopped-clock state gives 0.27 nA and the dark operating point 0.25 nA at fast_hot, and the row
-   takes the larger (leakage).
+   Met: the row takes the larger of the stopped-clock state and the dark operating point at fast_hot,
+   0.25 nA (leakage).
 N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
-   (block start_path, 40 kHz phases) and v2 0.47 V at fast_hot at its own clock. The converter passes
-   0.7 V at 329 us at tt, 659 us at slow_cold and 408 us at fast_hot (cold_start), and all 10 mismatch
-   samples at tt pass, the slowest at 536 us. That needed LVT devices in two places where the start path
+   (block start_path, 40 kHz phases, circuit of 2026-12-23) and v2 0.47 V at fast_hot at its own clock. On
+   the present circuit the converter passes 0.7 V at 298 us at tt, 730 us at slow_cold and 223 us at
+   fast_hot (cold_start), and all 10 mismatch samples at tt pass, the slowest at 458 us. That needed LVT devices in two places where the start path
    still had nfet_01v8 or pfet_01v8 with too little drive: LC1's latch and the cold-start gate cells' clamp
-   (design notes, Design failures). Efficiency at fast_hot is 49.2 %.
+   (design notes, Design failures). Efficiency at fast_hot is 50.4 %.
 N2
    Built in both pumps. In the main pump every plate now comes within 2 mV of gnd at v2 = 0.55 V, ss 0 C,
    Vin 0.30 V (block core bench on the extracted layout). The aux pump's pull-ups are bootstrapped by
    ``aux_pullup_gate``.
 N3
    Kept for the start pull-downs (gates coupled from dp1 and dp2, clamped to gnd). Not kept for the native
-   start pull-ups, whose gate returns to the plate, so they leak at Vgs = 0 (6.2 nW each at tt). Overhead at
-   tt is 0.541 uW, within 0.8 uW.
+   start pull-ups, whose gate returns to the plate, so they leak at Vgs = 0 (6.2 nW each at tt, circuit of
+   2026-12-23). Overhead at tt is 0.703 uW, within 0.8 uW.
 N4
    Met: no native is on a path from vout; the main cold-start switches are bootstrapped nfet_01v8_lvt keyed
-   from vaux, and the dark leakage is 0.27 nA at fast_hot.
+   from vaux, and the dark leakage is 0.25 nA at fast_hot.
 N5
    Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
-   passes their threshold. Over the 5-minute aim in the clean-clone CI run of 2026-12-24: light_loaded (1.5 ms
-   of the whole converter, 8.3 to 12.0 minutes), the model bench (6.0 to 6.8 minutes) and, by 3 s, the
-   slowest mismatch sample at Vin 0.30 V. That ``.ci/run`` took 23 minutes 34 s on eight processors, and a
-   second one after text changes only 26 minutes 20 s, within the 30 minutes aimed at (design notes, Run
-   time).
+   passes their threshold. With the 196 kHz clock every converter run at 0.40 and 0.50 V is over the
+   5-minute aim in the clean-clone CI run of 2026-12-24 (light_loaded 13.6 to 16.6 minutes), and that
+   ``.ci/run`` took 37 minutes 37 s, over the 30 minutes aimed at (design notes, Run time).
+K1
+   Met: every native is at a binned size (w=1 at l=2, 4, 8 or 25, w=0.42 at l=1, a longer w=0.42 one as a
+   series chain of l=1 devices, a wider one as m copies). ``tests/test_kit_library.py`` loads pdboost in the
+   kit's binned library at tt and runs a short transient with no model error. The start-path table was
+   rerun at ss 0 C and Vin 0.30 V (block start_devices), and every device there has at least twice the
+   current its load needs. The start rows stay met (N1).
+K2
+   Met at the locked corners: the converter's clock is 196 kHz at tt (own row clock_typical), and Vout at
+   2 uA is 1.048, 1.054 and 1.059 V and at power-up 1.050, 1.054 and 1.060 V (own rows vout_margin and
+   power_up_margin, 1.03 V). Overhead at tt is 0.703 uW. Not met at the ss 0 C, res high, cap low crossing:
+   0.988 V at 175 kHz (``make crossings``), listed in ``signoff/pending`` with the attempts. The drawn core's
+   cost is split term by term in the design notes (What the drawn core costs), which find the extracted
+   efficiency the right one.
+K3
+   Met: ``benches/core.spice`` drives the core at the converter's frequency, phase shares and levels at each
+   corner, read from the model bench. core_vout_loaded is 1.0465, 1.0509 and 1.0633 V at tt, slow_cold and
+   fast_hot (core), within 5 mV of the converter's own steady run (1.0476, 1.0537 and 1.0586 V).
+K4
+   Met: from the zero-current state the reference settles in 74.1 us at tt, 62.6 us at slow_cold and 27.0 us
+   at fast_hot at Vin 0.30 V (own row bias_zero_current, bench bias_zero), and from every node at 0 V in 71.0,
+   17.9 and 27.9 us (bias_startup). The start-up moves the unit current by at most 0.11 %.
+V5
+   The margin is budgeted from the extracted runs (design notes, Output margin): the clock was chosen over
+   wider switches and Cfly, for 0.16 uW more overhead at tt and no area.

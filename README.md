@@ -46,37 +46,42 @@ circuit faults. A dash means that the row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 157 us | 174 us | 212 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 329 us | 659 us | 408 us | yes |
-| the same over 10 mismatch samples, tt | at most 1000 us | 536 us (10 of 10) | - | - | yes |
-| bias settling at Vin 0.30 V | at most 100 us | 74.3 us | 12.6 us | 30.8 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.017 V | 1.028 V | 1.025 V | yes |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.005 V | 1.021 V | 1.015 V | yes |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 66.4 % | 68.8 % | 49.2 % | yes |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.541 uW | - | - | yes |
-| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.27 nA | yes |
-| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.73 V | 1.77 V | 1.68 V | yes |
-| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 5.4 mV | 12.7 mV | 6.3 mV | yes |
-| pump_core alone at 2 uA, Vin 0.40 V (core) | at least 1.0 V | 1.067 V | 1.070 V | 1.086 V | yes |
-| clock at Vin 0.30 V (own row) | at least 40 kHz | 212 kHz | 71.3 kHz | 291 kHz | yes |
-| clock at Vin 0.40 V (printed by steady) | | 156 kHz | 142 kHz | 238 kHz | |
-| vaux at 2 uA (own row) | at least 1.0 V | 1.055 V | 1.071 V | 0.933 V | no |
-| v2 at 2 uA (own row) | at least 0.7 V | 0.693 V | 0.706 V | 0.589 V | no |
-| dead-time margin at 2 uA (own row) | at least 10 ns | 1350 ns | 1187 ns | 920 ns | yes |
-| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.895 V | 0.867 V | 0.526 V | no |
-| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.9 mV | yes |
-| stretch: efficiency at 2 uA, tt | at least 60 % | 66.4 % | - | - | yes |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 161 us | 179 us | 190 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 298 us | 730 us | 223 us | yes |
+| the same over 10 mismatch samples, tt | at most 1000 us | 458 us (10 of 10) | - | - | yes |
+| bias settling at Vin 0.30 V | at most 100 us | 71.0 us | 17.9 us | 27.9 us | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.050 V | 1.054 V | 1.060 V | yes |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.048 V | 1.054 V | 1.059 V | yes |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 64.4 % | 67.8 % | 50.4 % | yes |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.703 uW | - | - | yes |
+| dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.25 nA | yes |
+| largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.73 V | 1.77 V | 1.65 V | yes |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 2.9 mV | 10.1 mV | 3.5 mV | yes |
+| pump_core alone at 2 uA, Vin 0.40 V, converter's timing (core) | at least 1.0 V | 1.046 V | 1.051 V | 1.063 V | yes |
+| clock at Vin 0.30 V (own row) | at least 40 kHz | 245 kHz | 81.4 kHz | 311 kHz | yes |
+| clock at Vin 0.40 V, 2 uA (own row at tt) | 180 to 220 kHz | 196 kHz | 172 kHz | 269 kHz | yes |
+| Vout at 2 uA and at power-up, margin (own rows) | at least 1.03 V | 1.048, 1.050 V | 1.054, 1.054 V | 1.059, 1.060 V | yes |
+| bias settling from its zero-current state, Vin 0.30 V (own row) | at most 100 us | 74.1 us | 62.6 us | 27.0 us | yes |
+| vaux at 2 uA (own row) | at least 1.0 V | 1.072 V | 1.090 V | 1.010 V | yes |
+| v2 at 2 uA (own row) | at least 0.7 V | 0.711 V | 0.725 V | 0.654 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 687 ns | 739 ns | 527 ns | yes |
+| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.997 V | 1.004 V | 0.643 V | no |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 5.3 mV | yes |
+| stretch: efficiency at 2 uA, tt | at least 60 % | 64.4 % | - | - | yes |
+| stretch: Vin 0.25 V to Vout 0.6 V, tt | at most 1000 us | 0.238 V in 1 ms | - | - | no |
+| Vout at 2 uA, ss 0 C, res high, cap low crossing (`make crossings`) | at least 1.0 V | - | 0.980 V (crossing) | - | no |
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
-doc/design_notes.rst explains each miss. Every simulation uses ngspice's KLU solver. The benches aim at 5
-minutes of one core, and the start-up benches stop once vout passes their threshold. In the CI run, where each
-run shared the eight processors with up to ten others, these ran longer: light_loaded, which simulates 1.5 ms
-of the whole converter (8.3 to 12.0 minutes), the model bench, which runs its block decks and then the
-converter's steady deck (6.0 to 6.8 minutes), and the slowest of the ten mismatch samples at Vin 0.30 V,
-which passes 0.7 V at 536 us (5.0 minutes). `make test` runs both configurations at once. The clean-clone
-`.ci/run` of 2026-12-24 with an empty HOME ended green (SIGNOFF OPEN for boost.toml with the faults check
-2 of 2, SIGNOFF PASS for core.toml) in 23 minutes 34 s on eight processors, and a second one, after text
-changes only, with the same figures in 26 minutes 20 s (design notes, Run time).
+doc/design_notes.rst explains each miss; so is the stretch start at Vin 0.25 V, which signoff reports as not
+measured because vout never passes 0.6 V. The crossing row is not a row of `signoff/boost.toml`: it is the
+steady deck run by `make crossings` at the crossing with the slowest clock. Every simulation uses ngspice's
+KLU solver. The benches aim at 5 minutes of one core, and the start-up benches stop once vout passes their
+threshold. In the clean-clone CI run, where each run shared the eight processors with up to ten others, most
+ran longer: light_loaded, which simulates 1.5 ms of the whole converter, took 13.6 to 16.6 minutes, and the
+model bench, steady, power_up and stress 5.9 to 11.7 minutes (design notes, Run time). `make test` runs both
+configurations at once. The first clean-clone `.ci/run` on this circuit, with an empty HOME, took 37 minutes
+37 s on eight processors and ended with SIGNOFF FAIL only on a pending row that named the stretch row, which
+now stands under a key of its own (design notes, Run time).
 
 ## Use
 
@@ -101,6 +106,7 @@ benches at the crossings of the specification's ranges, outside CI. `make datash
 | cells/ | one subcircuit a file, and the top cell pdboost.spice |
 | benches/ | ngspice decks of the signoff rows, the photodiode model, and block benches in benches/blocks/ |
 | measure/ | Python measurements that the benches call, tested in tests/ |
+| tests/ | unit tests, the test that loads pdboost in the kit's binned library (`sky130.lib.spice`) at tt, and the planted faults in tests/cases/ |
 | model/ | the behavioural model, and the script of the datasheet's curves and tables |
 | layout/ | the Magic script of the drawn core, and the script of its plot |
 | signoff/ | boost.toml (the converter), core.toml (the drawn core), the copied limits and the pending list |
