@@ -786,7 +786,9 @@ The runs of the converter's steady state take two to three times as long as on t
 edges, and each ring switch is now sixteen devices. Each cold_start run stops once vout passes 0.71 V; only
 the stretch run at Vin 0.25 V simulates the whole 1 ms. That ``.ci/run`` took 37 minutes 37 s, over the
 30 minutes aimed at; it ended with SIGNOFF FAIL only because a pending row named the stretch row, which
-signoff does not count as failing, and that row now stands under a key of its own. Over the plan's 5 minutes
+signoff does not count as failing, and that row now stands under a key of its own. The second clean-clone
+run, on the commit that moved that row, ended green with the same figures in 42 minutes 38 s, also over the
+30 minutes aimed at. Over the plan's 5 minutes
 of one core for a bench are every converter run at 0.40 and 0.50 V, the model bench and light_loaded.
 
 Design failures

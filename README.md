@@ -81,7 +81,9 @@ ran longer: light_loaded, which simulates 1.5 ms of the whole converter, took 13
 model bench, steady, power_up and stress 5.9 to 11.7 minutes (design notes, Run time). `make test` runs both
 configurations at once. The first clean-clone `.ci/run` on this circuit, with an empty HOME, took 37 minutes
 37 s on eight processors and ended with SIGNOFF FAIL only on a pending row that named the stretch row, which
-now stands under a key of its own (design notes, Run time).
+now stands under a key of its own. A second one, on the commit that moved that row, ended green (SIGNOFF OPEN
+for boost.toml with the faults check 2 of 2, SIGNOFF PASS for core.toml) with the same figures in 42 minutes
+38 s (design notes, Run time).
 
 ## Use
 
