@@ -18,7 +18,7 @@ iload load 0 pwl(0 0 150u 0 151u 2u)
 
 .control
 save vout vpd_pin xdut.osc vpin#branch xcore:vpd#branch xcore:vdrv#branch
-tran 50n 650u uic
+tran 50n 550u uic
 set filetype=binary
 write overhead.raw vout vpd_pin xdut.osc vpin#branch xcore:vpd#branch xcore:vdrv#branch
 .endc

@@ -13,7 +13,7 @@ cload vout 0 50p
 
 .control
 save vout xdut.osc
-tran 50n 700u uic
+tran 50n 550u uic
 set filetype=binary
 write power_up.raw vout xdut.osc
 .endc

@@ -18,7 +18,7 @@ save vout vpd xdut.osc xdut.vaux xdut.v2 vpin#branch vload#branch
 + xdut.xcore.g3_a xdut.xcore.cg3_a xdut.xcore.ta3 xdut.xcore.ba3 xdut.xcore.g1_b xdut.xcore.cg1_b
 + xdut.xcore.tb1 xdut.xcore.bb1 xdut.xcore.g2_b xdut.xcore.cg2_b xdut.xcore.tb2 xdut.xcore.bb2
 + xdut.xcore.g3_b xdut.xcore.cg3_b xdut.xcore.tb3 xdut.xcore.bb3
-tran 50n 650u uic
+tran 50n 600u uic
 set filetype=binary
 write steady.raw vout vpd xdut.osc xdut.vaux xdut.v2 vpin#branch vload#branch
 + xdut.xcore.k1 xdut.xcore.k2 xdut.c1 xdut.c2 xdut.xcore.g1_a xdut.xcore.cg1_a

@@ -20,9 +20,11 @@ X2 n1 gate source body sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 
 
 * Tap complements
 * PMOS are stacked pairs of l=0.35, which pull up fast enough at ss 0 C; l=0.5 is ten times weaker there.
-* tap3's complement has four pairs. p2 falls through it while p1 rises straight from osc, and at ss 0 C
+* tap3's complement is stronger: p2 falls through it while p1 rises straight from osc, and at ss 0 C
 * and 0.30 V one pair left 0.86 us between them against 2.2 us on the other edge; the drive shifter then
-* moved dp1 and dp2 together and v2 sagged from 0.54 to 0.46 V. Four pairs give 1.16 us.
+* moved dp1 and dp2 together and v2 sagged from 0.54 to 0.46 V. Four pairs fixed that but made p2 fall a
+* ring edge early at ff 70 C, where q2 then fell after it. Three upper and two lower PMOS: Vout 0.7 V at
+* 700 us at ss 0 C, 0.30 V, and q edges at least 1.4 % of the period inside p at the ff crossings.
 * Pull-downs are natives. At ss 0 C and 0.30 V a native passes hundreds of times the current of an lvt
 * NMOS, which left the lvt decode several us late a stage and lost q2 above about 20 kHz. The native does
 * not turn off at Vgs = 0, but its leak is far below the PMOS it fights.
@@ -32,8 +34,8 @@ Xinv_osc_down osc_b osc vpd vpd native_chain4
 Xinv_tap1_up inv_tap1 tap1 gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_tap1_up_2 tap1_b tap1 inv_tap1 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_tap1_down tap1_b tap1 vpd vpd native_chain4
-Xinv_tap3_up inv_tap3 tap3 gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xinv_tap3_up_2 tap3_b tap3 inv_tap3 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_tap3_up inv_tap3 tap3 gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_tap3_up_2 tap3_b tap3 inv_tap3 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_tap3_down tap3_b tap3 vpd vpd native_chain4
 
 * Phase decode, each a NOR of two taps or complements

@@ -28,8 +28,7 @@ X16 n15 gate source body sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.12
 * Sink bias
 * Both copies feed one diode, so a sink copies two bias units. At ff 70 C a w=1 l=25 diode carrying one
 * unit sits only 55 mV above vpd, partly in triode, and each sink copied 1.17 units. At two it copies 1.07.
-Xcopy1 nbias ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcopy2 nbias ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcopy nbias ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdiode nbias nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stages
@@ -39,73 +38,40 @@ Xdiode nbias nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 
 * More than five top units per stage load ibias enough to slow the bias loop at 0.40 to 0.50 V: with
 * eight, its current sagged to half for about 200 us after a step to 0.50 V at tt.
 * ring3 carries no decode gate, so its 1 um MIM brings stage 3 near the others.
+* Each group of units is one instance of m copies; mult gives it the kit's mismatch of that many units,
+* as separate instances would. One instance a group keeps the converter's runs about 5 % shorter.
 
 * Stage 1
-Xtop1_1 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop1_2 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop1_3 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop1_4 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop1_5 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtop1 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpull_up1 osc tap3 up1 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch1 osc tap3 down1 vpd native_chain16
-Xsink1_1 down1 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink1_2 down1 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink1_3 down1 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink1_4 down1 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink1 down1 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage 2
-Xtop2_1 up2 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop2_2 up2 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop2_3 up2 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop2_4 up2 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop2_5 up2 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtop2 up2 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpull_up2 tap1 osc up2 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch2 tap1 osc down2 vpd native_chain16
-Xsink2_1 down2 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink2_2 down2 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink2_3 down2 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink2_4 down2 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink2 down2 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage 3
-Xtop3_1 up3 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop3_2 up3 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop3_3 up3 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop3_4 up3 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop3_5 up3 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtop3 up3 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpull_up3 ring3 tap1 up3 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch3 ring3 tap1 down3 vpd native_chain16
-Xsink3_1 down3 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink3_2 down3 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink3_3 down3 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink3_4 down3 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink3 down3 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xload3 ring3 gnd sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * Stage 4, gated by en
-Xtop4_1 up4 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop4_2 up4 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop4_3 up4 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop4_4 up4 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop4_5 up4 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtop4 up4 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpull_up4 tap2 ring3 up4 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xenable_up4 tap2 en up4 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch4 tap2 ring3 stack4 vpd native_chain16
 Xenable_down4 stack4 en down4 vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink4_1 down4 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink4_2 down4 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink4_3 down4 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink4_4 down4 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink4 down4 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage 5
-Xtop5_1 up5 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop5_2 up5 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop5_3 up5 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop5_4 up5 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtop5_5 up5 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtop5 up5 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpull_up5 tap3 tap2 up5 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch5 tap3 tap2 down5 vpd native_chain16
-Xsink5_1 down5 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink5_2 down5 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink5_3 down5 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink5_4 down5 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink5 down5 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ring_oscillator
