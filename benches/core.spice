@@ -18,9 +18,9 @@ Iload vout 0 2u
 * The figures are the .param lines at the head of core.sp in the model bench's run folder
 * (signoff sim signoff/boost.toml model --corner CORNER). Shares are of the period from dp1's rise.
 * columns: freq p1_fall p2_rise p2_fall q1_rise q1_fall q2_rise q2_fall v2_level vaux_level lift_level
-compose drive_tt values 190.6e3 0.4101 0.5316 0.8811 0.1334 0.3863 0.6037 0.7911 0.7112 1.0778 1.0460
-compose drive_sc values 173.2e3 0.4324 0.5536 0.9539 0.1458 0.3990 0.5998 0.8066 0.7175 1.0865 1.0481
-compose drive_fh values 263.5e3 0.4264 0.5309 0.7848 0.0798 0.3784 0.6117 0.7917 0.6664 1.0331 1.0062
+compose drive_tt values 193.5e3 0.4081 0.5297 0.8916 0.1356 0.3852 0.6029 0.7933 0.7195 1.0863 1.0537
+compose drive_sc values 175.6e3 0.4310 0.5502 0.9606 0.1461 0.3998 0.5988 0.8076 0.7250 1.0942 1.0553
+compose drive_fh values 267.9e3 0.4235 0.5015 0.8081 0.0809 0.3787 0.6117 0.7935 0.6858 1.0472 1.0207
 let drive = drive_tt
 if $temp < 10
   let drive = drive_sc

@@ -82,65 +82,79 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
    * - Vout
      - 2 uA
      - at least 1.0 V
-     - 1.048 V
-     - 1.054 V
-     - 1.059 V
+     - 1.049 V
+     - 1.056 V
+     - 1.063 V
      - extracted
    * - efficiency
      - 2 uA
      - at least 40 %
      - 64.4 %
-     - 67.8 %
+     - 67.6 %
      - 50.4 %
+     - extracted
+   * - efficiency, stretch goal
+     - 2 uA
+     - at least 60 %
+     - 64.4 %
+     - \-
+     - \-
      - extracted
    * - Vout at power-up
      - 500 kOhm and 50 pF, from 0 V
      - at least 1.0 V
-     - 1.050 V
-     - 1.054 V
-     - 1.060 V
+     - 1.052 V
+     - 1.056 V
+     - 1.063 V
      - extracted
    * - start-up at full light
      - photodiode at 2.43 mW/cm2, to 0.9 V into 50 pF and 1 MOhm
      - at most 300 us
-     - 161 us
-     - 179 us
-     - 190 us
+     - 159 us
+     - 182 us
+     - 188 us
      - extracted
    * - start-up at low input
      - Vin 0.30 V, to 0.7 V into 50 pF and 10 MOhm
      - at most 1000 us
-     - 298 us
-     - 730 us
-     - 223 us
+     - 294 us
+     - 699 us
+     - 176 us
      - extracted
    * - start-up at low input, mismatch
      - as above, 10 fixed-seed samples, slowest
      - at most 1000 us
-     - 458 us
+     - 405 us
+     - \-
+     - \-
+     - extracted
+   * - start-up at very low input, stretch goal
+     - Vin 0.25 V, to 0.6 V into 50 pF and 10 MOhm
+     - at most 1000 us
+     - not met: 0.259 V in 1 ms
      - \-
      - \-
      - extracted
    * - overhead power
      - clock, aux pump and level shifters, 2 uA
      - at most 0.8 uW
-     - 0.703 uW
+     - 0.711 uW
      - \-
      - \-
      - extracted
    * - clock frequency
      - Vin 0.30 V
      - at least 40 kHz
-     - 245 kHz
-     - 81.4 kHz
-     - 311 kHz
+     - 249 kHz
+     - 82.3 kHz
+     - 315 kHz
      - schematic (bias, ring, non-overlap)
    * - clock frequency
      - 2 uA
      -
-     - 196 kHz
-     - 172 kHz
-     - 269 kHz
+     - 198 kHz
+     - 175 kHz
+     - 274 kHz
      - extracted
    * - bias settling
      - Vin 0.30 V, from 0 V, to within 10 %
@@ -166,16 +180,16 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
    * - model Vout against the transistors
      - 2 uA
      - at most 30 mV
-     - 2.9 mV
-     - 10.1 mV
-     - 3.5 mV
+     - 3.4 mV
+     - 10.5 mV
+     - 4.3 mV
      - model
    * - pump_core alone
      - 2 uA, the converter's phase timing
      - at least 1.0 V
-     - 1.046 V
-     - 1.051 V
-     - 1.063 V
+     - 1.048 V
+     - 1.053 V
+     - 1.067 V
      - core
 
 Dark leakage is judged at fast_hot alone, where it is largest.
@@ -198,9 +212,9 @@ operating point at an input of at least 0.25 V:
 ==================== ================== ================== ==================
 irradiance (mW/cm2)  tt                 slow_cold          fast_hot
 ==================== ================== ================== ==================
-0.6 (3.7 uA)         0.40 uA, 0.340 V   1.10 uA, 0.252 V   none
-1.22 (7.5 uA)        1.70 uA, 0.315 V   2.35 uA, 0.267 V   1.10 uA, 0.256 V
-2.43 (15 uA)         4.20 uA, 0.333 V   4.85 uA, 0.269 V   3.60 uA, 0.259 V
+0.6 (3.7 uA)         0.40 uA, 0.321 V   1.10 uA, 0.251 V   none
+1.22 (7.5 uA)        1.70 uA, 0.289 V   2.35 uA, 0.266 V   1.10 uA, 0.256 V
+2.43 (15 uA)         4.20 uA, 0.312 V   4.85 uA, 0.268 V   3.60 uA, 0.259 V
 ==================== ================== ================== ==================
 
 Each cell gives the load and the input at that load. At fast_hot the photodiode gives only 0.36 V
@@ -210,29 +224,29 @@ tt against the model:
 ==================== ========= ============================ ============================
 irradiance (mW/cm2)  load (uA) transistors: Vin, Vout, eff. model: Vin, Vout, eff.
 ==================== ========= ============================ ============================
-0.6                  0.25      0.342 V, 0.992 V, 20.5 %     0.408 V, 1.197 V, 22.4 %
-0.6                  0.5       0.300 V, 0.710 V, 32.4 %     0.124 V, 0.354 V, 38.6 %
-1.22                 1         0.446 V, 1.247 V, 52.8 %     0.448 V, 1.265 V, 51.1 %
-1.22                 2         0.286 V, 0.204 V, 19.1 %     collapsed
-2.43                 2         0.474 V, 1.244 V, 64.8 %     0.478 V, 1.283 V, 62.9 %
-2.43                 4         0.397 V, 0.893 V, 63.0 %     0.415 V, 0.984 V, 65.7 %
+0.6                  0.25      0.339 V, 0.982 V, 20.4 %     0.406 V, 1.191 V, 22.2 %
+0.6                  0.5       0.298 V, 0.700 V, 32.1 %     0.116 V, 0.332 V, 38.5 %
+1.22                 1         0.446 V, 1.248 V, 52.8 %     0.447 V, 1.265 V, 50.8 %
+1.22                 2         0.284 V, 0.172 V, 16.1 %     collapsed
+2.43                 2         0.474 V, 1.247 V, 64.4 %     0.478 V, 1.284 V, 62.7 %
+2.43                 4         0.395 V, 0.893 V, 63.1 %     0.413 V, 0.982 V, 65.7 %
 ==================== ========= ============================ ============================
 
-At 0.6 mW/cm2 and 0.25 uA the transistors sit just below 1.0 V (0.992 V), where the model gives 1.197 V;
+At 0.6 mW/cm2 and 0.25 uA the transistors sit just below 1.0 V (0.982 V), where the model gives 1.191 V;
 the cause of that gap was not looked into.
 
 .. image:: start_up.png
 
 Start-up from every node at 0 V at tt (transistors, with the model dashed). Under full light vout passes
-0.9 V at 161 us, as in CI, and the input delivers 0.73 nJ up to then. At Vin 0.30 V through 1 kOhm vout
-passes 0.7 V at 298 us, as in CI, after 0.54 nJ from the input. The model is faster under full light (89 us)
-and slower at 0.30 V (667 us). The start-up energy is the integral of the power into the vpd pin up to the
+0.9 V at 159 us, as in CI, and the input delivers 0.73 nJ up to then. At Vin 0.30 V through 1 kOhm vout
+passes 0.7 V at 294 us, as in CI, after 0.54 nJ from the input. The model is faster under full light (87 us)
+and slower at 0.30 V (664 us). The start-up energy is the integral of the power into the vpd pin up to the
 crossing.
 
 .. image:: ripple.png
 
 Output ripple at tt, Vin 0.40 V and 2 uA on the 51 pF storage alone (the steady deck, run by
-``make datasheet`` of 2026-12-24): 79.5 mV peak to peak over the last 50 cycles.
+``make datasheet`` of 2026-12-24): 78.2 mV peak to peak over the last 50 cycles.
 
 .. image:: pump_core_layout.png
 
@@ -254,12 +268,12 @@ Limitations
 The open items are listed with their best figures and the attempts made in ``signoff/pending``; the ones
 an integrator meets are these.
 
-- Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after 314 us at tt,
-  and at fast_hot the photodiode gives only 0.37 V at 70 C, so vout settles at 0.95 V.
-- At fast_hot v2 is short of its own target (0.654 V against 0.7 V at 2 uA), and the overhead is 1.33 uW
-  (model bench), against 0.53 uW at tt.
-- At the ss 0 C, res high, cap low crossing Vout at 2 uA is 0.980 V (``make crossings``, extracted core).
-- The stretch start at Vin 0.25 V is not met: vout reaches 0.238 V in 1 ms at tt on the extracted core.
+- Under full light with a 2 uA load applied from the start, vout passes 1.0 V only after 322 us at tt,
+  and at fast_hot the photodiode gives only 0.36 V at 70 C, so vout settles at 0.96 V.
+- At fast_hot v2 is short of its own target (0.664 V against 0.7 V at 2 uA), and the overhead is 1.32 uW
+  (model bench), against 0.54 uW at tt.
+- At the ss 0 C, res high, cap low crossing Vout at 2 uA is 0.989 V (``make crossings``, extracted core).
+- The stretch start at Vin 0.25 V is not met: vout reaches 0.259 V in 1 ms at tt on the extracted core.
 - The isolated p-well and deep n-well junctions are not simulated; by a standalone run they would add
   about 30 pA to the dark leakage.
 - The model's start-up trace steps whole half periods with ideal charge sharing, and under a 1 uA load it

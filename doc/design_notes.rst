@@ -78,9 +78,10 @@ nonoverlap
    microseconds late a stage at ss 0 C, 0.30 V and lost q2 above about 20 kHz. The natives are chains of
    two or four w=0.42, l=1 devices, which switch 30 to 42 mV below the unbinned w=0.42, l=4 they replace
    and have less than half the gate of a w=1, l=4. The q1 and p2 NORs have chains of two, so q1 falls
-   before p1 and p2 rises later at ff 70 C, where the PMOS are strong. tap3's complement has four PMOS
-   pairs: p2 falls through it while p1 rises straight from osc, and with one pair the gap between them was
-   0.86 us at ss 0 C and 0.30 V against 2.2 us on the other edge (Design failures).
+   before p1 and p2 rises later at ff 70 C, where the PMOS are strong. tap3's complement pulls up through
+   three PMOS in parallel above two: p2 falls through it while p1 rises straight from osc, and with one
+   stacked pair the gap between them was 0.86 us at ss 0 C and 0.30 V against 2.2 us on the other edge,
+   while four pairs made p2 fall a ring edge early at ff 70 C (Design failures).
 
 drive_shifter
    Four vpd-referenced shifters to the drive domain. Each latch node has an LVT pull-down and two PMOS in
@@ -241,11 +242,14 @@ schematic (table above), so the row kept 4.6 mV. Three levers were weighed at tt
 
 The clock is the cheapest, and the specification asks for a clock near 200 kHz anyway. From 156 to 196 kHz,
 with q1 widened to three ring edges, Vout at tt rose by 43 mV. At 196 kHz
-(CI run of ``signoff run signoff/boost.toml``, 2026-12-24) Vout is 1.0476 V at tt, 1.0537 V at
-slow_cold and 1.0586 V at fast_hot, and the overhead at tt is 0.703 uW (0.541 uW at 156 kHz). Efficiency at
-tt fell from 66.4 to 64.4 %. At the ss 0 C, res high, cap low crossing Vout is 0.988 V at 175 kHz: there the lower MIM
+(the first CI run of ``signoff run signoff/boost.toml`` on that circuit, 2026-12-24) Vout was 1.0476 V at tt,
+1.0537 V at slow_cold and 1.0586 V at fast_hot, and the overhead at tt 0.703 uW (0.541 uW at 156 kHz).
+Efficiency at tt fell from 66.4 to 64.4 %. With three PMOS above two in tap3's complement (CI run of the
+present circuit, 2026-12-24) the clock at tt is 198 kHz, Vout 1.0493, 1.0558 and 1.0627 V, and the overhead
+0.711 uW. At the ss 0 C, res high, cap low crossing Vout is 0.989 V at 178 kHz: there the lower MIM
 capacitance lowers the gate boost (stage 2's gate peaks at 1.35 V against 1.58 V at slow_cold) and LC2's
-keys are high for 0.20 and 0.155 of the period against 0.244 and 0.202, both read on the circuit with 25 pF aux capacitors, which gave 0.980 V there (``signoff/pending``).
+keys are high for 0.20 and 0.155 of the period against 0.244 and 0.202, both read on the circuit with 25 pF aux capacitors, which gave 0.980 V there; with the four PMOS pairs in
+tap3's complement it gave 0.988 V (``signoff/pending``).
 
 Measurements
 ------------
@@ -273,7 +277,7 @@ Budgets against the transistors
 -------------------------------
 
 The table compares the budgets of the architecture with the CI run of ``signoff run signoff/boost.toml`` of
-2026-12-24 (KLU solver), which simulates the extracted pump_core and the schematics of the other blocks. A dash
+2026-12-24 on the present circuit (KLU solver, the run of Run time), which simulates the extracted pump_core and the schematics of the other blocks. A dash
 means the row is not run at that corner.
 
 .. list-table::
@@ -287,44 +291,44 @@ means the row is not run at that corner.
      - fast_hot
    * - clock at Vin 0.40 V (kHz)
      - 200, 150, 300
-     - 196
-     - 172
-     - 269
+     - 198
+     - 175
+     - 274
    * - clock at Vin 0.30 V (kHz)
      - at least 40
-     - 245
-     - 81.4
-     - 311
+     - 249
+     - 82.3
+     - 315
    * - Vout at 2 uA (V)
      - 1.064, 1.044, 1.089
-     - 1.048
-     - 1.054
-     - 1.059
+     - 1.049
+     - 1.056
+     - 1.063
    * - efficiency at 2 uA (%)
      - 61, about 53 at fast_hot
      - 64.4
-     - 67.8
+     - 67.6
      - 50.4
    * - vaux and v2 at 2 uA (V)
      - 1.0 and 0.7 at least
-     - 1.072 and 0.711
+     - 1.073 and 0.712
      - 1.090 and 0.725
-     - 1.010 and 0.654
+     - 1.014 and 0.664
    * - overhead power (uW)
      - 0.51
-     - 0.703
+     - 0.711
      - \-
      - \-
    * - full light to 0.9 V (us)
      - about 200
-     - 161
-     - 179
-     - 190
+     - 159
+     - 182
+     - 188
    * - Vin 0.30 V to 0.7 V (us)
      - under 1000
-     - 298
-     - 730
-     - 223
+     - 294
+     - 699
+     - 176
    * - bias settling at 0.30 V (us)
      - under 100
      - 71.0
@@ -342,17 +346,17 @@ means the row is not run at that corner.
      - 0.25
 
 Vout meets the 1.03 V margin rows at every corner. The overhead at tt is above the plan's 0.51 uW, because the
-clock is now 196 kHz, but within the specification's 0.8 uW. Where a figure misses, the cause is known:
+clock is now 198 kHz, but within the specification's 0.8 uW. Where a figure misses, the cause is known:
 
-- **v2 is short at fast_hot (0.654 V).** At 70 C the drive domain's gate charge and leakage load v2 with
-  about 280 nA, 125 nA of it through the drive shifter's LVT NOR pull-ups, and the clock there is 269 kHz.
+- **v2 is short at fast_hot (0.664 V).** At 70 C the drive domain's gate charge and leakage load v2 with
+  about 280 nA, 125 nA of it through the drive shifter's LVT NOR pull-ups, and the clock there is 274 kHz.
   By the charge it takes, the aux capacitors would need about 37 pF against 28 pF.
-- **The lowest ten-cycle Vout under full light and 2 uA is 0.997, 1.004 and 0.643 V.** At tt vout passes
-  1.0 V at 314 us and settles at 1.25 V, so the lowest mean is the end of the start ramp. At fast_hot the
-  photodiode gives only 0.37 V at 70 C, and vout settles at 0.95 V.
+- **The lowest ten-cycle Vout under full light and 2 uA is 0.980, 1.011 and 0.657 V** (``signoff run
+  signoff/light.toml``). At tt vout passes 1.0 V at 322 us and settles at 1.25 V, so the lowest mean is the
+  end of the start ramp. At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.96 V.
 
-The start at Vin 0.30 V is met at every corner (298, 730 and 223 us) and in all 10 mismatch samples at tt
-(231 to 458 us). Until vout is high enough for LC2 the cold-start switches carry the pump alone.
+The start at Vin 0.30 V is met at every corner (294, 699 and 176 us) and in all 10 mismatch samples at tt
+(249 to 405 us). Until vout is high enough for LC2 the cold-start switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
 the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
@@ -360,12 +364,12 @@ the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
 ============ ================== ================== ==================
 corner       vout (V)           vaux (V)           v2 (V)
 ============ ================== ================== ==================
-tt           1.0475 to 1.0477   1.0712 to 1.0726   0.7113 to 0.7116
-slow_cold    1.0532 to 1.0553   1.0899 to 1.0906   0.7244 to 0.7248
-fast_hot     1.0585 to 1.0587   1.0085 to 1.0114   0.6528 to 0.6540
+tt           1.0490 to 1.0495   1.0719 to 1.0736   0.7119 to 0.7123
+slow_cold    1.0549 to 1.0572   1.0894 to 1.0904   0.7241 to 0.7248
+fast_hot     1.0626 to 1.0627   1.0116 to 1.0161   0.6629 to 0.6647
 ============ ================== ================== ==================
 
-At slow_cold vout still moves by 2.1 mV over the window, and vaux at fast_hot by 2.9 mV; vaux there stays
+At slow_cold vout still moves by 2.3 mV over the window, and vaux at fast_hot by 4.5 mV; vaux there stays
 above 1.0 V in every ten-cycle mean.
 
 Start path at ss 0 C
@@ -530,42 +534,42 @@ passives. Vin is 0.40 V unless named.
      - pump_core_steady
      - start_path
    * - ss, res high, cap low
-     - 242 kHz, margin +3.7 %
+     - 248 kHz, margin +3.7 %
      - lift 1.042 V
      - 1.086 V, 87.1 %
      - v2 0.745 V, vaux 1.121 V
    * - ff 70 C, Vin 0.30 V
-     - 321 kHz, -0.57 %
+     - 326 kHz, +2.0 %
      - 0.791 V
      - stops at 9.68 us
      - no start from 40 kHz phases
    * - ss 0 C, Vin 0.50 V
-     - 176 kHz, +2.2 %
+     - 181 kHz, +2.2 %
      - 1.232 V
      - 1.409 V, 88.3 %
      - v2 0.931 V, vaux 1.404 V
    * - ss, res low, cap low
-     - 268 kHz, +3.9 %
+     - 274 kHz, +3.9 %
      - 1.042 V
      - 1.086 V, 87.1 %
      - v2 0.745 V, vaux 1.121 V
    * - ff, res high, cap high
-     - 249 kHz, -0.27 %
+     - 253 kHz, +1.4 %
      - 0.987 V
      - 1.109 V, 87.9 %
      - v2 0.650 V, vaux 0.996 V
 
 Every phase is present at every crossing. The decode margin, the smallest time between a q edge and the p
-edge that bounds it, is negative at both ff crossings: q2 falls 18 and 11 ns after p2. The four PMOS pairs in
-tap3's complement that the start at ss 0 C needs (Design failures) make p2 fall early where the PMOS are
-strong; one pair gives +5.7 and +4.0 % there, two pairs +2.9 and +1.9 % (block runs of copies). The
-converter's own dead-time row, on the transfer gates and plates, is met at every locked corner. The lift,
+edge that bounds it, is positive at every crossing. The clock_chain column is from runs of 2026-12-24 with
+three PMOS above two in tap3's complement; with the four pairs before it, q2 fell 18 and 11 ns after p2 at
+the two ff crossings (Design failures). The converter's own dead-time row, on the transfer gates and plates,
+is met at every locked corner. The lift,
 LC1 and pump_core benches hold no resistor, so res low and res high give the same figures there. The aux
 pump's block bench does not start at the ff 70 C, Vin 0.30 V crossing from 40 kHz bench phases, as at the
 locked fast_hot corner: the clamp of each start pull-down's gate lets it creep back toward gnd during a
 10 us phase at 70 C. At its own clock there it starts, and the converter's cold_start at fast_hot brings up
 v2 and vaux. With the KLU solver pump_core_steady stops at that crossing with "timestep too small" at
-9.68 us. The converter's steady deck at ss 0 C, res high, cap low gives 0.988 V at 175 kHz (63.5 %), short
+9.68 us. The converter's steady deck at ss 0 C, res high, cap low gives 0.989 V at 178 kHz (63.2 %), short
 of 1.0 V (Output margin). All four cases are listed in ``signoff/pending``.
 
 Pump switches at ss 0 C
@@ -622,52 +626,52 @@ pump_core, the schematics of the other blocks):
 
 Rsw is then Req less 1 / (f Cfly). The bench finally runs the converter's own steady deck and prints
 ``model.vout_error_mv``, the distance between the model's Vout at Vin 0.40 V through 1 kOhm and 2 uA and the
-transistors'. The parameters below come from ``make model`` runs of 2026-12-24 (block runs at Vin 0.40 V,
-KLU solver); the model bench of the CI run of the same day gives the same figures.
+transistors'. The parameters below come from the ``make model`` runs of 2026-12-24 on the present circuit
+(block runs at Vin 0.40 V, KLU solver, run by ``make datasheet``).
 
 ================================== ============ ============ ============
 parameter                          tt           slow_cold    fast_hot
 ================================== ============ ============ ============
-clock at 0.40 V (kHz)              152.1        142.3        231.3
-clock exponent                     -1.16        2.43         -0.82
+clock at 0.40 V (kHz)              193.5        175.6        267.9
+clock exponent                     -0.88        2.66         -0.58
 Cfly, both branches (pF)           303.7        340.6        268.9
 k = Cfly / (Cfly + Cp)             0.9991       0.9992       0.9990
-Req at 2 uA (kOhm)                 28.2         25.7         24.5
-Rsw (kOhm)                         6.56         5.10         8.44
-sum(C) of LC2's gates (pF)         0.718        0.745        0.701
-Cplate (pF)                        9.35         9.50         9.17
-overhead at 0.40 V (uA)            1.03         0.94         3.40
-cold-start switches' Rsw (kOhm)    6.26         4.68         12.9
-pump start delay (us)              50.4         110.0        33.1
+Req at 2 uA (kOhm)                 20.1         19.5         16.5
+Rsw (kOhm)                         3.07         2.77         2.59
+sum(C) of LC2's gates (pF)         0.706        0.727        0.701
+Cplate (pF)                        9.41         9.57         9.28
+overhead at 0.40 V (uA)            1.35         1.19         3.34
+cold-start switches' Rsw (kOhm)    1.08         1.20         0.15
+pump start delay (us)              51.1         139.6        30.6
 ================================== ============ ============ ============
 
-The clock speeds up at the lower input at tt and fast_hot (212 and 291 kHz at 0.30 V), because the bias
+The clock speeds up at the lower input at tt and fast_hot (249 and 315 kHz at 0.30 V), because the bias
 holds the ring's stage current and a smaller swing is charged sooner. At slow_cold the bias sits at its rail
 and the current falls with Vin. k is 0.999 because Magic extracts little wiring capacitance from a top plate
 to anything but its own bottom plate; the switches' junctions, which would add to Cp, are not counted. The
-bottom plates' swing is in Cplate. The model's overhead at tt (0.41 uW) is less than the overhead row's
-0.541 uW because that row also counts LC2, which the model carries in its gate term (about 0.11 uW).
+bottom plates' swing is in Cplate. The model's overhead at tt (0.54 uW) is less than the overhead row's
+0.711 uW because that row also counts LC2, which the model carries in its gate term.
 
 At Vin 0.40 V and 2 uA the model agrees with the transistors within the specification's 30 mV at every
-corner (model bench in the CI run of ``signoff run signoff/boost.toml`` of 2026-12-24). The efficiency is
-within 2.3 points.
+corner (model bench in the CI run of ``signoff run signoff/boost.toml`` of 2026-12-24 on the present
+circuit). The efficiency is within 2.0 points.
 
 ================================ ============ ============ ============
 figure                           tt           slow_cold    fast_hot
 ================================ ============ ============ ============
-Vout, model (V)                  0.999        1.008        1.009
-Vout, transistors (V)            1.005        1.021        1.015
-model.vout_error_mv              5.4          12.7         6.3
-efficiency, model (%)            64.2         66.7         48.3
-efficiency, transistors (%)      66.4         68.8         49.2
-pump_core alone, model timing    0.9998       1.016        1.018
+Vout, model (V)                  1.046        1.045        1.058
+Vout, transistors (V)            1.049        1.056        1.063
+model.vout_error_mv              3.4          10.5         4.3
+efficiency, model (%)            62.8         65.6         50.0
+efficiency, transistors (%)      64.4         67.6         50.4
+pump_core alone, model timing    1.048        1.053        1.067
 ================================ ============ ============ ============
 
 The last row is pump_core alone under bench phases at the drive side's own timing, from which Req is
-fitted, and it lies within 6 mV of the converter. The row core_vout_loaded of ``signoff/core.toml`` reads
-54 to 68 mV higher (1.067, 1.070 and 1.086 V), because ``benches/core.spice`` opens each transfer switch
-for 0.41 of the period where the converter's q phases give 0.16 to 0.17, and its p phases span 0.49 of the
-period against 0.38 to 0.39. That bench is optimistic by this much; its row stays as locked.
+fitted, and it lies within 5 mV of the converter. ``benches/core.spice``, the deck of the row
+core_vout_loaded of ``signoff/core.toml``, takes the same timing and levels at each corner from the model
+bench of the CI run. Before it did, it opened each transfer switch for 0.41 of the period where the
+converter's q phases give 0.16 to 0.17, and read 54 to 68 mV higher.
 
 The cold start steps the ladder half a period at a time from every node at 0 V: each transfer settles by
 1 - exp(-t / RC) through the cold-start switches until vout passes 0.6 V (the handover of the plan) and
@@ -681,17 +685,16 @@ from the ``make model`` runs of 2026-12-24 at the same input.
 ============================================ ============== ============== ==============
 Vout past the threshold, from 0 V            tt             slow_cold      fast_hot
 ============================================ ============== ============== ==============
-full light to 0.9 V, 1 MOhm: transistors     157 us         174 us         212 us
-full light to 0.9 V, 1 MOhm: model           97 us          127 us         80 us
-Vin 0.30 V to 0.7 V, 10 MOhm: transistors    329 us         659 us         408 us
-Vin 0.30 V to 0.7 V, 10 MOhm: model          793 us         1524 us        856 us
-cold-start switches' Req at Vin 0.30 V       233 kOhm       352 kOhm       257 kOhm
+full light to 0.9 V, 1 MOhm: transistors     159 us         182 us         188 us
+full light to 0.9 V, 1 MOhm: model           87 us          152 us         62 us
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    294 us         699 us         176 us
+Vin 0.30 V to 0.7 V, 10 MOhm: model          664 us         1837 us        217 us
+cold-start switches' Req at Vin 0.30 V       199 kOhm       362 kOhm       83 kOhm
 ============================================ ============== ============== ==============
 
-The model's start under full light is 27 to 62 % faster than the transistors'. It takes the aux pump's
+The model's start under full light is 16 to 67 % faster than the transistors'. It takes the aux pump's
 delay and the switch resistances from runs at Vin 0.40 V, and the cause of the difference has not been
-run down. At Vin 0.30 V the model is two to two and a half times slower than the transistors at every
-corner. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
+run down. At Vin 0.30 V the model is 1.2 to 2.6 times slower than the transistors. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
 the ramp the stage bodies are lower and the switches likely conduct better. These start times are
 estimates; the start rows are judged on the transistors.
 
@@ -703,18 +706,18 @@ one irradiance from every node at 0 V, the load stepped on at 200 us, the mean o
 ====================== ========= ================================ ================================
 irradiance (mW/cm2)    load (uA) transistors: Vin, Vout, eff.     model: Vin, Vout, eff.
 ====================== ========= ================================ ================================
-0.6                    0.25      0.398 V, 1.146 V, 22.3 %         0.430 V, 1.254 V, 27.0 %
-0.6                    0.5       0.317 V, 0.809 V, 35.1 %         no operating point
-1.22                   1         0.451 V, 1.217 V, 57.1 %         0.455 V, 1.256 V, 56.2 %
-1.22                   2         0.306 V, 0.445 V, 39.0 %         no operating point
-2.43                   2         0.473 V, 1.153 V, 64.9 %         0.481 V, 1.229 V, 64.9 %
-2.43                   4         0.405 V, 0.789 V, 57.3 %         0.433 V, 0.926 V, 61.7 %
+0.6                    0.25      0.339 V, 0.982 V, 20.4 %         0.406 V, 1.191 V, 22.2 %
+0.6                    0.5       0.298 V, 0.700 V, 32.1 %         0.116 V, 0.332 V, 38.5 %
+1.22                   1         0.446 V, 1.248 V, 52.8 %         0.447 V, 1.265 V, 50.8 %
+1.22                   2         0.284 V, 0.172 V, 16.1 %         no operating point
+2.43                   2         0.474 V, 1.247 V, 64.4 %         0.478 V, 1.284 V, 62.7 %
+2.43                   4         0.395 V, 0.893 V, 63.1 %         0.413 V, 0.982 V, 65.7 %
 ====================== ========= ================================ ================================
 
 The model places the collapse at tt between the same loads as the transistors at 0.6 and 1.22 mW/cm2
-(0.40 and 1.70 uA), and its efficiency is within 1 point where the converter runs normally. Its Vout is
-39 to 137 mV high under the photodiode, where the input is above the 0.40 V of its fit. There the transistors'
-clock (115 kHz at 0.473 V, 124 kHz at 0.451 V) is 7 % slower than the model's power law gives. At
+(0.40 and 1.70 uA), and its efficiency is within 2.6 points where the converter runs. Its Vout is
+17 to 209 mV high under the photodiode. Above the 0.40 V of its fit the transistors' clock (148 kHz at
+0.474 V, 163 kHz at 0.446 V) is 7 to 11 % slower than the model's power law gives. At
 0.6 mW/cm2 vout was still rising at 800 us (0.795 V at 0.25 uA), so the bench runs 2 ms.
 
 Planted faults
@@ -722,7 +725,8 @@ Planted faults
 
 Each [[fault]] of the sign-off configurations is a patch of a slip a designer could make, which the faults
 check applies to a copy of the project; the row named must then fail. The figures are from ``signoff sim``
-runs of 2026-12-24 on the patched copy, beside the committed circuit's (binned natives, 196 kHz clock).
+runs of 2026-12-24 on the patched copy, beside the committed circuit's (the clock fault on the present
+circuit, the bias fault on the circuit with binned natives and the 196 kHz clock).
 The model bench was not run on the patched ring.
 
 .. list-table::
@@ -736,7 +740,7 @@ The model bench was not run on the patched ring.
    * - ``tests/cases/ring_load_oversized.patch``
      - the MIM load of ring stage 3 drawn 10 um square instead of 1 um
      - clock_low_input
-     - 115.6, 34.1 and 178.3 kHz at tt, slow_cold and fast_hot, Vin 0.30 V, against 245, 81.4 and 311 kHz
+     - 117.0, 34.4 and 180.6 kHz at tt, slow_cold and fast_hot, Vin 0.30 V, against 249, 82.3 and 315 kHz
    * - ``tests/cases/bias_compensation_on_vpd.patch``
      - the bias reference's compensation MIM returned to vpd instead of gnd
      - bias_startup
@@ -753,43 +757,68 @@ Every configuration runs ngspice with its KLU solver (``klu`` in the [spice] opt
 tt, beside at most one other run, ngspice took 216 s with its default solver and 177 s with KLU on the circuit
 before the LVT start devices, and the figures agree: Vout 1.00319 against 1.00317 V, efficiency 66.33 against
 66.46 %, clock 156.21 against 156.24 kHz. A step limit of 100 or 200 ns in place of 50 ns did not shorten
-cold_start at tt (both runs were still going after 333 s beside three other runs, where the 50 ns run had
-taken 285 s beside one), so the limit stays at 50 ns. A 1 us step limit on light_loaded's deck left vaux at
-0 V after 100 us, where the 200 ns limit gives 0.74 V, so that limit stays too.
+cold_start at tt, so the limit stays at 50 ns. A 1 us step limit on light_loaded's deck left vaux at 0 V after
+100 us, where the 200 ns limit gives 0.74 V, so that limit stays too.
 
-signoff starts the runs in the order of the rows that read them, locked rows first, so light_loaded, whose
-row is our own, starts only when every locked row's runs have started. The time of each run in the first
-clean-clone CI run of 2026-12-24 on the present circuit, from its folder's file times, with up to eleven runs
-on the eight processors (both configurations at once):
+Where the time goes. The first 100 us of the steady deck at tt (the run's own deck and netlist, ngspice
+``rusage``) take 4362 accepted and 1581 rejected steps and 35589 Newton iterations; device evaluation is
+74 % of the time and the matrix factor 14 %. Most steps sit on the converter's edges (about 300 a clock
+cycle), so the time follows the number of devices and cycles. Eight runs at once take about 1.5 times as
+long each as one run alone (the same 100 us deck: 39 s alone, 51 to 63 s with seven others).
+
+Tried and kept:
+
+- The ring's parallel units are one instance each of m copies with the kit's mult, which scales the
+  mismatch as for that many units (47 instances become 11). The 100 us deck takes 31.6 s against 36.2 s
+  beside one other run, and the clock at Vin 0.30 V, tt is 245.41 against 245.47 kHz.
+- The power_up and overhead decks end at 550 us in place of 700 and 650 us, and steady at 600 us in place
+  of 650 us. Each reads the mean of its last 50 cycles. Read again over a window ending earlier, the CI run's
+  own steady waveforms give the same Vout within 0.4 mV at every corner; the efficiency at slow_cold is
+  66.77 % with the window ending at 550 us, 67.77 % at 600 us and 67.83 % at 650 us, so steady stops at
+  600 us. power_up at 550 us is within 0.15 mV of the 700 us run, and the overhead 0.7014 against
+  0.7026 uW.
+- light_loaded is in a configuration of its own, ``signoff/light.toml``. signoff starts a configuration's
+  runs in the order of the rows that read them, locked rows first, so in ``signoff/boost.toml`` its three
+  1.5 ms runs started 19 minutes in and ran alone for the last 13 minutes. CI runs every configuration at
+  once, so they now start with the others.
+
+Tried and not kept:
+
+- Trapezoidal integration (``method=trap``) took about half the steps and iterations, but gave
+  device_stress 9.6 to 11.9 V at Vin 0.50 V, where gear gives 1.65 to 1.77 V, and a dead-time margin of
+  7 ns at tt against 687 ns (signoff sim, one run a corner). Where it goes wrong was not traced; gear
+  integration had already removed an earlier false stress figure of this kind (Design failures).
+- The 16-device native chains of the ring as single unbinned w=0.42 l=16 devices (a check of their cost
+  only): more steps (5429 against 4362) for a shorter time per iteration.
+- ngspice's threads (num_threads=4) run one deck 2.9 times as fast, but every core is busy through a CI run.
+
+Time of each run in the clean-clone CI run of 2026-12-24 on this circuit (commit "Light-loaded run in a
+configuration of its own"), from its folder's file times, with the three configurations at once on eight
+processors:
 
 ==================================== ========== ========== ==========
 run (minutes)                        tt         slow_cold  fast_hot
 ==================================== ========== ========== ==========
-light_loaded                         15.1       13.6       16.6
-model                                11.1       9.0        11.7
-cold_start, Vin 0.30 V               3.3        3.1        3.2
-cold_start, 10 samples at tt         1.4 to     \-         \-
-                                     6.5
-cold_start, Vin 0.25 V (stretch)     7.1        \-         \-
-power_up                             8.9        7.4        9.8
-steady                               7.6        5.9        9.2
-stress, Vin 0.50 V                   7.8        8.1        10.1
-leakage, hold                        \-         \-         7.3, 4.9
-overhead                             6.8        \-         \-
-full_light                           2.4        2.1        2.9
-clock, bias_start, bias_zero         under 0.4  under 0.4  under 0.4
-core (``signoff/core.toml``)         2.4        2.8        1.8
+light_loaded (light.toml)            23.1       23.1       26.6
+model                                9.5        7.1        9.0
+cold_start, Vin 0.30 V               4.2        3.1        3.2
+cold_start, 10 samples at tt         2.1 to     \-         \-
+                                     8.0
+cold_start, Vin 0.25 V (stretch)     9.4        \-         \-
+power_up                             8.1        6.8        10.7
+steady                               7.8        6.5        9.2
+stress, Vin 0.50 V                   7.4        7.8        9.4
+leakage, hold                        \-         \-         7.8, 4.0
+overhead                             7.5        \-         \-
+full_light                           2.3        2.0        3.5
+clock, bias_start, bias_zero         under 0.5  under 0.5  under 0.5
 ==================================== ========== ========== ==========
 
-The runs of the converter's steady state take two to three times as long as on the circuit of 2026-12-23
-(steady 3.1 to 4.1 minutes then): the clock is 26 % faster, so a run of the same number of cycles holds more
-edges, and each ring switch is now sixteen devices. Each cold_start run stops once vout passes 0.71 V; only
-the stretch run at Vin 0.25 V simulates the whole 1 ms. That ``.ci/run`` took 37 minutes 37 s, over the
-30 minutes aimed at; it ended with SIGNOFF FAIL only because a pending row named the stretch row, which
-signoff does not count as failing, and that row now stands under a key of its own. The second clean-clone
-run, on the commit that moved that row, ended green with the same figures in 42 minutes 38 s, also over the
-30 minutes aimed at. Over the plan's 5 minutes
-of one core for a bench are every converter run at 0.40 and 0.50 V, the model bench and light_loaded.
+That ``.ci/run``, with an empty HOME, took 28 minutes 56 s and ended green: SIGNOFF OPEN for boost.toml
+(faults 2 of 2) and light.toml, SIGNOFF PASS for core.toml. The clean-clone run before these changes took
+42 minutes 38 s. Over the plan's 5 minutes of one core for a bench are still every converter run at 0.40
+and 0.50 V, the model bench, the stretch start and light_loaded; the margin to 30 minutes is about one
+minute.
 
 Design failures
 ---------------
@@ -1028,3 +1057,12 @@ it is a committed bench.
      - h and k PMOS at l=1, assists at l=8 and binned natives; 25 pF aux capacitors in place of 20 pF gave v2
        0.661 V at fast_hot, and 28 pF (for vaux at the faster clock) 0.654 V, still short of 0.7 V
        (``signoff/pending``). Four copies of n0 and m0 in place of eight gave 0.662 V and slowed the start.
+   * - With four PMOS pairs in tap3's complement, q2 fell 18 and 11 ns after p2 at the ff 70 C crossings
+       (Vin 0.30 V, and res high, cap high; ``make crossings``, clock_chain).
+     - Four pairs pull tap3's complement up fast enough at ss 0 C, but at ff 70 C they make p2 fall about a
+       ring edge early.
+     - Three PMOS in parallel above two. clock_chain: decode margin +2.0 and +1.4 % at the two ff crossings
+       (drive margin +1.3 and +0.9 %), +2.2 to +3.9 % at the ss crossings; the converter at Vin 0.30 V
+       reaches 0.7 V at 294, 700 and 176 us at tt, slow_cold and fast_hot (signoff sim, cold_start). One
+       pair gave +5.7 and +4.0 % but 0.42 V in 1 ms at slow_cold; two pairs +2.9 and +1.9 % and 897 us
+       there; three pairs +1.0 and +0.7 % and 736 us.

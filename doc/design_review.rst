@@ -280,62 +280,63 @@ carries the fixes below; its regulated mode and drawn drive side are later work.
 Results
 -------
 
-The results below come from the CI run of ``signoff run signoff/boost.toml`` of 2026-12-24 (KLU solver) at
-the locked corners, except where a block bench is named. The converter rows simulate the extracted pump_core
+The results below come from the CI run of ``signoff run signoff/boost.toml`` of 2026-12-24 on the present
+circuit (KLU solver, the run that took 28 minutes 56 s) at the locked corners, except where a block bench is named. The converter rows simulate the extracted pump_core
 (``signoff/boost.toml`` lists its layout) with the schematic of every other block; *block* figures name
 their bench in ``benches/blocks/``; *core* means ``signoff run signoff/core.toml``.
 
 F1
-   Met: Vout at 2 uA is 1.048 V at tt, 1.054 V at slow_cold and 1.059 V at fast_hot (steady), and 1.050,
-   1.054 and 1.060 V at power-up.
+   Met: Vout at 2 uA is 1.049 V at tt, 1.056 V at slow_cold and 1.063 V at fast_hot (steady), and 1.052,
+   1.056 and 1.063 V at power-up.
 F2
-   Met at the locked corners: the smallest dead-time margin is 687 ns at tt, 739 ns at slow_cold and 527 ns
-   at fast_hot (steady). The decode margin is +2.2 % of the period or more at the three ss crossings but
-   -0.57 and -0.27 % at the two ff crossings (block clock_chain), listed in ``signoff/pending``.
+   Met at the locked corners: the smallest dead-time margin is 673 ns at tt, 726 ns at slow_cold and 412 ns
+   at fast_hot (steady). The decode margin is +2.2 % of the period or more at the three ss crossings and
+   +2.0 and +1.4 % at the two ff crossings (block clock_chain), where four PMOS pairs in tap3's complement
+   had given -0.57 and -0.27 %; tap3's complement now has three PMOS above two.
 F3
    Met: LC1 runs from vaux, and the dark leakage is 0.25 nA at fast_hot (leakage).
 F4
    The lifted phases reach 0.85 to 0.9 of 3 Vin at every crossing (block lift_shift). The cold start at
    Vin 0.30 V is met at every corner (N1).
 F5
-   Met at every corner: steady runs at slow_cold (vout 1.054 V, efficiency 67.8 %). Overhead at tt is 0.703 uW.
+   Met at every corner: steady runs at slow_cold (vout 1.056 V, efficiency 67.6 %). Overhead at tt is 0.711 uW.
 F6
    The aux pump starts at Vin 0.30 V at every corner, and so does the converter (N1).
 F7
    Met: 0.25 nA at fast_hot (leakage).
 F8
-   Met: 161 us at tt, 179 us at slow_cold and 190 us at fast_hot (full_light).
+   Met: 159 us at tt, 182 us at slow_cold and 188 us at fast_hot (full_light).
 F9
-   The clock is 196 kHz at tt, 172 kHz at slow_cold and 269 kHz at fast_hot at Vin 0.40 V in the converter
-   (steady), and 245, 81 and 311 kHz at Vin 0.30 V (clock).
+   The clock is 198 kHz at tt, 175 kHz at slow_cold and 274 kHz at fast_hot at Vin 0.40 V in the converter
+   (steady), and 249, 82 and 315 kHz at Vin 0.30 V (clock).
 F10
-   Met: 0.703 uW at tt (overhead).
+   Met: 0.711 uW at tt (overhead).
 F11
-   Met at slow_cold: efficiency 67.8 % (steady).
+   Met at slow_cold: efficiency 67.6 % (steady).
 F12
    Met: 1.73 V at tt, 1.77 V at slow_cold and 1.65 V at fast_hot, Vin 0.50 V (stress). The well junctions
    are still not simulated (signoff/pending, well_junctions), so forward bias of a well is not covered.
 F13
    Met: 0.25 nA at fast_hot (leakage).
 R1
-   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.16 V, the
-   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 5.3 mV (hold).
+   Met at fast_hot: after 2 ms with the clock stopped under full light the lifted phases are at 0.14 V, the
+   LC2 keys are all in phase 1, the open switches have no gate drive, and Vout fell 2.8 mV (hold).
 R2
-   Met: efficiency is 64.4 % at tt, 67.8 % at slow_cold and 50.4 % at fast_hot (steady). The largest stress
+   Met: efficiency is 64.4 % at tt, 67.6 % at slow_cold and 50.4 % at fast_hot (steady). The largest stress
    is 1.77 V (stress).
 R3
-   Partly met: vaux is 1.072, 1.090 and 1.010 V at tt, slow_cold and fast_hot (own row aux_vaux, met); v2 is
-   0.711 V at tt and 0.725 V at slow_cold but 0.654 V at fast_hot (own row aux_v2), which stays listed as open.
+   Partly met: vaux is 1.073, 1.090 and 1.014 V at tt, slow_cold and fast_hot (own row aux_vaux, met); v2 is
+   0.712 V at tt and 0.725 V at slow_cold but 0.664 V at fast_hot (own row aux_v2), which stays listed as open.
 R4
-   Met: 245 kHz at tt, 81 kHz at slow_cold and 311 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
+   Met: 249 kHz at tt, 82 kHz at slow_cold and 315 kHz at fast_hot, Vin 0.30 V (own row clock_low_input).
 R5
    Met: the row takes the larger of the stopped-clock state and the dark operating point at fast_hot,
    0.25 nA (leakage).
 N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
    (block start_path, 40 kHz phases, circuit of 2026-12-23) and v2 0.47 V at fast_hot at its own clock. On
-   the present circuit the converter passes 0.7 V at 298 us at tt, 730 us at slow_cold and 223 us at
-   fast_hot (cold_start), and all 10 mismatch samples at tt pass, the slowest at 458 us. That needed LVT devices in two places where the start path
+   the present circuit the converter passes 0.7 V at 294 us at tt, 699 us at slow_cold and 176 us at
+   fast_hot (cold_start), and all 10 mismatch samples at tt pass, the slowest at 405 us. That needed LVT devices in two places where the start path
    still had nfet_01v8 or pfet_01v8 with too little drive: LC1's latch and the cold-start gate cells' clamp
    (design notes, Design failures). Efficiency at fast_hot is 50.4 %.
 N2
@@ -345,16 +346,17 @@ N2
 N3
    Kept for the start pull-downs (gates coupled from dp1 and dp2, clamped to gnd). Not kept for the native
    start pull-ups, whose gate returns to the plate, so they leak at Vgs = 0 (6.2 nW each at tt, circuit of
-   2026-12-23). Overhead at tt is 0.703 uW, within 0.8 uW.
+   2026-12-23). Overhead at tt is 0.711 uW, within 0.8 uW.
 N4
    Met: no native is on a path from vout; the main cold-start switches are bootstrapped nfet_01v8_lvt keyed
    from vaux, and the dark leakage is 0.25 nA at fast_hot.
 N5
    Met: 30 um units in schematic and layout (83 per flying capacitor, 28 for storage). The core passes DRC
    (KLayout and Magic), LVS and core_vout_loaded at every corner (core). The start-up benches stop once vout
-   passes their threshold. With the 196 kHz clock every converter run at 0.40 and 0.50 V is over the
-   5-minute aim in the clean-clone CI run of 2026-12-24 (light_loaded 13.6 to 16.6 minutes), and that
-   ``.ci/run`` took 37 minutes 37 s, over the 30 minutes aimed at (design notes, Run time).
+   passes their threshold. With the 198 kHz clock every converter run at 0.40 and 0.50 V is over the
+   5-minute aim of one core. With light_loaded in a configuration of its own, shorter settled runs and the
+   ring's units as m copies, the clean-clone ``.ci/run`` of 2026-12-24 took 28 minutes 56 s, within the
+   30 minutes, against 42 minutes 38 s before (design notes, Run time).
 K1
    Met: every native is at a binned size (w=1 at l=2, 4, 8 or 25, w=0.42 at l=1, a longer w=0.42 one as a
    series chain of l=1 devices, a wider one as m copies). ``tests/test_kit_library.py`` loads pdboost in the
@@ -362,16 +364,17 @@ K1
    rerun at ss 0 C and Vin 0.30 V (block start_devices), and every device there has at least twice the
    current its load needs. The start rows stay met (N1).
 K2
-   Met at the locked corners: the converter's clock is 196 kHz at tt (own row clock_typical), and Vout at
-   2 uA is 1.048, 1.054 and 1.059 V and at power-up 1.050, 1.054 and 1.060 V (own rows vout_margin and
-   power_up_margin, 1.03 V). Overhead at tt is 0.703 uW. Not met at the ss 0 C, res high, cap low crossing:
-   0.988 V at 175 kHz (``make crossings``), listed in ``signoff/pending`` with the attempts. The drawn core's
+   Met at the locked corners: the converter's clock is 198 kHz at tt (own row clock_typical), and Vout at
+   2 uA is 1.049, 1.056 and 1.063 V and at power-up 1.052, 1.056 and 1.063 V (own rows vout_margin and
+   power_up_margin, 1.03 V). Overhead at tt is 0.711 uW. Not met at the ss 0 C, res high, cap low crossing:
+   0.989 V at 178 kHz (``make crossings``), listed in ``signoff/pending`` with the attempts. The drawn core's
    cost is split term by term in the design notes (What the drawn core costs), which find the extracted
    efficiency the right one.
 K3
    Met: ``benches/core.spice`` drives the core at the converter's frequency, phase shares and levels at each
-   corner, read from the model bench. core_vout_loaded is 1.0465, 1.0509 and 1.0633 V at tt, slow_cold and
-   fast_hot (core), within 5 mV of the converter's own steady run (1.0476, 1.0537 and 1.0586 V).
+   corner, read from the model bench of the CI run. core_vout_loaded is 1.0484, 1.0531 and 1.0673 V at tt,
+   slow_cold and fast_hot (``signoff sim signoff/core.toml core`` with those figures), within 5 mV of the
+   converter's own steady run (1.0493, 1.0558 and 1.0627 V).
 K4
    Met: from the zero-current state the reference settles in 74.1 us at tt, 62.6 us at slow_cold and 27.0 us
    at fast_hot at Vin 0.30 V (own row bias_zero_current, bench bias_zero), and from every node at 0 V in 71.0,

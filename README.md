@@ -35,7 +35,8 @@ ring, the phase decode, the drive shifter and the aux pump. No native sits on a 
 
 ## Results
 
-Every figure below comes from the CI runs of 2026-12-24, `signoff run signoff/boost.toml` and
+Every figure below comes from the CI runs of 2026-12-24, `signoff run signoff/boost.toml`,
+`signoff run signoff/light.toml` (the lowest ten-cycle Vout under full light) and
 `signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
 pump_core (Magic, wiring capacitance) with the schematics of the other blocks (transistors with junction
 areas). The clock and bias rows simulate the schematics of those blocks alone, and the core row the
@@ -46,30 +47,30 @@ circuit faults. A dash means that the row is not judged at that corner.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 161 us | 179 us | 190 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 298 us | 730 us | 223 us | yes |
-| the same over 10 mismatch samples, tt | at most 1000 us | 458 us (10 of 10) | - | - | yes |
+| full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 159 us | 182 us | 188 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 294 us | 699 us | 176 us | yes |
+| the same over 10 mismatch samples, tt | at most 1000 us | 405 us (10 of 10) | - | - | yes |
 | bias settling at Vin 0.30 V | at most 100 us | 71.0 us | 17.9 us | 27.9 us | yes |
-| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.050 V | 1.054 V | 1.060 V | yes |
-| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.048 V | 1.054 V | 1.059 V | yes |
-| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 64.4 % | 67.8 % | 50.4 % | yes |
-| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.703 uW | - | - | yes |
+| Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.052 V | 1.056 V | 1.063 V | yes |
+| Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.049 V | 1.056 V | 1.063 V | yes |
+| efficiency at 2 uA, Vin 0.40 V | at least 40 % | 64.4 % | 67.6 % | 50.4 % | yes |
+| clock, aux pump and level shifters, tt | at most 0.8 uW | 0.711 uW | - | - | yes |
 | dark leakage from 1.0 V, en low | at most 5 nA | - | - | 0.25 nA | yes |
 | largest voltage on a device, Vin 0.50 V | at most 1.95 V | 1.73 V | 1.77 V | 1.65 V | yes |
-| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 2.9 mV | 10.1 mV | 3.5 mV | yes |
-| pump_core alone at 2 uA, Vin 0.40 V, converter's timing (core) | at least 1.0 V | 1.046 V | 1.051 V | 1.063 V | yes |
-| clock at Vin 0.30 V (own row) | at least 40 kHz | 245 kHz | 81.4 kHz | 311 kHz | yes |
-| clock at Vin 0.40 V, 2 uA (own row at tt) | 180 to 220 kHz | 196 kHz | 172 kHz | 269 kHz | yes |
-| Vout at 2 uA and at power-up, margin (own rows) | at least 1.03 V | 1.048, 1.050 V | 1.054, 1.054 V | 1.059, 1.060 V | yes |
+| model against transistors at 2 uA, Vin 0.40 V (model bench) | at most 30 mV | 3.4 mV | 10.5 mV | 4.3 mV | yes |
+| pump_core alone at 2 uA, Vin 0.40 V, converter's timing (core) | at least 1.0 V | 1.048 V | 1.053 V | 1.067 V | yes |
+| clock at Vin 0.30 V (own row) | at least 40 kHz | 249 kHz | 82.3 kHz | 315 kHz | yes |
+| clock at Vin 0.40 V, 2 uA (own row at tt) | 180 to 220 kHz | 198 kHz | 175 kHz | 274 kHz | yes |
+| Vout at 2 uA and at power-up, margin (own rows) | at least 1.03 V | 1.049, 1.052 V | 1.056, 1.056 V | 1.063, 1.063 V | yes |
 | bias settling from its zero-current state, Vin 0.30 V (own row) | at most 100 us | 74.1 us | 62.6 us | 27.0 us | yes |
-| vaux at 2 uA (own row) | at least 1.0 V | 1.072 V | 1.090 V | 1.010 V | yes |
-| v2 at 2 uA (own row) | at least 0.7 V | 0.711 V | 0.725 V | 0.654 V | no |
-| dead-time margin at 2 uA (own row) | at least 10 ns | 687 ns | 739 ns | 527 ns | yes |
-| lowest ten-cycle Vout, full light and 2 uA (own row) | at least 1.0 V | 0.997 V | 1.004 V | 0.643 V | no |
-| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 5.3 mV | yes |
+| vaux at 2 uA (own row) | at least 1.0 V | 1.073 V | 1.090 V | 1.014 V | yes |
+| v2 at 2 uA (own row) | at least 0.7 V | 0.712 V | 0.725 V | 0.664 V | no |
+| dead-time margin at 2 uA (own row) | at least 10 ns | 673 ns | 726 ns | 412 ns | yes |
+| lowest ten-cycle Vout, full light and 2 uA (own row, light.toml) | at least 1.0 V | 0.980 V | 1.011 V | 0.657 V | no |
+| clock stopped under light: keys held, open switches, Vout fall in 2 ms (own rows) | 0 errors, 0.2 V, 100 mV | - | - | 0, 0.0 V, 2.8 mV | yes |
 | stretch: efficiency at 2 uA, tt | at least 60 % | 64.4 % | - | - | yes |
-| stretch: Vin 0.25 V to Vout 0.6 V, tt | at most 1000 us | 0.238 V in 1 ms | - | - | no |
-| Vout at 2 uA, ss 0 C, res high, cap low crossing (`make crossings`) | at least 1.0 V | - | 0.980 V (crossing) | - | no |
+| stretch: Vin 0.25 V to Vout 0.6 V, tt | at most 1000 us | 0.259 V in 1 ms | - | - | no |
+| Vout at 2 uA, ss 0 C, res high, cap low crossing (`make crossings`) | at least 1.0 V | - | 0.989 V (crossing) | - | no |
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
 doc/design_notes.rst explains each miss; so is the stretch start at Vin 0.25 V, which signoff reports as not
@@ -77,13 +78,12 @@ measured because vout never passes 0.6 V. The crossing row is not a row of `sign
 steady deck run by `make crossings` at the crossing with the slowest clock. Every simulation uses ngspice's
 KLU solver. The benches aim at 5 minutes of one core, and the start-up benches stop once vout passes their
 threshold. In the clean-clone CI run, where each run shared the eight processors with up to ten others, most
-ran longer: light_loaded, which simulates 1.5 ms of the whole converter, took 13.6 to 16.6 minutes, and the
-model bench, steady, power_up and stress 5.9 to 11.7 minutes (design notes, Run time). `make test` runs both
-configurations at once. The first clean-clone `.ci/run` on this circuit, with an empty HOME, took 37 minutes
-37 s on eight processors and ended with SIGNOFF FAIL only on a pending row that named the stretch row, which
-now stands under a key of its own. A second one, on the commit that moved that row, ended green (SIGNOFF OPEN
-for boost.toml with the faults check 2 of 2, SIGNOFF PASS for core.toml) with the same figures in 42 minutes
-38 s (design notes, Run time).
+ran longer: light_loaded, which simulates 1.5 ms of the whole converter, took 23 to 27 minutes, and the
+model bench, steady, power_up and stress 6.5 to 10.7 minutes. `make test` runs the three configurations at
+once, and light_loaded has a configuration of its own so that its runs start at once (design notes, Run
+time). The clean-clone `.ci/run` on this circuit, with an empty HOME, took 28 minutes 56 s on eight
+processors and ended green: SIGNOFF OPEN for boost.toml (faults 2 of 2) and light.toml, SIGNOFF PASS for
+core.toml.
 
 ## Use
 
