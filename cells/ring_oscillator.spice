@@ -39,7 +39,7 @@ Xdiode nbias nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 
 * eight, its current sagged to half for about 200 us after a step to 0.50 V at tt.
 * ring3 carries no decode gate, so its 1 um MIM brings stage 3 near the others.
 * Each group of units is one instance of m copies; mult gives it the kit's mismatch of that many units,
-* as separate instances would. One instance a group keeps the converter's runs about 5 % shorter.
+* as separate instances would. One instance a group takes 13 % off 100 us of the steady deck at tt.
 
 * Stage 1
 Xtop1 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
