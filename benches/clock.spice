@@ -7,7 +7,7 @@ rsource source vpd 1k
 cinput vpd 0 200p
 
 xbias vpd 0 ibias bias_current
-xring vpd 0 ibias 0 osc tap1 tap2 tap3 ring_oscillator
+xring vpd 0 ibias 0 0 osc tap1 tap2 tap3 ring_oscillator
 xphase vpd 0 osc p1 p1b p2 p2b q1 q1b q2 q2b tap1 tap2 tap3 nonoverlap
 
 * drive-shifter inputs, about 5 fF each

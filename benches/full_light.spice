@@ -6,7 +6,7 @@ pdboost start-up from dark to full light into 50 pF and 1 MOhm
 xlight vpd 0 photodiode irradiance=2.43 t_light=1n t_edge=1u
 vpin vpd vpd_pin 0
 
-xdut vpd_pin 0 vout 0 pdboost
+xdut vpd_pin 0 vout 0 0 pdboost
 rload vout 0 1meg
 cload vout 0 50p
 

@@ -9,7 +9,7 @@ vpin vpd vpd_pin 0
 ben en_source 0 v = time < t_stop ? 0 : v(vpd)
 ren en_source en 1k
 
-xdut vpd_pin 0 vout en pdboost
+xdut vpd_pin 0 vout en 0 pdboost
 cload vout 0 100p
 .ic v(vout)=1.0
 

@@ -9,7 +9,7 @@ vpin vpd vpd_pin 0
 ben en_source 0 v = time < t_stop ? 0 : v(vpd)
 ren en_source en 1k
 
-xdut vpd_pin 0 vout en pdboost
+xdut vpd_pin 0 vout en 0 pdboost
 vhold vout 0 1.0
 
 

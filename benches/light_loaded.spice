@@ -6,7 +6,7 @@ pdboost at full light and 2 uA from every node at 0 V
 xlight vpd 0 photodiode irradiance=2.43 t_light=1n t_edge=1u
 vpin vpd vpd_pin 0
 
-xdut vpd_pin 0 vout 0 pdboost
+xdut vpd_pin 0 vout 0 0 pdboost
 cload vout 0 50p
 vload vout load 0
 iload load 0 pwl(0 0 1u 2u)

@@ -7,7 +7,7 @@ rsource source vpd 1k
 cinput vpd 0 200p
 vpin vpd vpd_pin 0
 
-xdut vpd_pin 0 vout 0 pdboost
+xdut vpd_pin 0 vout 0 0 pdboost
 rload vout 0 500k
 cload vout 0 50p
 

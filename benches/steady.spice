@@ -7,7 +7,7 @@ rsource source vpd 1k
 cinput vpd 0 200p
 vpin vpd vpd_pin 0
 
-xdut vpd_pin 0 vout 0 pdboost
+xdut vpd_pin 0 vout 0 0 pdboost
 vload vout load 0
 iload load 0 pwl(0 0 150u 0 151u 2u)
 

@@ -5,7 +5,7 @@ pdboost device stress at Vin 0.50 V with no load
 vsource source 0 {-vdd}
 rsource source vpd 1k
 cinput vpd 0 200p
-xdut vpd 0 vout 0 pdboost
+xdut vpd 0 vout 0 0 pdboost
 
 .control
 tran 50n 900u 250u uic

@@ -1,4 +1,4 @@
-* Five-stage current-starved ring; en at vpd stops it with osc and tap2 high
+* Five-stage current-starved ring; en at vpd stops it with osc and tap2 high, hold at vpd with osc and tap3 high
 
 * Native switch
 * The kit models a w=0.42 native only up to l=1, so the switch is sixteen of them in series. The chain
@@ -23,7 +23,7 @@ X15 n14 gate n15 body sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 p
 X16 n15 gate source body sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends native_chain16
 
-.subckt ring_oscillator vpd gnd ibias en osc tap1 tap2 tap3
+.subckt ring_oscillator vpd gnd ibias en hold osc tap1 tap2 tap3
 
 * Sink bias
 * Both copies feed one diode, so a sink copies two bias units. At ff 70 C a w=1 l=25 diode carrying one
@@ -41,10 +41,14 @@ Xdiode nbias nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 
 * Each group of units is one instance of m copies; mult gives it the kit's mismatch of that many units,
 * as separate instances would. One instance a group takes 13 % off 100 us of the steady deck at tt.
 
-* Stage 1
+* Stage 1, gated by hold
+* hold only keeps osc from falling, so the ring stops after p1 falls and before p2 rises, in the dead time
+* with every transfer phase low, and a hold that arrives mid-cycle lets the cycle finish.
 Xtop1 up1 ibias gnd gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpull_up1 osc tap3 up1 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xswitch1 osc tap3 down1 vpd native_chain16
+Xhold_up1 osc hold up1 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xswitch1 osc tap3 stack1 vpd native_chain16
+Xhold_down1 stack1 hold down1 vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink1 down1 nbias vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=25 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Stage 2

@@ -720,6 +720,86 @@ The model places the collapse at tt between the same loads as the transistors at
 0.474 V, 163 kHz at 0.446 V) is 7 to 11 % slower than the model's power law gives. At
 0.6 mW/cm2 vout was still rising at 800 us (0.795 V at 0.25 uA), so the bench runs 2 ms.
 
+Regulated mode
+--------------
+
+With pin reg tied to vout, cells/regulator.spice holds the ring while vout is above its threshold, so the
+converter skips whole cycles instead of running every one at a light load. With reg at gnd it has no supply,
+hold stays at gnd and the converter runs free exactly as before; every locked row keeps its bench with reg at
+gnd. The regulator is powered from reg and biased from bias_current through a fold into a pfet_01v8 mirror
+on reg, so in the dark, or with reg at gnd, it carries only leakage.
+
+The threshold is a comparison of two branch currents from vout. Each branch runs through 18 units of
+res_xhigh_po (122 MOhm) into a PNP, of area 8 in branch a and 1 in branch b, and branch a has R3 (two units)
+in series with its PNP. The emitter-side nodes a and b cross where each branch carries Vt ln(8) / R3, that is
+at vout = Vbe + (R / R3) Vt ln(8). The PTAT term is a ratio of two resistors of one kind on a Vbe, so neither
+the resistor corner nor the bias current sets it. A first cut set the threshold with bias_current's unit
+current through R alone; that current is 2.4 times its tt value at ff 70 C, and the threshold moved from
+1.12 V at tt to about 1.8 V at fast_hot. A comparator (NMOS pair, PMOS mirror load, and a gain stage whose
+PMOS matches the load) turns a - b into out, and while released an NMOS switch shorts a small resistor in
+series with R3, which gives the hysteresis at once, without the 25 us delay of the resistor branches.
+
+The hold path crosses from the output domain into the drive domain and then to the input domain. hn is a
+split inverter from out (PMOS on v2, NMOS on gnd), the drive inverter turns hn into hd (PMOS on v2, NMOS on
+vpd), and the hold driver (NMOS on vpd, PMOS on gnd) drives hold. The drive inverter is ratioed: with hn at
+gnd its PMOS pulls hd up with Vsg = v2 and its NMOS pulls down with Vgs = Vin, so once v2 falls below about
+1.7 Vin hd falls and hold releases for a refresh burst. The same ratio keeps hold released while v2 starts
+up, so the cold start is that of the free-running converter. In the ring, hold gates stage 1 the way en gates
+stage 4, so the ring stops with osc and tap3 high, after p1 falls and before p2 rises, with every transfer
+phase low; a hold that arrives mid-cycle lets the cycle finish.
+
+Block figures of the regulator alone (benches/blocks/regulator.spice, slow triangle on vout at 0.3 mV/us,
+v2 from a source through 100 kOhm, signoff sim with the committed cell, 2026-12-24):
+
+==================================== ========== ========== ==========
+figure                               tt         slow_cold  fast_hot
+==================================== ========== ========== ==========
+upper threshold, rising vout (V)     1.105      1.118      1.094
+lower threshold, falling vout (V)    1.061      1.075      1.033
+hysteresis (mV)                      44         42         62
+current from reg at 1.06 V (nA)      15.3       9.7        33.1
+release after vout falls at 40 mV/us 25.4 us    32.1 us    17.6 us
+hold after vout rises at 40 mV/us    24.5 us    38.1 us    18.1 us
+refresh release, v2 / Vin            1.66       1.70       (1.55)
+==================================== ========== ========== ==========
+
+The refresh release at fast_hot is the drive inverter's DC threshold (1.55 Vin) and the held run of the
+model bench (1.546 Vin); the block bench prints 1.96 there, because its refresh window opens while the
+comparator still releases the ring after the fast ramp before it.
+
+The thresholds fall by about 35 mV from tt to fast_hot, because the threshold of 1.07 to 1.10 V lies below
+the PTAT-compensated level of a Vbe (about 1.2 V) and the PNP is faster there too.
+
+Converter runs in regulated mode (``signoff run signoff/regulated.toml`` of 2026-12-24, extracted pump_core):
+
+==================================== ========== ========== ==========
+row (limit)                          tt         slow_cold  fast_hot
+==================================== ========== ========== ==========
+band, lowest vout (1.02 V)           0.827 V    0.608 V    0.939 V
+band, highest vout (1.20 V)          1.171 V    1.172 V    1.169 V
+vout at 0.25 uA, lowest to highest   1.111 to   1.075 to   1.122 to
+                                     1.143 V    1.172 V    1.147 V
+regulator current, 0.25 uA (20 nA)   16.9 nA    13.5 nA    \-
+efficiency at 0.25 uA (50 %)         36.7 %     \-         \-
+after the step to 2 uA (1.0 V)       0.886 V    0.623 V    0.944 V
+start at Vin 0.30 V to 0.7 V (1 ms)  295 us     880 us     178 us
+dark leakage, en low (5 nA)          \-         \-         0.30 nA
+device stress at Vin 0.50 V (1.95 V) 1.73 V     1.77 V     1.65 V
+full light, 0.25 uA, vout range      1.336 to   1.486 to   1.100 to
+(1.02 to 1.20 V)                     1.405 V    1.569 V    1.123 V
+==================================== ========== ========== ==========
+
+The lowest figures of the band all fall at the step from 0.25 to 2 uA.
+
+What limits the mode. The threshold branches see vout through 122 MOhm of resistor, whose own capacitance
+delays their answer by about 25 us at tt. While the load is light and v2's refresh sets the bursts, vout
+stays inside the band, but a load that steps to 2 uA pulls vout down 20 mV/us for that time, and at 0.25 uA
+after a long hold vout falls about 50 mV below the lower threshold before the burst starts. Capacitors of
+50 and 100 fF from vout to a and b sped the answer up (release 4.7 us at fast_hot in the block bench) but the
+steps of the converter's own bursts then asserted hold at 2 uA, and vout fell to 0.80 V at slow_cold. At full
+light the held photodiode rises to 0.49 V, and the refresh bursts that v2 needs there carry more charge than
+0.25 uA takes away, so vout climbs to about 1.39 V. The rows that are not met are in ``signoff/pending``.
+
 Planted faults
 --------------
 
@@ -745,6 +825,11 @@ The model bench was not run on the patched ring.
      - the bias reference's compensation MIM returned to vpd instead of gnd
      - bias_startup
      - 93.6 and 199 us at tt and slow_cold, against 71.0 and 17.9 us (fast_hot 0.9 us against 27.9 us)
+   * - ``tests/cases/threshold_bias_tied_on.patch`` (``signoff/regulated.toml``)
+     - the regulator's threshold branches gated from gnd instead of the bias mirror, so they conduct in
+       the dark
+     - leakage_regulated
+     - FAULT_FIGURE
    * - ``tests/cases/clamp_body_on_gnd.patch`` (``signoff/core.toml``)
      - one gate clamp's ring wired to the gnd rail in the core's layout script
      - LVS
@@ -783,6 +868,12 @@ Tried and kept:
   once, so they now start with the others.
 
 Tried and not kept:
+
+- A looser relative tolerance. On the steady deck at tt, alone on the machine, reltol=2e-3 took 172 s
+  against 459 s at the default 1e-3, but the efficiency moved from 64.39 to 65.30 % and the input power from
+  3.260 to 3.213 uW; reltol=5e-4 took 661 s and gave 63.30 % and 3.314 uW (Vout 1.0488 against 1.0493 V,
+  clock 198.55 against 198.49 kHz). The efficiency is therefore not settled at the default tolerance either,
+  and about 1 % of it reads high; a looser tolerance would move it further up, so the default stays.
 
 - Trapezoidal integration (``method=trap``) took about half the steps and iterations, but gave
   device_stress 9.6 to 11.9 V at Vin 0.50 V, where gear gives 1.65 to 1.77 V, and a dead-time margin of
@@ -1066,3 +1157,26 @@ it is a committed bench.
        reaches 0.7 V at 294, 700 and 176 us at tt, slow_cold and fast_hot (signoff sim, cold_start). One
        pair gave +5.7 and +4.0 % but 0.42 V in 1 ms at slow_cold; two pairs +2.9 and +1.9 % and 897 us
        there; three pairs +1.0 and +0.7 % and 736 us.
+   * - The regulator's reference current rose 14 % for 0.1 V on vout, so a - b hardly moved with vout.
+     - The fold's sink at l=4 had its drain on the mirror node, which follows vout, and DIBL passed that on.
+     - Sinks at l=16 (benches/blocks/regulator.spice).
+   * - The first threshold, Vbe plus bias_current's unit current through R, read 1.12 V at tt and about
+       1.8 V at fast_hot.
+     - bias_current's unit current is 2.4 times its tt value at ff 70 C, against 1.2 times for a PTAT
+       current, and R was of another kind than bias_current's resistor.
+     - The two-branch threshold cell, whose PTAT current is Vt ln(8) over a resistor of the same kind as R.
+   * - With reg tied to vout the regulator held the ring for up to 120 us of the start-up, with vout at
+       0.4 to 0.8 V.
+     - Below about 0.85 V on reg the pfet_01v8 mirror carries nothing and out follows reg.
+     - Xsplit_enable, gated by the comparator's tail bias, keeps hn at v2 until the comparator is biased.
+   * - At ff 70 C out stayed high with a below b, and the regulator drew 400 nA from reg.
+     - The gain stage's pfet_01v8_lvt at Vsg near 0 leaked more than its one-unit sink; later an
+       inverter at l=1 conducted through while out hovered mid-way.
+     - A gain-stage PMOS matched to the load, two units of sink, and the inverter at l=4.
+   * - At fast_hot hold toggled within each clock cycle during bursts.
+     - A refresh threshold of 1.61 Vin lay inside v2's running ripple there (v2 0.62 to 0.66 V).
+     - The drive inverter's ratio moved to 1.55 Vin at ff 70 C (1.68 at tt).
+   * - Capacitors from vout to a and b held the ring on the steps of its own bursts, and at 2 uA vout fell
+       to 0.80 V at slow_cold.
+     - A rising step lifts a more than b through R3, which reads as vout above the threshold.
+     - The capacitors were removed; the slower response is listed in ``signoff/pending``.

@@ -73,15 +73,71 @@ def energy(time, power, start, end):
     return mean(time, power, start, end) * (end - start)
 
 
-def peak_to_peak(time, values, start, end):
-    """Highest less lowest value within [start, end], ends interpolated."""
+def extremes(time, values, start, end):
+    """Lowest and highest value within [start, end], ends interpolated."""
     time, values = _checked(time, values)
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"window {start:g} to {end:g} s lies outside the samples, {time[0]:g} to {time[-1]:g} s")
     inside = values[(time > start) & (time < end)]
     ends = numpy.interp([start, end], time, values)
     samples = numpy.concatenate((ends, inside))
-    return float(samples.max() - samples.min())
+    return float(samples.min()), float(samples.max())
+
+
+def peak_to_peak(time, values, start, end):
+    """Highest less lowest value within [start, end], ends interpolated."""
+    low, high = extremes(time, values, start, end)
+    return high - low
+
+
+def _area(time, values, area, points):
+    """Integral of the linear interpolation of values from time[0] to each point."""
+    index = numpy.clip(numpy.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    level = numpy.interp(points, time, values)
+    return area[index] + 0.5 * (values[index] + level) * (points - time[index])
+
+
+def sliding_mean(time, values, width, start, end):
+    """Means of values over every span of the given width inside [start, end], by the end of each span.
+
+    The spans end at start + width, at each sample after that, and at end. Each mean is exact for the linear
+    interpolation between samples, so a periodic ripple of period width averages out whatever its phase.
+    """
+    time, values = _checked(time, values)
+    if not width > 0:
+        raise MeasureError(f"width {width:g} s is not positive")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the samples, {time[0]:g} to {time[-1]:g} s")
+    if end - start < width:
+        raise MeasureError(f"window {start:g} to {end:g} s is shorter than the {width:g} s span")
+    area = numpy.concatenate(([0.0], numpy.cumsum(0.5 * (values[1:] + values[:-1]) * numpy.diff(time))))
+    ends = numpy.concatenate(([start + width], time[(time > start + width) & (time < end)], [end]))
+    return ends, (_area(time, values, area, ends) - _area(time, values, area, ends - width)) / width
+
+
+def bursts(time, clock, gap, start, end, level=None):
+    """Runs of clock edges inside [start, end] with no gap longer than gap between them, as (first, last) edge.
+
+    Edges are crossings of level in either direction, by default half way between the clock's extremes over
+    the whole record. A burst that runs across start or end counts by its edges inside.
+    """
+    time, clock = _checked(time, clock)
+    if not gap > 0:
+        raise MeasureError(f"gap {gap:g} s is not positive")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the samples, {time[0]:g} to {time[-1]:g} s")
+    if level is None:
+        if not clock.max() > clock.min():
+            raise MeasureError("the clock never moves")
+        level = 0.5 * (clock.min() + clock.max())
+    edges = numpy.sort(numpy.concatenate((crossings(time, clock, level, 1), crossings(time, clock, level, -1))))
+    edges = edges[(edges >= start) & (edges <= end)]
+    if len(edges) == 0:
+        return []
+    breaks = numpy.nonzero(numpy.diff(edges) > gap)[0]
+    firsts = numpy.concatenate(([edges[0]], edges[breaks + 1]))
+    lasts = numpy.concatenate((edges[breaks], [edges[-1]]))
+    return [(float(first), float(last)) for first, last in zip(firsts, lasts)]
 
 
 def efficiency_pct(power_out, power_in):

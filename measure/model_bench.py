@@ -1,15 +1,20 @@
 """Model bench: block runs give the behavioural model its parameters at one corner, and the converter's steady run
 gives the transistor figure that the model's steady Vout is compared with.
 
-    python3 -m measure.model_bench
+    python3 -m measure.model_bench [--start] [--regulated]
+
+--regulated adds the regulated mode's parameters from the regulator's block bench and a held run of the drive
+side. It takes too long for CI, which never passes it.
 
 Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
 """
 
 import json
+import math
 import os
 import re
 from dataclasses import asdict
+from pathlib import Path
 
 import numpy
 
@@ -20,6 +25,8 @@ CLOCK_DECK = "benches/clock.spice"
 DRIVE_DECK = "benches/model/drive.spice"
 CORE_DECK = "benches/model/core.spice"
 STEADY_DECK = "benches/steady.spice"
+REGULATOR_DECK = "benches/blocks/regulator.spice"
+HELD_DECK = "benches/model/held.spice"
 
 LOW_INPUT = 0.30
 REFERENCE_INPUT = 0.40
@@ -41,6 +48,17 @@ BRANCHES = 2
 # an idle LC2 fed from gnd returns a few tens of pA of leakage
 IDLE_LC2 = 1e-9
 EXPRESSION = re.compile(r"\{[^}]*\}")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+CELL_INCLUDE = re.compile(r"^\s*\.inc\w*\s+['\"]?cells/", re.I | re.M)
+
+# held run: the hold arrives SETTLE_CYCLES after the drive run's settling time
+SETTLE_CYCLES = 20
+HELD_TIME = 100e-6
+REFRESH_TIME = 80e-6
+RUNNING_CYCLES = 5
+HELD_SETTLE = 2e-6
+# the regulator's own release in the held run may lag the block bench's ratio by its response time
+REFRESH_AGREEMENT = 0.1
 
 
 def _deck(path, header, cells, vdd=None, ahead=""):
@@ -71,6 +89,91 @@ def _value(word):
         return float(text)
     except ValueError:
         raise MeasureError(f"unreadable value {word!r}") from None
+
+
+def printed_figures(text, names):
+    """The named 'name = number' lines of a run's log."""
+    found = {name.lower(): word for name, word in PRINTED.findall(text)}
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"the run printed no {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise MeasureError(f"the run printed {name} = {found[name]!r}, not a number") from None
+        if not numpy.isfinite(figures[name]):
+            raise MeasureError(f"the run printed {name} = {found[name]}")
+    return figures
+
+
+def regulator_parameters(text):
+    """Band, supply current and refresh ratio from the regulator block bench's printed figures."""
+    figures = printed_figures(text, ("v_lo_v", "v_hi_v", "i_reg_na", "v2_release_vin"))
+    if not figures["v_hi_v"] > figures["v_lo_v"] > 0:
+        raise MeasureError(f"regulator thresholds {figures['v_lo_v']:g} V and {figures['v_hi_v']:g} V are not a band")
+    if not figures["i_reg_na"] > 0 or not figures["v2_release_vin"] > 0:
+        raise MeasureError(f"regulator draws {figures['i_reg_na']:g} nA and refreshes at "
+                           f"{figures['v2_release_vin']:g} Vin")
+    return {"lower_v": figures["v_lo_v"], "upper_v": figures["v_hi_v"], "regulator_a": figures["i_reg_na"] * 1e-9,
+            "refresh_ratio": figures["v2_release_vin"]}
+
+
+def held_figures(vectors, hold, release, refresh_ratio):
+    """Input current, v2's running level and fall while the ring is held, and the cycles that bring v2 back.
+
+    v2's fall is taken as the mean rate from its running level, when the ring stops, to the refresh level,
+    so that the model's refresh interval is the run's, and the input current is averaged over that interval.
+    A refresh burst is taken to run from v2 rising back through the refresh level after the release until v2
+    regains its running level, as the model has it. The regulator's own hold output must release within
+    REFRESH_AGREEMENT of the block bench's ratio.
+    """
+    time, clock, v2 = raw.vector(vectors, "time"), raw.vector(vectors, "osc"), raw.vector(vectors, "v2")
+    level = 0.5 * (clock.min() + clock.max())
+    rising = cycles.crossings(time, clock, level, 1)
+    edges = numpy.sort(numpy.concatenate((rising, cycles.crossings(time, clock, level, -1))))
+    before = rising[rising < hold]
+    if len(before) < RUNNING_CYCLES + 1:
+        raise MeasureError(f"{len(before)} clock edges before the hold at {hold:g} s")
+    v2_v = cycles.mean(time, v2, before[-RUNNING_CYCLES - 1], before[-1])
+    period = (before[-1] - before[-RUNNING_CYCLES - 1]) / RUNNING_CYCLES
+
+    late = edges[(edges > hold) & (edges < release)]
+    if len(late) and late[-1] > hold + 2 * period:
+        raise MeasureError(f"the ring still runs at {late[-1]:g} s, held from {hold:g} s")
+    stopped = late[-1] if len(late) else hold
+    vin = -cycles.mean(time, raw.vector(vectors, "vpd_pin"), stopped, release)
+    refresh_v = refresh_ratio * vin
+    hold_output = raw.vector(vectors, "reg_hold")
+    own = cycles.crossings(time, hold_output, -0.5 * vin, 1)
+    own = own[(own > stopped) & (own < release)]
+    own_ratio = float(numpy.interp(own[0], time, v2) / vin) if len(own) else math.nan
+    if not abs(own_ratio - refresh_ratio) <= REFRESH_AGREEMENT:
+        raise MeasureError(f"the regulator in the held run releases at {own_ratio:.3f} Vin, the block bench "
+                           f"gives {refresh_ratio:.3f} Vin")
+    if not v2_v > refresh_v:
+        raise MeasureError(f"v2 runs at {v2_v:g} V, not above the refresh level {refresh_v:g} V")
+    fallen = cycles.crossings(time, v2, refresh_v, -1)
+    fallen = fallen[(fallen > stopped) & (fallen < release)]
+    if len(fallen) == 0:
+        raise MeasureError(f"v2 does not fall to the refresh level {refresh_v:g} V in the hold")
+    if fallen[0] - stopped < 2 * HELD_SETTLE:
+        raise MeasureError(f"v2 falls to the refresh level {fallen[0] - stopped:g} s after the ring stops")
+    held_a = -cycles.mean(time, raw.vector(vectors, "vpin#branch"), stopped + HELD_SETTLE, fallen[0])
+    if not held_a > 0:
+        raise MeasureError(f"the held drive side draws {held_a:g} A from the input")
+
+    recovered = cycles.crossings(time, v2, refresh_v, 1)
+    recovered = recovered[recovered > release]
+    if len(recovered) == 0:
+        raise MeasureError(f"v2 does not rise back to the refresh level {refresh_v:g} V after the release")
+    regained = cycles.crossings(time, v2, v2_v, 1)
+    regained = regained[regained > recovered[0]]
+    if len(regained) == 0:
+        raise MeasureError(f"v2 does not regain its running level {v2_v:g} V after the release")
+    return {"held_a": held_a, "v2_v": v2_v, "v2_decay_v_per_s": float((v2_v - refresh_v) / (fallen[0] - stopped)),
+            "refresh_cycles": float((regained[0] - recovered[0]) / period), "held_vin": vin,
+            "held_s": float(fallen[0] - stopped), "own_refresh_ratio": own_ratio}
 
 
 def core_capacitance(cells_text, unit_f):
@@ -231,15 +334,44 @@ def start_parameters(folder, header, cells, parameters, drive):
     return converter.at_corner(parameters, start_switch_ohm=fit["switch_ohm"]), fit
 
 
+def block_deck(path, header, cells):
+    """A block bench with the bench's header and cells in place of its own cell includes."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in Path(path).read_text().splitlines() if not CELL_INCLUDE.match(line)]
+    return "\n".join([lines[0], f".include {header}", f".include {cells}", *lines[1:], ""])
+
+
+def held_times(clock_hz):
+    """Hold, release and stop of the held run."""
+    hold = DRIVE_SETTLE + SETTLE_CYCLES / clock_hz
+    return hold, hold + HELD_TIME, hold + HELD_TIME + REFRESH_TIME
+
+
+def regulated_parameters(folder, header, cells, clock_hz):
+    """The regulated mode's parameters from the regulator block bench and a held run of the drive side."""
+    name = "regulator.sp"
+    (folder / name).write_text(block_deck(REGULATOR_DECK, header, cells))
+    deck.run(folder, name)
+    regulated = regulator_parameters((folder / "regulator.log").read_text(errors="replace"))
+
+    hold, release, stop = held_times(clock_hz)
+    ahead = f".param t_hold={hold:g} t_release={release:g}\n.csparam held_stop={stop:g}\n"
+    held = held_figures(_simulate(folder, "held.sp", _deck(HELD_DECK, header, cells, ahead=ahead), "held.raw"),
+                        hold, release, regulated["refresh_ratio"])
+    regulated.update({name: held[name] for name in ("held_a", "v2_v", "v2_decay_v_per_s", "refresh_cycles")})
+    return regulated, held
+
+
 def main(arguments):
-    if arguments not in ([], ["--start"]):
-        raise MeasureError("usage: python3 -m measure.model_bench [--start]")
+    if not set(arguments) <= {"--start", "--regulated"} or len(set(arguments)) != len(arguments):
+        raise MeasureError("usage: python3 -m measure.model_bench [--start] [--regulated]")
     folder = deck.environment("SIGNOFF_DIR")
     header, cells = deck.environment("SIGNOFF_HEADER"), deck.environment("SIGNOFF_NETLIST")
     vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
     if not vdd > 0:
         raise MeasureError("SIGNOFF_VDD is not set to the input voltage")
-    start = arguments == ["--start"]
+    start = "--start" in arguments
     low_input = vdd < LOW_INPUT + 0.05
     parameters, drive, fit = corner_parameters(folder, header, cells, vdd, START_LOAD if low_input else LOAD)
     figures = {}
@@ -254,6 +386,16 @@ def main(arguments):
                 print(f"* the model does not pass {threshold} V within 2 ms")
             else:
                 figures[f"t_{str(threshold).replace('.', 'v')}_us"] = found * 1e6
+
+    if "--regulated" in arguments:
+        regulated, held = regulated_parameters(folder, header, cells, drive["clock_hz"])
+        parameters = converter.at_corner(parameters, **regulated)
+        figures.update({"lower_v": parameters.lower_v, "upper_v": parameters.upper_v,
+                        "regulator_na": parameters.regulator_a * 1e9, "refresh_ratio": parameters.refresh_ratio,
+                        "held_na": parameters.held_a * 1e9, "v2_v": parameters.v2_v,
+                        "v2_decay_v_per_ms": parameters.v2_decay_v_per_s * 1e-3,
+                        "refresh_cycles": parameters.refresh_cycles, "held_vin_v": held["held_vin"],
+                        "held_us": held["held_s"] * 1e6, "held_refresh_ratio": held["own_refresh_ratio"]})
 
     (folder / "model_parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
     if low_input:

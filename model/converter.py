@@ -1,5 +1,6 @@
 """Behavioural model of pdboost: the 3x ladder's output, input current and efficiency, the photodiode's
-operating point, and the cold start, with parameters taken from block runs at one corner."""
+operating point, the regulated (burst) mode and the cold start, with parameters taken from block runs at one
+corner."""
 
 import math
 from dataclasses import dataclass, replace
@@ -38,6 +39,16 @@ class Parameters:
     start_delay_s: float = 0.0
     handover_v: float = 0.6
 
+    # regulated mode, None where no run gives the figure
+    lower_v: float | None = None
+    upper_v: float | None = None
+    regulator_a: float | None = None
+    held_a: float | None = None
+    v2_v: float | None = None
+    v2_decay_v_per_s: float | None = None
+    refresh_ratio: float | None = None
+    refresh_cycles: float | None = None
+
     def __post_init__(self):
         for name in ("reference_vin", "clock_hz", "flying_f", "storage_f"):
             if not getattr(self, name) > 0:
@@ -45,6 +56,14 @@ class Parameters:
         for name in ("parasitic_ratio", "switch_ohm", "gate_f", "plate_f", "overhead_a", "start_delay_s"):
             if not getattr(self, name) >= 0:
                 raise ModelError(f"{name} must not be negative, not {getattr(self, name)}")
+        for name in ("lower_v", "upper_v", "v2_v", "refresh_ratio", "refresh_cycles"):
+            if getattr(self, name) is not None and not getattr(self, name) > 0:
+                raise ModelError(f"{name} must be positive, not {getattr(self, name)}")
+        for name in ("regulator_a", "held_a", "v2_decay_v_per_s"):
+            if getattr(self, name) is not None and not getattr(self, name) >= 0:
+                raise ModelError(f"{name} must not be negative, not {getattr(self, name)}")
+        if None not in (self.lower_v, self.upper_v) and not self.upper_v > self.lower_v:
+            raise ModelError(f"upper_v ({self.upper_v}) must lie above lower_v ({self.lower_v})")
 
 
 def clock(parameters, vin):
@@ -95,6 +114,17 @@ def efficiency(parameters, vin, iout):
     return output_voltage(parameters, vin, iout) * iout / (vin * input_current(parameters, vin, iout))
 
 
+def _highest_root(function, low, high, steps=100):
+    """Root of a function that is negative at high, nearest to high: the first sign change scanning down."""
+    upper = high
+    for step in range(1, steps + 1):
+        lower = high - (high - low) * step / steps
+        if function(lower) >= 0:
+            return _bisect(function, lower, upper)
+        upper = lower
+    raise ModelError(f"no operating point between {low:.4g} V and {high:.4g} V")
+
+
 def _bisect(function, low, high, tolerance=1e-7):
     """Root of a function that falls from positive at low to negative at high."""
     if function(low) < 0 or function(high) > 0:
@@ -108,11 +138,10 @@ def _bisect(function, low, high, tolerance=1e-7):
     return 0.5 * (low + high)
 
 
-def source_operating_point(parameters, source_v, source_ohm, iout):
+def source_operating_point(parameters, source_v, source_ohm, iout, current=input_current):
     """Input voltage when a source drives the input through a resistance."""
     lowest = 0.2 * source_v
-    return _bisect(lambda vin: source_v - source_ohm * input_current(parameters, vin, iout) - vin,
-                   lowest, source_v)
+    return _bisect(lambda vin: source_v - source_ohm * current(parameters, vin, iout) - vin, lowest, source_v)
 
 
 def photodiode_current(vin, irradiance, temperature_c):
@@ -130,6 +159,124 @@ def photodiode_operating_point(parameters, irradiance, temperature_c, iout):
     lowest = 0.2 * open_circuit
     return _bisect(lambda vin: photodiode_current(vin, irradiance, temperature_c)
                    - input_current(parameters, vin, iout), lowest, open_circuit)
+
+
+# regulated mode
+
+REGULATED = ("lower_v", "upper_v", "regulator_a", "held_a", "v2_v", "v2_decay_v_per_s", "refresh_ratio",
+             "refresh_cycles")
+
+
+def check_regulated(parameters):
+    """Fail unless the parameters carry every figure of the regulated mode."""
+    missing = [name for name in REGULATED if getattr(parameters, name) is None]
+    if missing:
+        raise ModelError(f"the regulated mode needs {', '.join(missing)}")
+
+
+def burst_voltage(parameters):
+    """Vout through a burst, which runs from the lower threshold to the upper: the middle of the band."""
+    check_regulated(parameters)
+    return 0.5 * (parameters.lower_v + parameters.upper_v)
+
+
+def cycle_current(parameters, vin, vout):
+    """What the running ladder gives the load at a Vout: (3 k Vin - Vout) / (3 Req), less LC2's draw."""
+    frequency = clock(parameters, vin)
+    resistance = equivalent_resistance(parameters, frequency)
+    pumped = (STAGES * vin * ratio(parameters) - vout) / (STAGES * resistance)
+    return pumped - gate_power(parameters, frequency, vout) / vout
+
+
+def refresh_interval(parameters, vin):
+    """Hold until v2 decays from its running level to refresh_ratio Vin: (V2 - r Vin) / (dV2/dt).
+
+    A refresh burst is taken to bring v2 back to its running level, which follows Vin in proportion from its
+    level at reference_vin.
+    """
+    check_regulated(parameters)
+    margin = (parameters.v2_v / parameters.reference_vin - parameters.refresh_ratio) * vin
+    if margin <= 0:
+        return 0.0
+    if parameters.v2_decay_v_per_s == 0:
+        return math.inf
+    return margin / parameters.v2_decay_v_per_s
+
+
+def refresh_duty(parameters, vin):
+    """Share of the time that refresh bursts run: refresh_cycles / f after every refresh interval."""
+    burst = parameters.refresh_cycles / clock(parameters, vin)
+    return burst / (burst + refresh_interval(parameters, vin))
+
+
+def burst_duty(parameters, vin, iout):
+    """Share of clock cycles that run: the load and the regulator over the cycle current in the band, and at
+    least the refresh's share. 1 is the free-running converter.
+
+    A burst that the load needs also refreshes v2, so the two shares do not add. A load between the cycle
+    currents at the upper threshold and at the middle really runs free with vout in the band's upper half, where
+    the model still skips a few cycles.
+    """
+    check_regulated(parameters)
+    if not iout >= 0:
+        raise ModelError(f"the load must not be negative, not {iout}")
+    demand = iout + parameters.regulator_a
+    available = cycle_current(parameters, vin, burst_voltage(parameters))
+    if demand >= available:
+        return 1.0
+    return min(1.0, max(demand / available, refresh_duty(parameters, vin)))
+
+
+def regulated_output_voltage(parameters, vin, iout):
+    """The middle of the band while cycles are skipped, else the free-running Vout under load and regulator.
+
+    Refresh bursts that run more cycles than the load needs lift vout above the middle, which the model leaves out.
+    """
+    if burst_duty(parameters, vin, iout) < 1.0:
+        return burst_voltage(parameters)
+    return output_voltage(parameters, vin, iout + parameters.regulator_a)
+
+
+def regulated_input_current(parameters, vin, iout):
+    """Three times the charge delivered, every running cycle's own cost, and the held current in between.
+
+    A running cycle pays LC2's gate charge, the bottom plates and the overhead in full, whatever it carries.
+    held_a is taken as constant over Vin.
+    """
+    duty = burst_duty(parameters, vin, iout)
+    demand = iout + parameters.regulator_a
+    if duty == 1.0:
+        return input_current(parameters, vin, demand)
+    frequency = clock(parameters, vin)
+    vout = burst_voltage(parameters)
+    running = (STAGES * gate_power(parameters, frequency, vout) / vout + frequency * parameters.plate_f * vin
+               + overhead_current(parameters, vin))
+    return STAGES * demand + duty * running + (1.0 - duty) * parameters.held_a
+
+
+def regulated_efficiency(parameters, vin, iout):
+    """Output power over all power drawn at the input pin, in the regulated mode."""
+    return (regulated_output_voltage(parameters, vin, iout) * iout
+            / (vin * regulated_input_current(parameters, vin, iout)))
+
+
+def held_input_voltage(parameters, irradiance, temperature_c):
+    """Input that the held photodiode rises toward, where its current meets the held draw."""
+    check_regulated(parameters)
+    return _bisect(lambda vin: photodiode_current(vin, irradiance, temperature_c) - parameters.held_a, 0.0, 1.0)
+
+
+def regulated_operating_point(parameters, irradiance, temperature_c, iout):
+    """Input where the photodiode's current meets the regulated converter's mean draw.
+
+    Between bursts the held input rises toward held_input_voltage, and each burst pulls it back down through
+    the input capacitance. The model runs every burst at this mean point and leaves that swing out.
+    Below the input at which the ladder reaches the band the converter runs free and draws far more, so there
+    is often a second, collapsed point at a low input. The highest point is taken.
+    """
+    open_circuit = _bisect(lambda vin: photodiode_current(vin, irradiance, temperature_c), 0.0, 1.0)
+    return _highest_root(lambda vin: photodiode_current(vin, irradiance, temperature_c)
+                         - regulated_input_current(parameters, vin, iout), 0.2 * open_circuit, open_circuit)
 
 
 def _settled(time, resistance, capacitance):

@@ -1,8 +1,10 @@
 """Curves and tables of the datasheet, from the model's parameter runs and the transistor runs of make datasheet.
 
-    python3 -m model.datasheet BUILD_FOLDER DOC_FOLDER
+    python3 -m model.datasheet BUILD_FOLDER DOC_FOLDER [--regulated]
 
-BUILD_FOLDER holds model/CORNER_VIN/ (make model) and datasheet/ (make datasheet).
+BUILD_FOLDER holds model/CORNER_VIN/ (make model) and datasheet/ (make datasheet). The newest run of the
+regulated bench at tt found anywhere under it gives the regulated transistor point. --regulated draws only
+the regulated figure and its table, which need no more than make model's run at tt and Vin 0.40 V.
 """
 
 import json
@@ -25,6 +27,13 @@ START_LOAD_F = 50e-12
 START_LEVEL = {"full_light": 0.9, "cold_start": 0.7}
 LOW_INPUT = 0.30
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# 0.05 to 2 uA in 24 equal steps on a log axis
+REGULATED_LOADS = tuple(0.05e-6 * 40 ** (step / 24) for step in range(25))
+REGULATED_LOAD = 0.25e-6
+REGULATED_FIGURE = "efficiency_0u25_pct"
+BENCH_SOURCE_V = 0.40
+BENCH_SOURCE_OHM = 1e3
+COLORS = ("tab:blue", "tab:orange", "tab:green")
 
 
 # inputs
@@ -76,6 +85,16 @@ def transistor_raw(build, bench):
     return raw.read(_one(build, f"datasheet/*/spec/{bench}/*/{bench}.raw"))
 
 
+def regulated_run(build):
+    """(efficiency in %, run folder) of the newest regulated bench run at tt under build; None if there is
+    none. A run whose figure was not measured gives nan."""
+    logs = sorted(Path(build).glob("**/spec/regulated/tt*/post.log"), key=lambda log: log.stat().st_mtime)
+    if not logs:
+        return None
+    figures = printed_figures(logs[-1].parent)
+    return figures.get(REGULATED_FIGURE, math.nan), logs[-1].parent
+
+
 # model curves
 
 def load_curve(model, irradiance, temperature):
@@ -93,6 +112,48 @@ def load_curve(model, irradiance, temperature):
             return rows
         rows.append((load, vin, vout, converter.efficiency(model, vin, load)))
         load += LOAD_STEP
+
+
+MODES = {
+    "free-running": (converter.photodiode_operating_point, converter.output_voltage, converter.efficiency),
+    "regulated": (converter.regulated_operating_point, converter.regulated_output_voltage,
+                  converter.regulated_efficiency),
+}
+
+
+def mode_curve(model, irradiance, temperature, mode, loads=REGULATED_LOADS):
+    """(load, Vin, Vout, efficiency) in one mode at each load, up to the last with an operating point at an input
+    of at least LOWEST_INPUT and a positive output."""
+    operating_point, output, efficiency = MODES[mode]
+    rows = []
+    for load in loads:
+        try:
+            vin = operating_point(model, irradiance, temperature, load)
+        except converter.ModelError:
+            return rows
+        vout = output(model, vin, load)
+        if vin < LOWEST_INPUT or vout <= 0:
+            return rows
+        rows.append((load, vin, vout, efficiency(model, vin, load)))
+    return rows
+
+
+def regulated_cells(model, irradiance, temperature, load):
+    """Held input, Vin, running share and efficiency in the regulated mode, and the free-running efficiency."""
+    held = converter.held_input_voltage(model, irradiance, temperature)
+    cells = [f"{held:.3f}"]
+    try:
+        vin = converter.regulated_operating_point(model, irradiance, temperature, load)
+        cells += [f"{vin:.3f}", f"{converter.burst_duty(model, vin, load):.3f}",
+                  f"{100 * converter.regulated_efficiency(model, vin, load):.1f}"]
+    except converter.ModelError:
+        cells += ["collapsed"] * 3
+    try:
+        vin = converter.photodiode_operating_point(model, irradiance, temperature, load)
+        cells.append(f"{100 * converter.efficiency(model, vin, load):.1f}")
+    except converter.ModelError:
+        cells.append("collapsed")
+    return cells
 
 
 # transistor figures
@@ -147,6 +208,65 @@ def plot_load(path, curves, points):
     figure.savefig(path, dpi=90)
 
 
+def plot_regulated(path, curves, points, bench):
+    """curves maps (irradiance, mode) to mode_curve rows; points are the free-running light runs;
+    bench is (transistor %, model %) at 0.25 uA on the bench's source, or None."""
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6))
+    for irradiance, color in zip(IRRADIANCE, COLORS):
+        for mode, style in (("regulated", "-"), ("free-running", "--")):
+            rows = curves[irradiance, mode]
+            axes.plot([1e6 * row[0] for row in rows], [100 * row[3] for row in rows], style, color=color,
+                      label=f"{irradiance:g} mW/cm2" if mode == "regulated" else None)
+        measured = [(load, figures["efficiency_pct"]) for light, load, figures in points
+                    if light == irradiance and "efficiency_pct" in figures
+                    and REGULATED_LOADS[0] <= load <= REGULATED_LOADS[-1]]
+        axes.plot([1e6 * load for load, _ in measured], [value for _, value in measured], "o", color=color,
+                  fillstyle="none")
+    if bench is not None:
+        axes.plot([1e6 * REGULATED_LOAD], [bench[0]], "*", color="black", markersize=10,
+                  label="regulated, transistors, Vin 0.40 V")
+        axes.plot([1e6 * REGULATED_LOAD], [bench[1]], "x", color="black", label="regulated, model, Vin 0.40 V")
+    axes.set_xscale("log")
+    axes.set_xlabel("load (uA)")
+    axes.set_ylabel("efficiency (%)")
+    axes.set_title("tt: regulated (solid) and free-running (dashed) model", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def draw_regulated(path, model, points, run):
+    """Draw the regulated efficiency curves at tt and return their caption; run is regulated_run's answer."""
+    try:
+        converter.check_regulated(model)
+    except converter.ModelError as error:
+        raise MeasureError(f"{path.name} not drawn: {error}") from None
+    curves = {(irradiance, mode): mode_curve(model, irradiance, TEMPERATURE["tt"], mode)
+              for irradiance in IRRADIANCE for mode in MODES}
+    lines = ["Efficiency against load under the photodiode at tt, from the model: regulated (solid) and "
+             "free-running (dashed)."]
+    if points:
+        lines.append("Open dots: free-running light runs at tt (light bench).")
+    else:
+        lines.append("No free-running light run was found, so the curves carry no free-running transistor dots.")
+    bench = None
+    if run is None:
+        lines.append("No regulated bench run at tt was found under the build folder, so the regulated transistor "
+                     "point is left out.")
+    elif math.isnan(run[0]):
+        lines.append(f"The regulated bench run in {run[1]} printed no {REGULATED_FIGURE}, so its point is left out.")
+    else:
+        vin = converter.source_operating_point(model, BENCH_SOURCE_V, BENCH_SOURCE_OHM, REGULATED_LOAD,
+                                               converter.regulated_input_current)
+        bench = (run[0], 100 * converter.regulated_efficiency(model, vin, REGULATED_LOAD))
+        lines.append(f"Star: the regulated bench at 0.25 uA on Vin 0.40 V through 1 kOhm, {run[0]:.1f} % ({run[1]}); "
+                     f"cross: the model there, {bench[1]:.1f} %.")
+    plot_regulated(path, curves, points, bench)
+    return "\n".join(lines)
+
+
 def plot_start(path, traces):
     pyplot = _pyplot()
     figure, panels = pyplot.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
@@ -184,10 +304,39 @@ def _row(cells):
     print("| " + " | ".join(cells) + " |")
 
 
+def regulated_section(build, doc, model, points):
+    """The regulated figure, and its table under the photodiode and on the bench's source, at tt."""
+    print("Regulated mode at tt and 0.25 uA under the photodiode (model)")
+    caption = draw_regulated(doc / "regulated_efficiency.png", model, points, regulated_run(build))
+    _row(["irradiance (mW/cm2)", "held input (V)", "Vin (V)", "running share", "efficiency (%)",
+          "free-running efficiency (%)"])
+    for irradiance in IRRADIANCE:
+        _row([f"{irradiance:g}"] + regulated_cells(model, irradiance, TEMPERATURE["tt"], REGULATED_LOAD))
+
+    print(f"\nRegulated mode at tt and 0.25 uA on {BENCH_SOURCE_V:.2f} V through "
+          f"{BENCH_SOURCE_OHM / 1e3:g} kOhm (model)")
+    _row(["Vin (V)", "Vout (V)", "running share", "refresh interval (us)", "efficiency (%)",
+          "free-running efficiency (%)"])
+    vin = converter.source_operating_point(model, BENCH_SOURCE_V, BENCH_SOURCE_OHM, REGULATED_LOAD,
+                                           converter.regulated_input_current)
+    free = converter.source_operating_point(model, BENCH_SOURCE_V, BENCH_SOURCE_OHM, REGULATED_LOAD)
+    _row([f"{vin:.3f}", f"{converter.regulated_output_voltage(model, vin, REGULATED_LOAD):.3f}",
+          f"{converter.burst_duty(model, vin, REGULATED_LOAD):.3f}",
+          f"{1e6 * converter.refresh_interval(model, vin):.1f}",
+          f"{100 * converter.regulated_efficiency(model, vin, REGULATED_LOAD):.1f}",
+          f"{100 * converter.efficiency(model, free, REGULATED_LOAD):.1f}"])
+    print(caption)
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise MeasureError("usage: python3 -m model.datasheet BUILD_FOLDER DOC_FOLDER")
+    if len(arguments) not in (2, 3) or arguments[2:] not in ([], ["--regulated"]):
+        raise MeasureError("usage: python3 -m model.datasheet BUILD_FOLDER DOC_FOLDER [--regulated]")
     build, doc = Path(arguments[0]), Path(arguments[1])
+    if arguments[2:]:
+        points = transistor_points(build) if any(build.glob("datasheet/light_*")) else []
+        doc.mkdir(parents=True, exist_ok=True)
+        regulated_section(build, doc, parameters(build, "tt", "0.4"), points)
+        return
     models = {corner: parameters(build, corner, "0.4") for corner in CORNERS}
     low_models = {corner: parameters(build, corner, "0.3") for corner in CORNERS}
     points = transistor_points(build)
@@ -243,6 +392,9 @@ def main(arguments):
     plot_load(doc / "efficiency_load.png", curves, points)
     plot_start(doc / "start_up.png", traces)
     plot_ripple(doc / "ripple.png", steady)
+
+    print()
+    regulated_section(build, doc, models["tt"], points)
 
 
 if __name__ == "__main__":

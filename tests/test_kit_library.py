@@ -53,7 +53,7 @@ def test_pdboost_loads_in_binned_library(tmp_path):
         "vsource source 0 -0.4",
         "rsource source vpd 1k",
         "cinput vpd 0 200p",
-        "xdut vpd 0 vout 0 pdboost",
+        "xdut vpd 0 vout 0 0 pdboost",
         "rload vout 0 500k",
     ])
     errors = model_errors(*run(tmp_path, "pdboost at tt, binned library", cells(), body))

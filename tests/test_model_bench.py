@@ -166,3 +166,118 @@ def test_drive_run_lengthens_only_for_a_slow_clock():
     assert model_bench.drive_stop(0.30, 71e3) == pytest.approx(1.2e-3)
     assert model_bench.drive_stop(0.40, 58.7e3) == pytest.approx(120e-6 + 51 / 58.7e3)
     assert model_bench.drive_stop(0.40, 58.7e3) * 58.7e3 > 51
+
+
+# regulated mode
+
+REGULATOR_LOG = """Note: Simulation executed from .control section
+v_hi_v = 1.10133
+v_lo_v = 1.06587
+hysteresis_mv = 35.466
+i_reg_na = 13.971
+v2_release_vin = 1.7114
+v2_assert_vin = 1.7302
+"""
+
+
+def test_regulator_figures_are_read_in_their_units():
+    found = model_bench.regulator_parameters(REGULATOR_LOG)
+    assert found == pytest.approx({"lower_v": 1.06587, "upper_v": 1.10133, "regulator_a": 13.971e-9,
+                                   "refresh_ratio": 1.7114})
+
+
+@pytest.mark.parametrize("text", [
+    REGULATOR_LOG.replace("i_reg_na = 13.971\n", ""),
+    REGULATOR_LOG.replace("v_lo_v = 1.06587", "v_lo_v = 1.2"),
+    REGULATOR_LOG.replace("13.971", "1e"),
+    REGULATOR_LOG.replace("1.7114", "nan"),
+    REGULATOR_LOG.replace("13.971", "-13.971"),
+    ""])
+def test_missing_or_garbled_regulator_figure_fails(text):
+    with pytest.raises(MeasureError):
+        model_bench.regulator_parameters(text)
+
+
+def test_block_deck_takes_the_bench_cells(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text("block bench\n.include cells/bias_current.spice\nXbias vpd 0 ibias bias_current\n")
+    lines = model_bench.block_deck(path, "header.spice", "cells.spice").splitlines()
+    assert lines[:3] == ["block bench", ".include header.spice", ".include cells.spice"]
+    assert not any("cells/" in line for line in lines)
+
+
+HOLD, RELEASE, END = 100.25e-6, 250.25e-6, 340e-6
+
+
+def held_vectors(decay=1000.0, gain=0.01, stopped=True):
+    """The drive side at 200 kHz with v2 at 0.8 V, held from HOLD to RELEASE: v2 falls at decay, the input
+    draws 30 nA, and after the release v2 regains gain a cycle."""
+    period = 5e-6
+    time = numpy.linspace(0, END, 68001)
+    running = (time < HOLD) | (time >= RELEASE) | (not stopped)
+    clock = numpy.where(running, square(time, period, 0.0, 0.5, -0.4, 0.0), 0.0)
+    held = numpy.clip(time - HOLD, 0, RELEASE - HOLD)
+    v2 = 0.8 + 0.005 * numpy.sin(2 * numpy.pi * time / period) * (time < HOLD) - decay * held
+    v2 = v2 + gain / period * numpy.clip(time - RELEASE, 0, None)
+    current = numpy.where(running, -1e-6, -30e-9)
+    return {"time": time, "v(osc)": clock, "v(v2)": v2, "v(vpd_pin)": numpy.full_like(time, -0.4),
+            "i(vpin)": current, "v(reg_hold)": numpy.where(v2 > 0.7, -0.4, 0.0)}
+
+
+def test_held_figures_of_a_known_run():
+    found = model_bench.held_figures(held_vectors(), HOLD, RELEASE, 1.71)
+    assert found["held_a"] == pytest.approx(30e-9, rel=1e-3)
+    assert found["v2_v"] == pytest.approx(0.8, abs=1e-4)
+    assert found["v2_decay_v_per_s"] == pytest.approx(1000.0, rel=1e-3)
+    # v2 falls to 1.71 x 0.4 V in 116 us, and a burst climbs the 116 mV back at 10 mV a cycle
+    assert found["held_s"] == pytest.approx(116e-6, rel=1e-3)
+    assert found["refresh_cycles"] == pytest.approx(11.6, rel=1e-2)
+
+
+def test_held_figures_check_the_regulator_own_release():
+    # the regulator releases at 1.75 Vin, within 0.1 of 1.71 but not of 1.98
+    vectors = held_vectors()
+    assert model_bench.held_figures(vectors, HOLD, RELEASE, 1.71)["own_refresh_ratio"] == pytest.approx(1.75, rel=1e-3)
+    with pytest.raises(MeasureError, match="1.750 Vin"):
+        model_bench.held_figures(vectors, HOLD, RELEASE, 1.98)
+
+
+def test_held_figures_follow_the_decay_and_the_gain():
+    found = model_bench.held_figures(held_vectors(decay=2000.0, gain=0.02), HOLD, RELEASE, 1.71)
+    assert found["v2_decay_v_per_s"] == pytest.approx(2000.0, rel=1e-3)
+    assert found["refresh_cycles"] == pytest.approx(5.8, rel=1e-2)
+
+
+def test_held_current_ends_at_the_refresh_level():
+    # below the refresh level the regulator changes its draw, which a real hold never sees
+    vectors = held_vectors()
+    vectors["i(vpin)"] = numpy.where((vectors["time"] > HOLD + 120e-6) & (vectors["time"] < RELEASE), -100e-9,
+                                     vectors["i(vpin)"])
+    assert model_bench.held_figures(vectors, HOLD, RELEASE, 1.71)["held_a"] == pytest.approx(30e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("vectors, ratio", [
+    (held_vectors(decay=-1000.0), 1.71),
+    (held_vectors(decay=500.0), 1.71),
+    (held_vectors(gain=-0.01), 1.71),
+    (held_vectors(stopped=False), 1.71),
+    (held_vectors(), 2.1),
+    ({name: values for name, values in held_vectors().items() if name != "i(vpin)"}, 1.71),
+    ({**held_vectors(), "i(vpin)": numpy.full(68001, 1e-6)}, 1.71),
+    ({**held_vectors(), "v(reg_hold)": numpy.full(68001, -0.4)}, 1.71),
+    (held_vectors(), 1.98)])
+def test_garbled_held_run_fails(vectors, ratio):
+    with pytest.raises(MeasureError):
+        model_bench.held_figures(vectors, HOLD, RELEASE, ratio)
+
+
+def test_held_run_settles_longer_for_a_slow_clock():
+    hold, release, stop = model_bench.held_times(152e3)
+    assert hold == pytest.approx(120e-6 + 20 / 152e3)
+    assert hold < release < stop
+    assert model_bench.held_times(60e3)[0] > hold
+
+
+def test_unknown_option_fails():
+    with pytest.raises(MeasureError):
+        model_bench.main(["--regulate"])

@@ -22,7 +22,7 @@ Vprobe_shift vpd_shift vpd 0
 Vprobe_drive v2 v2_shift 0
 
 Xbias vpd_bias 0 ibias bias_current
-Xring vpd_ring 0 ibias en osc tap1 tap2 tap3 ring_oscillator
+Xring vpd_ring 0 ibias en 0 osc tap1 tap2 tap3 ring_oscillator
 Xphase vpd_phase 0 osc p1 p1b p2 p2b q1 q1b q2 q2b tap1 tap2 tap3 nonoverlap
 Xshift vpd_shift 0 v2_shift p1 p1b p2 p2b q1 q1b q2 q2b dp1 dp2 dq1 dq1b dq2 dq2b drive_shifter
 

@@ -9,7 +9,7 @@ vpin vpd vpd_pin 0
 
 * clock
 xbias vpd_pin 0 ibias bias_current
-xring vpd_pin 0 ibias 0 osc tap1 tap2 tap3 ring_oscillator
+xring vpd_pin 0 ibias 0 0 osc tap1 tap2 tap3 ring_oscillator
 xphase vpd_pin 0 osc p1 p1b p2 p2b q1 q1b q2 q2b tap1 tap2 tap3 nonoverlap
 
 * aux supplies, drive, lift and LC1

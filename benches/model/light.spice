@@ -5,7 +5,7 @@ pdboost under the photodiode at one irradiance and load for 2 ms from every node
 xlight vpd 0 photodiode irradiance={irradiance} t_light=1n t_edge=1u
 vpin vpd vpd_pin 0
 
-xdut vpd_pin 0 vout 0 pdboost
+xdut vpd_pin 0 vout 0 0 pdboost
 vload vout load 0
 iload load 0 pwl(0 0 200u 0 201u {load})
 

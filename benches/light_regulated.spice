@@ -1,0 +1,20 @@
+pdboost in regulated mode at full light and 0.25 uA from every node at 0 V
+.include cells/pdboost.spice
+.include benches/photodiode.spice
+
+* photodiode stepped from dark to 2.43 mW/cm2 (15 uA) with a 1 us edge
+xlight vpd 0 photodiode irradiance=2.43 t_light=1n t_edge=1u
+vpin vpd vpd_pin 0
+
+xdut vpd_pin 0 vout 0 vout pdboost
+cload vout 0 50p
+vload vout load 0
+iload load 0 pwl(0 0 1u 0.25u)
+
+.control
+save vout vpd xdut.osc
+tran 200n 700u uic
+set filetype=binary
+write light_regulated.raw vout vpd xdut.osc
+.endc
+.end

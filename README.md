@@ -12,9 +12,15 @@ clock runs from a resistor-defined bias, and no device sees more than 1.95 V at 
 on the kit's native nfet_05v0_nvt wherever a gate has only Vin of drive before the aux pump's v2 exists: in the
 ring, the phase decode, the drive shifter and the aux pump. No native sits on a path from vout.
 
+With pin reg tied to vout, the regulator (cells/regulator.spice) holds the ring in the dead time while vout
+is above its threshold, so at a light load the converter skips whole cycles and stops paying for them. It is
+supplied from reg and biased from bias_current, so with reg at gnd or in the dark it draws nothing, and it
+releases the ring for a refresh burst whenever v2 falls below about 1.7 Vin.
+
 ```
  vpd ─┬─> bias_current ─> ring_oscillator ─> nonoverlap ──p, q──> drive_shifter (vpd..v2)
-      │                        (en)              │ p                 │ dp          │ dq
+      │                   (en, hold)             │ p                 │ dp          │ dq
+      │                        ^ hold from regulator (on reg, senses vout)
       │                                          v                   │             v
       ├────────────────────────────────────> aux_pump <──────dp──────┤        clock_lift
       │                                       │ v2, vaux             │             │ lq
@@ -32,6 +38,7 @@ ring, the phase decode, the drive shifter and the aux pump. No native sits on a 
 | gnd | ground | 0 V | substrate and photodiode anode |
 | vout | power out | at least 1.0 V at 2 uA, Vin 0.40 V | boosted supply |
 | en | input | gnd runs, vpd stops | enable; tie to gnd for always-on |
+| reg | input | gnd or vout | mode: gnd runs the converter free, vout regulates vout by skipping cycles |
 
 ## Results
 
