@@ -35,6 +35,7 @@ vpd    power in   -0.30 to -0.50 V                         photodiode cathode, t
 gnd    ground     0 V                                      substrate and photodiode anode
 vout   power out  at least 1.0 V at 2 uA, Vin 0.40 V       boosted supply
 en     input      gnd runs, vpd stops                      enable; tie to gnd for always-on
+reg    input      gnd or vout                              mode: gnd free-running, vout regulated
 ====== ========== ======================================== ==========================================
 
 Operating conditions
@@ -194,6 +195,35 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
 
 Dark leakage is judged at fast_hot alone, where it is largest.
 
+Regulated mode
+--------------
+
+With reg tied to vout the regulator holds the ring in the dead time while vout is above its threshold, so
+at a light load whole cycles are skipped. With reg at gnd the converter runs free and every figure above
+applies. The figures below are from ``signoff run signoff/regulated.toml`` of 2026-12-24 (Vin 0.40 V
+through 1 kOhm beside 200 pF, 50 pF load, extracted pump_core), and the thresholds from the regulator's
+block bench (benches/blocks/regulator.spice).
+
+==================================== ========== ========== ==========
+figure                               tt         slow_cold  fast_hot
+==================================== ========== ========== ==========
+upper threshold, slow rise (V)       1.105      1.118      1.094
+lower threshold, slow fall (V)       1.061      1.075      1.033
+vout at 0.25 uA, lowest to highest   1.111 to   1.075 to   1.122 to
+                                     1.143 V    1.172 V    1.147 V
+vout at 0.05 uA, highest (V)         1.171      1.172      1.169
+lowest vout, step from 0.25 to 2 uA  0.827 V    0.608 V    0.939 V
+lowest vout, step from 0.05 to 2 uA  0.886 V    0.623 V    0.944 V
+regulator current at 0.25 uA (nA)    16.9       13.5       \-
+efficiency at 0.25 uA                36.7 %     \-         \-
+full light, 0.25 uA, vout range      1.336 to   1.486 to   1.100 to
+                                     1.405 V    1.569 V    1.123 V
+==================================== ========== ========== ==========
+
+The mode holds vout inside 1.02 to 1.20 V at steady light loads at Vin 0.40 V, but not across a step to
+2 uA, where vout falls 0.1 to 0.4 V before the bursts start, nor at full light, where the refresh bursts
+that v2 needs lift vout toward 3 Vin. The model's regulated curves are not drawn yet (``signoff/pending``).
+
 Curves
 ------
 
@@ -276,5 +306,7 @@ an integrator meets are these.
 - The stretch start at Vin 0.25 V is not met: vout reaches 0.259 V in 1 ms at tt on the extracted core.
 - The isolated p-well and deep n-well junctions are not simulated; by a standalone run they would add
   about 30 pA to the dark leakage.
+- In regulated mode vout falls below 1.0 V when the load steps to 2 uA, and under full light it rises
+  to 1.41 V at tt and 1.57 V at slow_cold (Regulated mode).
 - The model's start-up trace steps whole half periods with ideal charge sharing, and under a 1 uA load it
   settles about 3 % below the closed form at tt, so its start times are estimates (Curves).

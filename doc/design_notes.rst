@@ -829,7 +829,7 @@ The model bench was not run on the patched ring.
      - the regulator's threshold branches gated from gnd instead of the bias mirror, so they conduct in
        the dark
      - leakage_regulated
-     - FAULT_FIGURE
+     - 9.28 nA at fast_hot, against 0.30 nA (faults check of ``signoff run signoff/regulated.toml``)
    * - ``tests/cases/clamp_body_on_gnd.patch`` (``signoff/core.toml``)
      - one gate clamp's ring wired to the gnd rail in the core's layout script
      - LVS

@@ -79,6 +79,26 @@ circuit faults. A dash means that the row is not judged at that corner.
 | stretch: Vin 0.25 V to Vout 0.6 V, tt | at most 1000 us | 0.259 V in 1 ms | - | - | no |
 | Vout at 2 uA, ss 0 C, res high, cap low crossing (`make crossings`) | at least 1.0 V | - | 0.989 V (crossing) | - | no |
 
+Regulated mode, reg tied to vout (`signoff run signoff/regulated.toml` of 2026-12-24, extracted pump_core,
+schematics of the other blocks; all own rows, since the specification describes the free-running converter):
+
+| row | limit | tt | slow_cold | fast_hot | met |
+|---|---|---|---|---|---|
+| band over 0.25, 2 and 0.05 uA at Vin 0.40 V, lowest vout | at least 1.02 V | 0.827 V | 0.608 V | 0.939 V | no |
+| band, highest vout | at most 1.20 V | 1.171 V | 1.172 V | 1.169 V | yes |
+| regulator current at 0.25 uA, tt | at most 20 nA | 16.9 nA | - | - | yes |
+| efficiency at 0.25 uA, tt | at least 50 % | 36.7 % | - | - | no |
+| lowest vout after the step from 0.05 to 2 uA, fast_hot | at least 1.0 V | - | - | 0.944 V | no |
+| Vin 0.30 V to Vout 0.7 V | at most 1000 us | 295 us | 880 us | 178 us | yes |
+| dark leakage from 1.0 V, en low, fast_hot | at most 5 nA | - | - | 0.30 nA | yes |
+| largest voltage on a device, Vin 0.50 V, reg tied at 400 us | at most 1.95 V | 1.73 V | 1.77 V | 1.65 V | yes |
+| full light and 0.25 uA, lowest vout | at least 1.02 V | 1.336 V | 1.486 V | 1.100 V | yes |
+| full light and 0.25 uA, highest vout | at most 1.20 V | 1.405 V | 1.569 V | 1.123 V | no |
+
+At 0.25 uA itself vout stays between 1.07 and 1.18 V at every corner; the lowest figures of the band fall at
+the step from 0.25 to 2 uA, because the regulator's threshold branches answer in about 25 us while 2 uA
+pulls vout down 20 mV/us. doc/design_notes.rst (Regulated mode) gives the analysis and the attempts.
+
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
 doc/design_notes.rst explains each miss; so is the stretch start at Vin 0.25 V, which signoff reports as not
 measured because vout never passes 0.6 V. The crossing row is not a row of `signoff/boost.toml`: it is the
