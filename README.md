@@ -42,7 +42,9 @@ releases the ring for a refresh burst whenever v2 falls below about 1.7 Vin.
 
 ## Results
 
-Every figure below comes from the CI runs of 2026-12-24, `signoff run signoff/boost.toml`,
+The free-running figures below come from the CI runs of 2026-12-24 before the regulated mode (commit f392893); the
+circuit has since gained the hold gate in ring stage 1 and the regulator, unpowered with reg at gnd.
+They are from `signoff run signoff/boost.toml`,
 `signoff run signoff/light.toml` (the lowest ten-cycle Vout under full light) and
 `signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
 pump_core (Magic, wiring capacitance) with the schematics of the other blocks (transistors with junction
@@ -106,11 +108,14 @@ steady deck run by `make crossings` at the crossing with the slowest clock. Ever
 KLU solver. The benches aim at 5 minutes of one core, and the start-up benches stop once vout passes their
 threshold. In the clean-clone CI run, where each run shared the eight processors with up to ten others, most
 ran longer: light_loaded, which simulates 1.5 ms of the whole converter, took 23 to 27 minutes, and the
-model bench, steady, power_up and stress 6.5 to 10.7 minutes. `make test` runs the three configurations at
+model bench, steady, power_up and stress 6.5 to 10.7 minutes. `make test` runs every configuration at
 once, and light_loaded has a configuration of its own so that its runs start at once (design notes, Run
-time). The clean-clone `.ci/run` on this circuit, with an empty HOME, took 28 minutes 56 s on eight
-processors and ended green: SIGNOFF OPEN for boost.toml (faults 2 of 2) and light.toml, SIGNOFF PASS for
-core.toml.
+time). A clean-clone `.ci/run` with an empty HOME of 2026-12-24, with the regulated configuration as a
+fourth one at once, ended red: core.toml's core bench had not finished within its 5-minute time-out, and
+light_loaded not within 30 minutes (reported as an error of a pending row, so light.toml stayed OPEN). The
+core bench's time-out is now 20 minutes, and `signoff run signoff/core.toml` then ended SIGNOFF PASS in the
+work tree; the whole `.ci/run` has not been run again since. The clean-clone run before the regulated mode
+took 41 minutes 15 s on this machine, over the 30 minutes that CI aims at (`signoff/pending`, ci_time).
 
 ## Use
 
