@@ -17,7 +17,7 @@ cload vout 0 100p
 save vout xdut.lq1 xdut.lq1b xdut.lq2 xdut.lq2b xdut.xcore.k1 xdut.xcore.k1b xdut.xcore.k2 xdut.xcore.k2b
 + xdut.xcore.g1_a xdut.xcore.ta1 xdut.xcore.g3_a xdut.xcore.ta3 xdut.xcore.g2_b xdut.xcore.tb2
 + xdut.xcore.cg1_a xdut.xcore.cg3_a xdut.xcore.cg2_b xdut.c2
-tran 50n 2.3m uic
+tran 200n 2.3m uic
 meas tran vout_stop find v(vout) at=300u
 meas tran vout_end find v(vout) at=2.3m
 

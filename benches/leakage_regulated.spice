@@ -15,7 +15,7 @@ vhold vout 0 1.0
 
 .control
 * state left by a stopped clock
-tran 50n 2.5m uic
+tran 200n 2.5m uic
 meas tran stopped avg i(vhold) from=2m to=2.5m
 let stopped_na = -1e9 * stopped
 

@@ -8,7 +8,7 @@ cinput vpd 0 200p
 xdut vpd 0 vout 0 0 pdboost
 
 .control
-tran 50n 900u 250u uic
+tran 50n 650u 250u uic
 set filetype=binary
 write stress.raw
 .endc

@@ -729,9 +729,9 @@ hold stays at gnd and the converter runs free exactly as before; every locked ro
 gnd. The regulator is powered from reg and biased from bias_current through a fold into a pfet_01v8 mirror
 on reg, so in the dark, or with reg at gnd, it carries only leakage.
 
-The threshold is a comparison of two branch currents from vout. Each branch runs through 18 units of
-res_xhigh_po (122 MOhm) into a PNP, of area 8 in branch a and 1 in branch b, and branch a has R3 (two units)
-in series with its PNP. The emitter-side nodes a and b cross where each branch carries Vt ln(8) / R3, that is
+The threshold is a comparison of two branch currents from vout. Each branch runs through 18 mm of
+res_xhigh_po at w=0.35 um (122 MOhm, three 6 mm serpentines) into a PNP, of area 8 in branch a and 1 in
+branch b, and branch a has R3 (2.06 mm) in series with its PNP. The emitter-side nodes a and b cross where each branch carries Vt ln(8) / R3, that is
 at vout = Vbe + (R / R3) Vt ln(8). The PTAT term is a ratio of two resistors of one kind on a Vbe, so neither
 the resistor corner nor the bias current sets it. A first cut set the threshold with bias_current's unit
 current through R alone; that current is 2.4 times its tt value at ff 70 C, and the threshold moved from
@@ -749,23 +749,24 @@ stage 4, so the ring stops with osc and tap3 high, after p1 falls and before p2 
 phase low; a hold that arrives mid-cycle lets the cycle finish.
 
 Block figures of the regulator alone (benches/blocks/regulator.spice, slow triangle on vout at 0.3 mV/us,
-v2 from a source through 100 kOhm, signoff sim with the committed cell, 2026-12-24):
+v2 from a source through 100 kOhm, ``signoff sim benches/blocks/blocks.toml regulator`` with the committed
+cell, 2026-12-25):
 
 ==================================== ========== ========== ==========
 figure                               tt         slow_cold  fast_hot
 ==================================== ========== ========== ==========
-upper threshold, rising vout (V)     1.105      1.118      1.094
-lower threshold, falling vout (V)    1.061      1.075      1.033
-hysteresis (mV)                      44         42         62
-current from reg at 1.06 V (nA)      15.3       9.7        33.1
-release after vout falls at 40 mV/us 25.4 us    32.1 us    17.6 us
-hold after vout rises at 40 mV/us    24.5 us    38.1 us    18.1 us
-refresh release, v2 / Vin            1.66       1.70       (1.55)
+upper threshold, rising vout (V)     1.105      1.117      1.090
+lower threshold, falling vout (V)    1.061      1.076      1.033
+hysteresis (mV)                      44         41         57
+current from reg at 1.06 V (nA)      15.5       9.7        33.1
+release after vout falls at 40 mV/us 24.4 us    30.6 us    17.0 us
+hold after vout rises at 40 mV/us    23.6 us    37.1 us    15.2 us
+refresh release, v2 / Vin            1.66       1.70       1.54
 ==================================== ========== ========== ==========
 
-The refresh release at fast_hot is the drive inverter's DC threshold (1.55 Vin) and the held run of the
-model bench (1.546 Vin); the block bench prints 1.96 there, because its refresh window opens while the
-comparator still releases the ring after the fast ramp before it.
+The bench reads the refresh release from 20 us into the sag of v2 that starts at 3000 us, and only if hold
+is asserted there. An earlier window opened while hold was still settling after the step of vout to 1.15 V,
+and read 1.96 Vin at fast_hot.
 
 The thresholds fall by about 35 mV from tt to fast_hot, because the threshold of 1.07 to 1.10 V lies below
 the PTAT-compensated level of a Vbe (about 1.2 V) and the PNP is faster there too.
@@ -805,8 +806,8 @@ Planted faults
 
 Each [[fault]] of the sign-off configurations is a patch of a slip a designer could make, which the faults
 check applies to a copy of the project; the row named must then fail. The figures are from ``signoff sim``
-runs of 2026-12-24 on the patched copy, beside the committed circuit's (the clock fault on the present
-circuit, the bias fault on the circuit with binned natives and the 196 kHz clock).
+runs on the patched copy, beside the committed circuit's (the clock fault of 2026-12-24, the bias fault
+of 2026-12-25 on the present circuit).
 The model bench was not run on the patched ring.
 
 .. list-table::
@@ -824,7 +825,7 @@ The model bench was not run on the patched ring.
    * - ``tests/cases/bias_compensation_on_vpd.patch``
      - the bias reference's compensation MIM returned to vpd instead of gnd
      - bias_startup
-     - 93.6 and 199 us at tt and slow_cold, against 71.0 and 17.9 us (fast_hot 0.9 us against 27.9 us)
+     - 93.2 and 199 us at tt and slow_cold, against 70.5 and 17.9 us (fast_hot 0.9 us against 27.3 us)
    * - ``tests/cases/threshold_bias_tied_on.patch`` (``signoff/regulated.toml``)
      - the regulator's threshold branches gated from gnd instead of the bias mirror, so they conduct in
        the dark
@@ -866,6 +867,30 @@ Tried and kept:
   runs in the order of the rows that read them, locked rows first, so in ``signoff/boost.toml`` its three
   1.5 ms runs started 19 minutes in and ran alone for the last 13 minutes. CI runs every configuration at
   once, so they now start with the others.
+- Long kit resistors are a few serpentines rather than many 1 mm units (Design failures). With the
+  regulator's 39 units every converter run took about twice as long.
+- The stress deck ends at 650 us in place of 900 us. At Vin 0.50 V vout is settled by 260 us, and the
+  last 50 cycles take 364 us at tt (137.6 kHz), so the scan window stays inside the settled part. The worst
+  pair reads 1.7267, 1.7668 and 1.6535 V at tt, slow_cold and fast_hot against 1.7260, 1.7671 and 1.6520 V
+  over the longer run. The regulated stress deck joins reg to vout at 300 us and scans 50 cycles of a
+  5 us bench clock from 10 us before the join, so it ends at 542 us in place of 900 us: 1.7255, 1.7663 and
+  1.6541 V against 1.7257, 1.7673 and 1.6515 V.
+- The hold deck and the first (stopped-clock) run of both leakage decks take a 200 ns step limit, as the
+  light_loaded and regulated decks do, since most of their 2.3 and 2.5 ms is quiet. The hold run keeps
+  27.6 thousand time points in place of 61 thousand, and the leakage run 30 thousand in place of 67
+  thousand. At fast_hot hold_lifted reads 0.1443 V against 0.1425 V, hold_droop 4.20 against 4.28 mV, and
+  the stopped-clock leakage 0.129 and 0.230 nA (free-running and regulated) against 0.131 and 0.233 nA.
+- ``make signoff`` runs the configurations in chains at once, each chain on its share of the processors:
+  boost.toml on four, regulated.toml on three, and light.toml then core.toml on one (for eight). Before,
+  every configuration ran on every processor, and in the clean-clone CI run of 2026-12-25 18 runs shared
+  the eight processors: the steady run at tt had taken 12.3 minutes of processor time and was not done,
+  where with eight runs at once the whole run had taken 10.9 minutes on the circuit with the regulator's
+  39 resistor units, which ran 1.7 times slower than the present one. That CI run was stopped after an
+  hour. In the
+  CI run before it, leakage_regulated gave no passing figure, so the regulated configuration's planted fault
+  could catch nothing; the CI log kept only the verdicts.
+- Every configuration sets patience = 3, which triples each bench's time-out, for a CI machine slower than
+  this one.
 
 Tried and not kept:
 
@@ -882,6 +907,10 @@ Tried and not kept:
 - The 16-device native chains of the ring as single unbinned w=0.42 l=16 devices (a check of their cost
   only): more steps (5429 against 4362) for a shorter time per iteration.
 - ngspice's threads (num_threads=4) run one deck 2.9 times as fast, but every core is busy through a CI run.
+- A 1 us step limit on the dark run of the leakage decks. That run starts from the DC solution, where both
+  LC2 latches sit at their metastable point (k1b and k2b at 0.41 V) and draw 102 nA from vout. With 50 ns
+  steps ngspice leaves that point within 10 us and settles at 0.25 nA; with 1 us steps it stays there for
+  the whole run. The dark run keeps its 50 ns limit.
 
 Time of each run in the clean-clone CI run of 2026-12-24 on this circuit (commit "Light-loaded run in a
 configuration of its own"), from its folder's file times, with the three configurations at once on eight
@@ -1180,3 +1209,13 @@ it is a committed bench.
        to 0.80 V at slow_cold.
      - A rising step lifts a more than b through R3, which reads as vout above the threshold.
      - The capacitors were removed; the slower response is listed in ``signoff/pending``.
+   * - Every converter run took about twice as long once the regulator was in pdboost, with reg at gnd too,
+       and the clean-clone CI run, with the regulated configuration added, took 89 minutes against 29.
+     - Each res_xhigh_po and res_high_po instance of the kit carries a voltage coefficient that ngspice
+       evaluates as a behavioural expression at every iteration. The regulator's 39 one-millimetre units
+       took about as much time as the rest of the converter together: 100 us of the steady deck at tt took 110 s, 56 s with those units as plain resistors and
+       51 s without the regulator (four runs at once, same iteration count within 4 %).
+     - Long resistors are a few serpentines each: the threshold branches three 6 mm devices each and R3 one,
+       the bias degeneration three 10 mm devices. 100 us of the steady deck then took 65 s. Thresholds,
+       current and release time of the regulator moved by under 1 mV, 0.2 nA and 1 us at tt, and the bias
+       start-up rows by under 1 us.

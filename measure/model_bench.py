@@ -4,7 +4,8 @@ gives the transistor figure that the model's steady Vout is compared with.
     python3 -m measure.model_bench [--start] [--regulated]
 
 --regulated adds the regulated mode's parameters from the regulator's block bench and a held run of the drive
-side. It takes too long for CI, which never passes it.
+side, and the model's regulated efficiency at 0.25 uA on the bench's source. It takes too long for CI, which
+never passes it.
 
 Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
 """
@@ -51,14 +52,17 @@ EXPRESSION = re.compile(r"\{[^}]*\}")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 CELL_INCLUDE = re.compile(r"^\s*\.inc\w*\s+['\"]?cells/", re.I | re.M)
 
-# held run: the hold arrives SETTLE_CYCLES after the drive run's settling time
+# held run: the hold arrives SETTLE_CYCLES after the drive run's settling time. At slow_cold v2 falls only
+# about 0.4 mV/us while held and takes some 110 us to reach the refresh level.
 SETTLE_CYCLES = 20
-HELD_TIME = 100e-6
+HELD_TIME = 200e-6
 REFRESH_TIME = 80e-6
 RUNNING_CYCLES = 5
 HELD_SETTLE = 2e-6
 # the regulator's own release in the held run may lag the block bench's ratio by its response time
 REFRESH_AGREEMENT = 0.1
+# the regulated bench's light load, on the same source as the steady run
+REGULATED_LOAD = 0.25e-6
 
 
 def _deck(path, header, cells, vdd=None, ahead=""):
@@ -363,6 +367,15 @@ def regulated_parameters(folder, header, cells, clock_hz):
     return regulated, held
 
 
+def regulated_point(parameters, source_v, load=REGULATED_LOAD):
+    """The regulated mode at a light load on the bench's source: input, running share, refresh interval and
+    efficiency."""
+    vin = converter.source_operating_point(parameters, source_v, SOURCE_OHM, load, converter.regulated_input_current)
+    return {"regulated_vin_v": vin, "running_share_0u25": converter.burst_duty(parameters, vin, load),
+            "refresh_interval_us": converter.refresh_interval(parameters, vin) * 1e6,
+            "regulated_efficiency_0u25_pct": 100 * converter.regulated_efficiency(parameters, vin, load)}
+
+
 def main(arguments):
     if not set(arguments) <= {"--start", "--regulated"} or len(set(arguments)) != len(arguments):
         raise MeasureError("usage: python3 -m measure.model_bench [--start] [--regulated]")
@@ -398,6 +411,8 @@ def main(arguments):
                         "held_us": held["held_s"] * 1e6, "held_refresh_ratio": held["own_refresh_ratio"]})
 
     (folder / "model_parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+    if "--regulated" in arguments:
+        figures.update(regulated_point(parameters, vdd))
     if low_input:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -209,19 +211,20 @@ def test_block_deck_takes_the_bench_cells(tmp_path):
 HOLD, RELEASE, END = 100.25e-6, 250.25e-6, 340e-6
 
 
-def held_vectors(decay=1000.0, gain=0.01, stopped=True):
+def held_vectors(decay=1000.0, gain=0.01, stopped=True, times=(HOLD, RELEASE, END), period=5e-6, level=0.8,
+                 own=0.7):
     """The drive side at 200 kHz with v2 at 0.8 V, held from HOLD to RELEASE: v2 falls at decay, the input
     draws 30 nA, and after the release v2 regains gain a cycle."""
-    period = 5e-6
-    time = numpy.linspace(0, END, 68001)
-    running = (time < HOLD) | (time >= RELEASE) | (not stopped)
+    hold, release, end = times
+    time = numpy.linspace(0, end, int(round(end / 5e-9)) + 1)
+    running = (time < hold) | (time >= release) | (not stopped)
     clock = numpy.where(running, square(time, period, 0.0, 0.5, -0.4, 0.0), 0.0)
-    held = numpy.clip(time - HOLD, 0, RELEASE - HOLD)
-    v2 = 0.8 + 0.005 * numpy.sin(2 * numpy.pi * time / period) * (time < HOLD) - decay * held
-    v2 = v2 + gain / period * numpy.clip(time - RELEASE, 0, None)
+    held = numpy.clip(time - hold, 0, release - hold)
+    v2 = level + 0.005 * numpy.sin(2 * numpy.pi * time / period) * (time < hold) - decay * held
+    v2 = v2 + gain / period * numpy.clip(time - release, 0, None)
     current = numpy.where(running, -1e-6, -30e-9)
     return {"time": time, "v(osc)": clock, "v(v2)": v2, "v(vpd_pin)": numpy.full_like(time, -0.4),
-            "i(vpin)": current, "v(reg_hold)": numpy.where(v2 > 0.7, -0.4, 0.0)}
+            "i(vpin)": current, "v(reg_hold)": numpy.where(v2 > own, -0.4, 0.0)}
 
 
 def test_held_figures_of_a_known_run():
@@ -278,6 +281,67 @@ def test_held_run_settles_longer_for_a_slow_clock():
     assert model_bench.held_times(60e3)[0] > hold
 
 
+def test_held_run_outlasts_the_slow_cold_fall():
+    # v2 at 0.725 V falls 0.41 mV/us to 1.696 x 0.4 V, as at slow_cold, which takes 114 us
+    period = 1 / 170e3
+    times = model_bench.held_times(170e3)
+    found = model_bench.held_figures(held_vectors(decay=410.0, gain=0.01, times=times, period=period,
+                                                  level=0.725, own=0.689), *times[:2], 1.696)
+    assert found["held_s"] == pytest.approx(113.7e-6, rel=2e-2)
+    assert found["v2_decay_v_per_s"] == pytest.approx(410.0, rel=2e-2)
+
+
 def test_unknown_option_fails():
     with pytest.raises(MeasureError):
         model_bench.main(["--regulate"])
+
+
+def ideal_regulated(**changes):
+    # a lossless ladder with the band at 1.05 to 1.11 V, on 0.40 V through 1 kOhm
+    base = dict(reference_vin=0.40, clock_hz=200e3, clock_exponent=0.0, flying_f=300e-12, parasitic_ratio=0.0,
+                switch_ohm=0.0, gate_f=0.0, plate_f=0.0, overhead_a=0.0, lower_v=1.05, upper_v=1.11,
+                regulator_a=0.0, held_a=0.0, v2_v=0.80, v2_decay_v_per_s=1000.0, refresh_ratio=1.7,
+                refresh_cycles=2.0)
+    base.update(changes)
+    return converter.Parameters(**base)
+
+
+def test_regulated_point_of_a_lossless_ladder():
+    # 0.75 uA through 1 kOhm leaves 0.39925 V, and 1.08 V / (3 x 0.39925 V) comes out
+    found = model_bench.regulated_point(ideal_regulated(), 0.40)
+    assert found["regulated_vin_v"] == pytest.approx(0.39925, abs=1e-6)
+    assert found["regulated_efficiency_0u25_pct"] == pytest.approx(90.17, abs=0.01)
+    # v2 falls from 2 Vin to 1.7 Vin at 1 V/ms
+    assert found["refresh_interval_us"] == pytest.approx(119.775, rel=1e-4)
+    # the ladder gives (1.19775 - 1.08) V / 3 / 1 / (200 kHz x 300 pF) = 2.355 uA a cycle in the band
+    assert found["running_share_0u25"] == pytest.approx(0.25 / 2.355, rel=1e-3)
+
+
+def test_regulated_point_counts_the_regulator_and_the_held_draw():
+    # a regulator as large as the load halves the efficiency
+    found = model_bench.regulated_point(ideal_regulated(regulator_a=0.25e-6), 0.40)
+    assert found["regulated_efficiency_0u25_pct"] == pytest.approx(45.1, abs=0.1)
+    held = model_bench.regulated_point(ideal_regulated(held_a=0.1e-6), 0.40)
+    share = held["running_share_0u25"]
+    assert held["regulated_efficiency_0u25_pct"] == pytest.approx(
+        100 * 1.08 * 0.25 / (held["regulated_vin_v"] * (0.75 + (1 - share) * 0.1)), rel=1e-4)
+
+
+def test_regulated_point_without_the_regulated_figures_fails():
+    model = converter.at_corner(ideal_regulated(), held_a=None)
+    with pytest.raises(converter.ModelError, match="held_a"):
+        model_bench.regulated_point(model, 0.40)
+
+
+def test_regulator_bench_reads_the_refresh_inside_the_v2_sag():
+    # the sag starts where the drive source last sits at 2 vdd; a window before it reads hold's own assertion
+    text = open(model_bench.REGULATOR_DECK).read()
+    drive = re.search(r"^Vdrive .*pwl\(([^)]*)\)", text, re.M)[1].split()
+    points = list(zip(drive[::2], drive[1::2]))
+    sag = max(model_bench._value(time) for time, level in points if level == "{2*vdd}"
+              and model_bench._value(time) < 3.2e-3)
+    opening = re.search(r"^let t_sag = (\S+)$", text, re.M)[1]
+    assert sag == pytest.approx(3000e-6)
+    assert sag < float(opening) < sag + 50e-6
+    assert re.search(r"^meas tran t_refresh when v\(hold\)=\$&mid rise=1 td=\$&t_sag$", text, re.M)
+    assert re.search(r"^if hold_sag_v > mid$", text, re.M)

@@ -81,7 +81,16 @@ let t_assert_us = (t_asserted - t_rise_cross) * 1e6
 let t_release_us = (t_released - t_fall_cross) * 1e6
 
 * Refresh as v2 sags and recovers
-meas tran t_refresh when v(hold)=$&mid rise=1 td=2960u
+* The window opens 20 us into the sag, where v2 is still near 1.95 Vin. Hold asserts after the step to
+* 1.15 V only at about 3000 us at slow_cold and glitches as it asserts at fast_hot, so an earlier window
+* reads that edge instead. A hold not asserted there leaves the refresh unmeasured.
+let t_sag = 3020e-6
+meas tran hold_sag_v find v(hold) at=$&t_sag
+if hold_sag_v > mid
+  echo "hold is not asserted 20 us into the v2 sag"
+  let t_sag = 1
+end
+meas tran t_refresh when v(hold)=$&mid rise=1 td=$&t_sag
 meas tran v2_release_v find v(v2) at=$&t_refresh
 meas tran t_refresh_end when v(hold)=$&mid fall=1 td=$&t_refresh
 meas tran v2_assert_v find v(v2) at=$&t_refresh_end
