@@ -31,11 +31,12 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Configurations run in chains at once, each chain on its own share of the processors, so that no run waits
-# for a core: with every configuration on every processor, 18 runs shared eight processors and each took about
-# twice the processor time. Shares follow each chain's simulated time; a configuration in no chain fails.
+# Configurations run in chains at once, each chain on its own share of the processors: with every configuration
+# on every processor, 18 runs shared eight processors and each took more processor time than with eight at once
+# (design notes, Run time). Shares are in eighths of the processors and follow each chain's simulated time;
+# light.toml's three long runs need one each, so they add up to ten. A configuration in no chain fails.
 PROCESSORS ?= $(shell nproc)
-CHAINS := boost:4 regulated:3 light,core:1
+CHAINS := boost:4 regulated:3 light,core:3
 
 signoff:
 	mkdir -p build

@@ -15,12 +15,37 @@ Xsource_a2 error ibias degen gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 Xsource_a3 error ibias degen gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsource_a4 error ibias degen gnd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Degeneration, 28 MOhm for 1.4 nA a unit at tt
-* Three 10 mm serpentines, not thirty 1 mm units: each kit resistor instance costs ngspice a behavioural
-* evaluation at every iteration.
-Xres1 gnd r1 gnd sky130_fd_pr__res_high_po w=0.35 l=10000
-Xres2 r1 r2 gnd sky130_fd_pr__res_high_po w=0.35 l=10000
-Xres3 r2 degen gnd sky130_fd_pr__res_high_po w=0.35 l=10000
+* Degeneration, 30 x 0.93 MOhm for 1.4 nA a unit at tt
+Xres1 gnd r1 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres2 r1 r2 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres3 r2 r3 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres4 r3 r4 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres5 r4 r5 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres6 r5 r6 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres7 r6 r7 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres8 r7 r8 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres9 r8 r9 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres10 r9 r10 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres11 r10 r11 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres12 r11 r12 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres13 r12 r13 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres14 r13 r14 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres15 r14 r15 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres16 r15 r16 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres17 r16 r17 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres18 r17 r18 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres19 r18 r19 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres20 r19 r20 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres21 r20 r21 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres22 r21 r22 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres23 r22 r23 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres24 r23 r24 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres25 r24 r25 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres26 r25 r26 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres27 r26 r27 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres28 r27 r28 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres29 r28 r29 gnd sky130_fd_pr__res_high_po w=0.35 l=1000
+Xres30 r29 degen gnd sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * NMOS mirror
 * 64 um: 3 nA needs under 0.23 V of Vgs at ss 0 C

@@ -18,27 +18,55 @@ Xmirror_cascode mirror mirror mirror_c reg sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.
 * Threshold cell
 * Two branches from vout through equal resistors R into PNPs of area 8 and 1, with R3 in the area-8
 * branch. a and b cross where each branch carries Vt ln(8) / R3, at vout = Vbe + (R / R3) Vt ln(8):
-* a PTAT term over two resistors of one kind on top of a Vbe. R is 18 mm and R3 2.06 mm of
-* w=0.35 res_xhigh_po for thresholds near 1.07 and 1.10 V at tt. A vout below the threshold leaves
-* a below b. Each R is three 6 mm serpentines: every kit resistor instance carries a behavioural
-* voltage coefficient that ngspice evaluates at each iteration, and 39 units of 1 mm doubled the run
-* time of the whole converter.
+* a PTAT term over two resistors of one kind on top of a Vbe. R is 18 units and R3 two units of
+* 1.03 mm for thresholds near 1.07 and 1.10 V at tt. A vout below the threshold leaves a below b.
 * While released Xhyst_switch shorts Xr_hyst (4 % of R3), which raises the threshold by about 35 mV.
 * Each of a and b is fed through 120 MOhm of resistor, whose own capacitance delays the response by
 * about 25 us at tt. Capacitors from vout to a and b sped it up, but then the steps of the converter's
 * own bursts asserted hold at 2 uA.
 * Xtop, 64 units, runs in triode and drops under 10 mV at tt; it carries nothing in the dark.
 Xtop top mirror reg reg sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xra1 top ra1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=6000
-Xra2 ra1 ra2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=6000
-Xra3 ra2 a gnd sky130_fd_pr__res_xhigh_po w=0.35 l=6000
-Xr3 a eh gnd sky130_fd_pr__res_xhigh_po w=0.35 l=2060
+Xra1 top ra1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra2 ra1 ra2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra3 ra2 ra3 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra4 ra3 ra4 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra5 ra4 ra5 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra6 ra5 ra6 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra7 ra6 ra7 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra8 ra7 ra8 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra9 ra8 ra9 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra10 ra9 ra10 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra11 ra10 ra11 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra12 ra11 ra12 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra13 ra12 ra13 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra14 ra13 ra14 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra15 ra14 ra15 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra16 ra15 ra16 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra17 ra16 ra17 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xra18 ra17 a gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xr3_1 a r3_1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1030
+Xr3_2 r3_1 eh gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1030
 Xr_hyst eh ea gnd sky130_fd_pr__res_xhigh_po w=0.35 l=80
 Xhyst_switch eh out_n ea gnd sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpnp_a gnd gnd ea sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8
-Xrb1 top rb1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=6000
-Xrb2 rb1 rb2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=6000
-Xrb3 rb2 b gnd sky130_fd_pr__res_xhigh_po w=0.35 l=6000
+Xrb1 top rb1 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb2 rb1 rb2 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb3 rb2 rb3 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb4 rb3 rb4 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb5 rb4 rb5 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb6 rb5 rb6 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb7 rb6 rb7 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb8 rb7 rb8 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb9 rb8 rb9 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb10 rb9 rb10 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb11 rb10 rb11 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb12 rb11 rb12 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb13 rb12 rb13 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb14 rb13 rb14 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb15 rb14 rb15 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb16 rb15 rb16 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb17 rb16 rb17 gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+Xrb18 rb17 b gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1000
 Xpnp_b gnd gnd b sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * Comparator

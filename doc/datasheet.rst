@@ -200,9 +200,9 @@ Regulated mode
 
 With reg tied to vout the regulator holds the ring in the dead time while vout is above its threshold, so
 at a light load whole cycles are skipped. With reg at gnd the converter runs free and every figure above
-applies. The figures below are from ``signoff run signoff/regulated.toml`` of 2026-12-24 (Vin 0.40 V
+applies. The figures below are from ``signoff run signoff/regulated.toml`` of 2026-12-25 (Vin 0.40 V
 through 1 kOhm beside 200 pF, 50 pF load, extracted pump_core), and the thresholds from the regulator's
-block bench (benches/blocks/regulator.spice).
+block bench (benches/blocks/regulator.spice, ``signoff sim`` of 2026-12-25).
 
 ==================================== ========== ========== ==========
 figure                               tt         slow_cold  fast_hot
@@ -211,18 +211,29 @@ upper threshold, slow rise (V)       1.105      1.118      1.094
 lower threshold, slow fall (V)       1.061      1.075      1.033
 vout at 0.25 uA, lowest to highest   1.111 to   1.075 to   1.122 to
                                      1.143 V    1.172 V    1.147 V
-vout at 0.05 uA, highest (V)         1.171      1.172      1.169
+vout at 0.05 uA, highest (V)         1.171      1.164      1.169
 lowest vout, step from 0.25 to 2 uA  0.827 V    0.608 V    0.939 V
 lowest vout, step from 0.05 to 2 uA  0.886 V    0.623 V    0.944 V
-regulator current at 0.25 uA (nA)    16.9       13.5       \-
+regulator current at 0.25 uA (nA)    16.9       13.5       34.6
 efficiency at 0.25 uA                36.7 %     \-         \-
-full light, 0.25 uA, vout range      1.336 to   1.486 to   1.100 to
+full light, 0.25 uA, vout range      1.335 to   1.486 to   1.100 to
                                      1.405 V    1.569 V    1.123 V
 ==================================== ========== ========== ==========
 
 The mode holds vout inside 1.02 to 1.20 V at steady light loads at Vin 0.40 V, but not across a step to
 2 uA, where vout falls 0.1 to 0.4 V before the bursts start, nor at full light, where the refresh bursts
-that v2 needs lift vout toward 3 Vin. The model's regulated curves are not drawn yet (``signoff/pending``).
+that v2 needs lift vout toward 3 Vin. At slow_cold the efficiency window at 0.25 uA holds no whole
+regulation cycle, so no efficiency is printed there; fast_hot's 17.0 % is not a row.
+
+.. image:: regulated_efficiency.png
+
+Efficiency against load under the photodiode at tt, from the model (regulated solid, free-running dashed),
+with the regulated bench's transistor point at 0.25 uA on Vin 0.40 V (36.7 %, the run above) and the
+model's there (32.8 %). The model's parameters are from ``signoff sim benches/model/model.toml
+model_regulated`` of 2026-12-25, and doc/regulated_model.md gives them at every corner. The model's refresh
+takes 4.5 clock cycles at tt from a held run that holds v2 for 200 us, where the converter refreshes about
+every 10 us with one or two clock edges, so its figure is a rough one (``signoff/pending``,
+regulated_model).
 
 Curves
 ------

@@ -729,9 +729,9 @@ hold stays at gnd and the converter runs free exactly as before; every locked ro
 gnd. The regulator is powered from reg and biased from bias_current through a fold into a pfet_01v8 mirror
 on reg, so in the dark, or with reg at gnd, it carries only leakage.
 
-The threshold is a comparison of two branch currents from vout. Each branch runs through 18 mm of
-res_xhigh_po at w=0.35 um (122 MOhm, three 6 mm serpentines) into a PNP, of area 8 in branch a and 1 in
-branch b, and branch a has R3 (2.06 mm) in series with its PNP. The emitter-side nodes a and b cross where each branch carries Vt ln(8) / R3, that is
+The threshold is a comparison of two branch currents from vout. Each branch runs through 18 units of
+res_xhigh_po (122 MOhm) into a PNP, of area 8 in branch a and 1 in branch b, and branch a has R3 (two units)
+in series with its PNP. The emitter-side nodes a and b cross where each branch carries Vt ln(8) / R3, that is
 at vout = Vbe + (R / R3) Vt ln(8). The PTAT term is a ratio of two resistors of one kind on a Vbe, so neither
 the resistor corner nor the bias current sets it. A first cut set the threshold with bias_current's unit
 current through R alone; that current is 2.4 times its tt value at ff 70 C, and the threshold moved from
@@ -755,12 +755,12 @@ cell, 2026-12-25):
 ==================================== ========== ========== ==========
 figure                               tt         slow_cold  fast_hot
 ==================================== ========== ========== ==========
-upper threshold, rising vout (V)     1.105      1.117      1.090
-lower threshold, falling vout (V)    1.061      1.076      1.033
-hysteresis (mV)                      44         41         57
-current from reg at 1.06 V (nA)      15.5       9.7        33.1
-release after vout falls at 40 mV/us 24.4 us    30.6 us    17.0 us
-hold after vout rises at 40 mV/us    23.6 us    37.1 us    15.2 us
+upper threshold, rising vout (V)     1.105      1.118      1.094
+lower threshold, falling vout (V)    1.061      1.075      1.033
+hysteresis (mV)                      44         42         62
+current from reg at 1.06 V (nA)      15.3       9.7        33.1
+release after vout falls at 40 mV/us 25.4 us    32.1 us    17.6 us
+hold after vout rises at 40 mV/us    24.5 us    38.1 us    18.1 us
 refresh release, v2 / Vin            1.66       1.70       1.54
 ==================================== ========== ========== ==========
 
@@ -771,7 +771,7 @@ and read 1.96 Vin at fast_hot.
 The thresholds fall by about 35 mV from tt to fast_hot, because the threshold of 1.07 to 1.10 V lies below
 the PTAT-compensated level of a Vbe (about 1.2 V) and the PNP is faster there too.
 
-Converter runs in regulated mode (``signoff run signoff/regulated.toml`` of 2026-12-24, extracted pump_core):
+Converter runs in regulated mode (``signoff run signoff/regulated.toml`` of 2026-12-25, extracted pump_core):
 
 ==================================== ========== ========== ==========
 row (limit)                          tt         slow_cold  fast_hot
@@ -786,7 +786,7 @@ after the step to 2 uA (1.0 V)       0.886 V    0.623 V    0.944 V
 start at Vin 0.30 V to 0.7 V (1 ms)  295 us     880 us     178 us
 dark leakage, en low (5 nA)          \-         \-         0.30 nA
 device stress at Vin 0.50 V (1.95 V) 1.73 V     1.77 V     1.65 V
-full light, 0.25 uA, vout range      1.336 to   1.486 to   1.100 to
+full light, 0.25 uA, vout range      1.335 to   1.486 to   1.100 to
 (1.02 to 1.20 V)                     1.405 V    1.569 V    1.123 V
 ==================================== ========== ========== ==========
 
@@ -806,8 +806,8 @@ Planted faults
 
 Each [[fault]] of the sign-off configurations is a patch of a slip a designer could make, which the faults
 check applies to a copy of the project; the row named must then fail. The figures are from ``signoff sim``
-runs on the patched copy, beside the committed circuit's (the clock fault of 2026-12-24, the bias fault
-of 2026-12-25 on the present circuit).
+runs of 2026-12-24 on the patched copy, beside the committed circuit's (the clock fault on the present
+circuit, the bias fault on the circuit with binned natives and the 196 kHz clock).
 The model bench was not run on the patched ring.
 
 .. list-table::
@@ -825,7 +825,7 @@ The model bench was not run on the patched ring.
    * - ``tests/cases/bias_compensation_on_vpd.patch``
      - the bias reference's compensation MIM returned to vpd instead of gnd
      - bias_startup
-     - 93.2 and 199 us at tt and slow_cold, against 70.5 and 17.9 us (fast_hot 0.9 us against 27.3 us)
+     - 93.6 and 199 us at tt and slow_cold, against 71.0 and 17.9 us (fast_hot 0.9 us against 27.9 us)
    * - ``tests/cases/threshold_bias_tied_on.patch`` (``signoff/regulated.toml``)
      - the regulator's threshold branches gated from gnd instead of the bias mirror, so they conduct in
        the dark
@@ -867,8 +867,6 @@ Tried and kept:
   runs in the order of the rows that read them, locked rows first, so in ``signoff/boost.toml`` its three
   1.5 ms runs started 19 minutes in and ran alone for the last 13 minutes. CI runs every configuration at
   once, so they now start with the others.
-- Long kit resistors are a few serpentines rather than many 1 mm units (Design failures). With the
-  regulator's 39 units every converter run took about twice as long.
 - The stress deck ends at 650 us in place of 900 us. At Vin 0.50 V vout is settled by 260 us, and the
   last 50 cycles take 364 us at tt (137.6 kHz), so the scan window stays inside the settled part. The worst
   pair reads 1.7267, 1.7668 and 1.6535 V at tt, slow_cold and fast_hot against 1.7260, 1.7671 and 1.6520 V
@@ -881,14 +879,14 @@ Tried and kept:
   thousand. At fast_hot hold_lifted reads 0.1443 V against 0.1425 V, hold_droop 4.20 against 4.28 mV, and
   the stopped-clock leakage 0.129 and 0.230 nA (free-running and regulated) against 0.131 and 0.233 nA.
 - ``make signoff`` runs the configurations in chains at once, each chain on its share of the processors:
-  boost.toml on four, regulated.toml on three, and light.toml then core.toml on one (for eight). Before,
-  every configuration ran on every processor, and in the clean-clone CI run of 2026-12-25 18 runs shared
-  the eight processors: the steady run at tt had taken 12.3 minutes of processor time and was not done,
-  where with eight runs at once the whole run had taken 10.9 minutes on the circuit with the regulator's
-  39 resistor units, which ran 1.7 times slower than the present one. That CI run was stopped after an
-  hour. In the
-  CI run before it, leakage_regulated gave no passing figure, so the regulated configuration's planted fault
-  could catch nothing; the CI log kept only the verdicts.
+  boost.toml on four, regulated.toml on three, and light.toml then core.toml on three (for eight). Before,
+  every configuration ran on every processor, and in a clean-clone CI run of 2026-12-25 18 runs shared the
+  eight processors: the steady run at tt had taken 12.3 minutes of processor time and was not done, where
+  it takes 10.9 minutes with eight runs at once. A chain of light.toml and core.toml on one processor was
+  tried next and ran light_loaded's three 1.5 ms runs one after another, 29 minutes each; that CI run was
+  stopped after an hour. The present shares are set from the run times of these two runs, and a whole
+  ``make signoff`` with them has not been run yet. In the CI run of 2026-12-24, leakage_regulated gave no passing figure, so the
+  regulated configuration's planted fault could catch nothing; the CI log kept only the verdicts.
 - Every configuration sets patience = 3, which triples each bench's time-out, for a CI machine slower than
   this one.
 
@@ -907,6 +905,14 @@ Tried and not kept:
 - The 16-device native chains of the ring as single unbinned w=0.42 l=16 devices (a check of their cost
   only): more steps (5429 against 4362) for a shorter time per iteration.
 - ngspice's threads (num_threads=4) run one deck 2.9 times as fast, but every core is busy through a CI run.
+- Long kit resistors as a few long devices. Each res_xhigh_po and res_high_po instance carries a voltage
+  coefficient that ngspice evaluates as a behavioural expression at every iteration, and 100 us of the
+  steady deck at tt took 110 s with the regulator's 39 units of 1 mm, 56 s with them as plain resistors and
+  65 s with the threshold branches as three 6 mm devices each and the bias degeneration as three 10 mm
+  devices (four runs at once). Whole runs in a CI run did not follow: power_up took 537, 463 and 765 s at
+  tt, slow_cold and fast_hot against 542, 412 and 717 s with the 1 mm units, eight runs at once in both.
+  The planted regulator fault's leakage run then stopped in ngspice on an overflow ("2.02276e+225, 2 out of
+  range for ^"). The units stay 1 mm.
 - A 1 us step limit on the dark run of the leakage decks. That run starts from the DC solution, where both
   LC2 latches sit at their metastable point (k1b and k2b at 0.41 V) and draw 102 nA from vout. With 50 ns
   steps ngspice leaves that point within 10 us and settles at 0.25 nA; with 1 us steps it stays there for
@@ -1209,13 +1215,3 @@ it is a committed bench.
        to 0.80 V at slow_cold.
      - A rising step lifts a more than b through R3, which reads as vout above the threshold.
      - The capacitors were removed; the slower response is listed in ``signoff/pending``.
-   * - Every converter run took about twice as long once the regulator was in pdboost, with reg at gnd too,
-       and the clean-clone CI run, with the regulated configuration added, took 89 minutes against 29.
-     - Each res_xhigh_po and res_high_po instance of the kit carries a voltage coefficient that ngspice
-       evaluates as a behavioural expression at every iteration. The regulator's 39 one-millimetre units
-       took about as much time as the rest of the converter together: 100 us of the steady deck at tt took 110 s, 56 s with those units as plain resistors and
-       51 s without the regulator (four runs at once, same iteration count within 4 %).
-     - Long resistors are a few serpentines each: the threshold branches three 6 mm devices each and R3 one,
-       the bias degeneration three 10 mm devices. 100 us of the steady deck then took 65 s. Thresholds,
-       current and release time of the regulator moved by under 1 mV, 0.2 nA and 1 us at tt, and the bias
-       start-up rows by under 1 us.

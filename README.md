@@ -43,7 +43,10 @@ releases the ring for a refresh burst whenever v2 falls below about 1.7 Vin.
 ## Results
 
 The free-running figures below come from the CI runs of 2026-12-24 before the regulated mode (commit f392893); the
-circuit has since gained the hold gate in ring stage 1 and the regulator, unpowered with reg at gnd.
+circuit has since gained the hold gate in ring stage 1 and the regulator, unpowered with reg at gnd. A
+clean-clone `signoff run signoff/boost.toml` on the circuit with the regulator (commit 97683ce) met the same
+rows, with Vout at 2 uA 1.051 to 1.063 V, efficiency 50.3 to 67.5 %, the clock at tt 201 kHz and the start at
+Vin 0.30 V in up to 880 us (slow_cold, where the table below has 699 us); only aux_v2 failed there.
 They are from `signoff run signoff/boost.toml`,
 `signoff run signoff/light.toml` (the lowest ten-cycle Vout under full light) and
 `signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
@@ -81,7 +84,7 @@ circuit faults. A dash means that the row is not judged at that corner.
 | stretch: Vin 0.25 V to Vout 0.6 V, tt | at most 1000 us | 0.259 V in 1 ms | - | - | no |
 | Vout at 2 uA, ss 0 C, res high, cap low crossing (`make crossings`) | at least 1.0 V | - | 0.989 V (crossing) | - | no |
 
-Regulated mode, reg tied to vout (`signoff run signoff/regulated.toml` of 2026-12-24, extracted pump_core,
+Regulated mode, reg tied to vout (`signoff run signoff/regulated.toml` of 2026-12-25, extracted pump_core,
 schematics of the other blocks; all own rows, since the specification describes the free-running converter):
 
 | row | limit | tt | slow_cold | fast_hot | met |
@@ -93,8 +96,8 @@ schematics of the other blocks; all own rows, since the specification describes 
 | lowest vout after the step from 0.05 to 2 uA, fast_hot | at least 1.0 V | - | - | 0.944 V | no |
 | Vin 0.30 V to Vout 0.7 V | at most 1000 us | 295 us | 880 us | 178 us | yes |
 | dark leakage from 1.0 V, en low, fast_hot | at most 5 nA | - | - | 0.30 nA | yes |
-| largest voltage on a device, Vin 0.50 V, reg tied at 400 us | at most 1.95 V | 1.73 V | 1.77 V | 1.65 V | yes |
-| full light and 0.25 uA, lowest vout | at least 1.02 V | 1.336 V | 1.486 V | 1.100 V | yes |
+| largest voltage on a device, Vin 0.50 V, reg tied at 300 us | at most 1.95 V | 1.73 V | 1.77 V | 1.65 V | yes |
+| full light and 0.25 uA, lowest vout | at least 1.02 V | 1.335 V | 1.486 V | 1.100 V | yes |
 | full light and 0.25 uA, highest vout | at most 1.20 V | 1.405 V | 1.569 V | 1.123 V | no |
 
 At 0.25 uA itself vout stays between 1.07 and 1.18 V at every corner; the lowest figures of the band fall at
@@ -105,17 +108,19 @@ The rows that are not met are listed in `signoff/pending` with their best figure
 doc/design_notes.rst explains each miss; so is the stretch start at Vin 0.25 V, which signoff reports as not
 measured because vout never passes 0.6 V. The crossing row is not a row of `signoff/boost.toml`: it is the
 steady deck run by `make crossings` at the crossing with the slowest clock. Every simulation uses ngspice's
-KLU solver. The benches aim at 5 minutes of one core, and the start-up benches stop once vout passes their
-threshold. In the clean-clone CI run, where each run shared the eight processors with up to ten others, most
-ran longer: light_loaded, which simulates 1.5 ms of the whole converter, took 23 to 27 minutes, and the
-model bench, steady, power_up and stress 6.5 to 10.7 minutes. `make test` runs every configuration at
-once, and light_loaded has a configuration of its own so that its runs start at once (design notes, Run
-time). A clean-clone `.ci/run` with an empty HOME of 2026-12-24, with the regulated configuration as a
-fourth one at once, ended red: core.toml's core bench had not finished within its 5-minute time-out, and
-light_loaded not within 30 minutes (reported as an error of a pending row, so light.toml stayed OPEN). The
-core bench's time-out is now 20 minutes, and `signoff run signoff/core.toml` then ended SIGNOFF PASS in the
-work tree; the whole `.ci/run` has not been run again since. The clean-clone run before the regulated mode
-took 41 minutes 15 s on this machine, over the 30 minutes that CI aims at (`signoff/pending`, ci_time).
+KLU solver, and the start-up benches stop once vout passes their threshold.
+
+`make test` runs the configurations in three chains at once, each on its share of the processors
+(design notes, Run time): boost.toml on four of eight, regulated.toml on three, and light.toml then
+core.toml on three. The runs are long: with eight runs at once light_loaded and the regulated bench, which
+simulate 1.5 and 1.7 ms of the whole converter, take 21 to 29 minutes each, and the model bench, steady,
+power_up and stress 7 to 22 minutes. The clean-clone `.ci/run` of 2026-12-24 (commit 97683ce), with every
+configuration on every processor, ended red after 89 minutes; the regulated configuration's faults check
+failed there. A clean-clone `signoff run signoff/boost.toml` of the same day on that commit, alone on the
+eight processors, ended SIGNOFF OPEN after 44 minutes with aux_v2 the only failing row, and
+`signoff run signoff/regulated.toml` of 2026-12-25 on the present commit ended as the regulated table
+above says. The whole `.ci/run` with the present chains has not been run on this machine, and CI stays
+well over the 30 minutes it aims at (`signoff/pending`, ci_time).
 
 ## Use
 
