@@ -309,9 +309,7 @@ def draw_regulated(path, model, points, run):
     elif math.isnan(run[0]):
         lines.append(f"The regulated bench run in {run[1]} printed no {REGULATED_FIGURE}, so its point is left out.")
     else:
-        vin = converter.source_operating_point(model, BENCH_SOURCE_V, BENCH_SOURCE_OHM, REGULATED_LOAD,
-                                               converter.regulated_input_current)
-        bench = (run[0], 100 * converter.regulated_efficiency(model, vin, REGULATED_LOAD))
+        bench = (run[0], 100 * bench_point(model)[2])
         lines.append(f"Star: the regulated bench at 0.25 uA on Vin 0.40 V through 1 kOhm, {run[0]:.1f} % ({run[1]}); "
                      f"cross: the model there, {bench[1]:.1f} %.")
     plot_regulated(path, curves, points, bench)
