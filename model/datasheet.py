@@ -13,7 +13,7 @@ import math
 import re
 from pathlib import Path
 
-from measure import MeasureError, command, cycles, raw, report
+from measure import MeasureError, command, cycles, model_bench, raw, report
 from model import converter
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -175,10 +175,8 @@ def regulated_cells(model, irradiance, temperature, load):
 
 def bench_point(model):
     """Input, running share and efficiency in the regulated mode at 0.25 uA on the regulated bench's source."""
-    vin = converter.source_operating_point(model, BENCH_SOURCE_V, BENCH_SOURCE_OHM, REGULATED_LOAD,
-                                           converter.regulated_input_current)
-    return (vin, converter.burst_duty(model, vin, REGULATED_LOAD),
-            converter.regulated_efficiency(model, vin, REGULATED_LOAD))
+    point = model_bench.regulated_point(model, BENCH_SOURCE_V, REGULATED_LOAD)
+    return (point["regulated_vin_v"], point["running_share_0u25"], point["regulated_efficiency_0u25_pct"] / 100)
 
 
 def regulated_table(models):
