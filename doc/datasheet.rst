@@ -54,6 +54,10 @@ process corners                  tt 27 C; slow_cold (ss, 0 C, res and cap high);
                                  res and cap low)
 ================================ ===================================================================
 
+The photodiode's open circuit rises as it cools, so at 0 C under full light and little load the input
+exceeds 0.50 V. The device-voltage figure holds up to Vin 0.50 V only, and above it a device exceeds 1.95 V
+at slow_cold.
+
 Electrical characteristics
 --------------------------
 
@@ -61,13 +65,18 @@ Each figure is tagged by where it comes from:
 
 - *extracted*: the extracted pump_core (Magic, with wiring capacitance) and the schematics of the other
   blocks (transistors with junction areas), in ``signoff run signoff/boost.toml`` of 2026-12-24 (CI);
+- *extracted (present circuit)*: the same views of the present circuit, which adds the regulator and the
+  ring's hold gate to the circuit of that CI run, in ``signoff sim signoff/boost.toml cold_start --at
+  vdd=0.30`` of 2026-12-25 at each corner;
 - *core*: the extracted pump_core alone, in ``signoff run signoff/core.toml`` of 2026-12-24 (CI);
 - *schematic*: the schematics of the blocks named, in ``signoff run signoff/boost.toml`` of 2026-12-24 (CI);
 - *model*: the behavioural model with the parameters of its block runs, in the model bench of
   ``signoff run signoff/boost.toml`` of 2026-12-24 (CI), or in ``make datasheet`` of 2026-12-24 where said.
 
-The three corners are the limits of the process and temperature range, so the smallest and largest figure
-over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm beside 200 pF unless said.
+The three corners bound the figures for tt, ss and ff transistors, so over them the smallest and largest
+figure are the minimum and maximum for those. With skewed transistors (sf, fs) the converter fails to start
+at Vin 0.30 V at 0, 27 and 70 C, and under full light it fails to start at sf, and at fs at 70 C. The input
+is Vin 0.40 V through 1 kOhm beside 200 pF unless said.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +128,9 @@ over them are the minimum and maximum. The input is Vin 0.40 V through 1 kOhm be
      - Vin 0.30 V, to 0.7 V into 50 pF and 10 MOhm
      - at most 1000 us
      - 294 us
-     - 699 us
-     - 176 us
-     - extracted
+     - 880 us
+     - 177 us
+     - extracted (present circuit)
    * - start-up at low input, mismatch
      - as above, 10 fixed-seed samples, slowest
      - at most 1000 us
@@ -210,7 +219,10 @@ figure                               tt         slow_cold  fast_hot
 upper threshold, slow rise (V)       1.105      1.118      1.094
 lower threshold, slow fall (V)       1.061      1.075      1.033
 vout at 0.25 uA, lowest to highest   1.111 to   1.075 to   1.122 to
-                                     1.143 V    1.172 V    1.147 V
+                                     1.143 V    1.172 V,   1.147 V
+                                                window
+                                                under one
+                                                cycle
 vout at 0.05 uA, highest (V)         1.171      1.164      1.169
 lowest vout, step from 0.25 to 2 uA  0.827 V    0.608 V    0.939 V
 lowest vout, step from 0.05 to 2 uA  0.886 V    0.623 V    0.944 V
@@ -220,10 +232,12 @@ full light, 0.25 uA, vout range      1.335 to   1.486 to   1.100 to
                                      1.405 V    1.569 V    1.123 V
 ==================================== ========== ========== ==========
 
-The mode holds vout inside 1.02 to 1.20 V at steady light loads at Vin 0.40 V, but not across a step to
-2 uA, where vout falls 0.1 to 0.4 V before the bursts start, nor at full light, where the refresh bursts
-that v2 needs lift vout toward 3 Vin. At slow_cold the efficiency window at 0.25 uA holds no whole
-regulation cycle, so no efficiency is printed there; fast_hot's 17.0 % is not a row.
+At tt and fast_hot the mode holds vout inside 1.02 to 1.20 V at steady light loads at Vin 0.40 V, but not
+across a step to 2 uA, where vout falls 0.1 to 0.4 V before the bursts start, nor at full light, where the
+refresh bursts that v2 needs lift vout toward 3 Vin. At slow_cold the bench's 0.25 uA window (300 to
+450 us) is shorter than one regulation cycle, so neither its vout range nor an efficiency stands for
+the regulated state there. Held longer at 0.25 uA at slow_cold, vout falls below 1.02 V between bursts,
+because hold is released well under the lower threshold. fast_hot's efficiency of 17.0 % is not a row.
 
 .. image:: regulated_efficiency.png
 

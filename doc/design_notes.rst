@@ -324,11 +324,11 @@ means the row is not run at that corner.
      - 159
      - 182
      - 188
-   * - Vin 0.30 V to 0.7 V (us)
+   * - Vin 0.30 V to 0.7 V (us), present circuit
      - under 1000
      - 294
-     - 699
-     - 176
+     - 880
+     - 177
    * - bias settling at 0.30 V (us)
      - under 100
      - 71.0
@@ -355,8 +355,10 @@ clock is now 198 kHz, but within the specification's 0.8 uW. Where a figure miss
   signoff/light.toml``). At tt vout passes 1.0 V at 322 us and settles at 1.25 V, so the lowest mean is the
   end of the start ramp. At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.96 V.
 
-The start at Vin 0.30 V is met at every corner (294, 699 and 176 us) and in all 10 mismatch samples at tt
-(249 to 405 us). Until vout is high enough for LC2 the cold-start switches carry the pump alone.
+The start at Vin 0.30 V is met at every corner and in all 10 mismatch samples at tt (249 to 405 us). Its row
+in the table is from ``signoff sim signoff/boost.toml cold_start --at vdd=0.30`` of 2026-12-25 on the present
+circuit, with the regulator and the ring's hold gate (294, 880 and 177 us); the CI run gave 294, 699 and
+176 us on the circuit before them. Until vout is high enough for LC2 the cold-start switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
 the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
@@ -679,22 +681,23 @@ through the main switches after that, and nothing pumps until the pump start del
 fixed Vin or the photodiode's operating point at the load. For the cold-start switches the ``--start`` mode
 of the model bench (``benches/model/model.toml``, run by ``make model``) fits a second Req from a core run
 at 0.1 uA with LC2 fed from gnd, so that the main switches stay open. The comparison below is with the
-transistor runs of ``make datasheet`` at tt and, at the other corners, the CI runs; the model figures are
-from the ``make model`` runs of 2026-12-24 at the same input.
+transistor runs of ``make datasheet`` at tt and, at the other corners, the CI runs, except the start at
+Vin 0.30 V, which is from the ``signoff sim`` runs of 2026-12-25 on the present circuit; the model figures
+are from the ``make model`` runs of 2026-12-24 at the same input.
 
 ============================================ ============== ============== ==============
 Vout past the threshold, from 0 V            tt             slow_cold      fast_hot
 ============================================ ============== ============== ==============
 full light to 0.9 V, 1 MOhm: transistors     159 us         182 us         188 us
 full light to 0.9 V, 1 MOhm: model           87 us          152 us         62 us
-Vin 0.30 V to 0.7 V, 10 MOhm: transistors    294 us         699 us         176 us
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    294 us         880 us         177 us
 Vin 0.30 V to 0.7 V, 10 MOhm: model          664 us         1837 us        217 us
 cold-start switches' Req at Vin 0.30 V       199 kOhm       362 kOhm       83 kOhm
 ============================================ ============== ============== ==============
 
 The model's start under full light is 16 to 67 % faster than the transistors'. It takes the aux pump's
 delay and the switch resistances from runs at Vin 0.40 V, and the cause of the difference has not been
-run down. At Vin 0.30 V the model is 1.2 to 2.6 times slower than the transistors. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
+run down. At Vin 0.30 V the model is 1.2 to 2.3 times slower than the transistors. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
 the ramp the stage bodies are lower and the switches likely conduct better. These start times are
 estimates; the start rows are judged on the transistors.
 
@@ -779,7 +782,10 @@ row (limit)                          tt         slow_cold  fast_hot
 band, lowest vout (1.02 V)           0.827 V    0.608 V    0.939 V
 band, highest vout (1.20 V)          1.171 V    1.172 V    1.169 V
 vout at 0.25 uA, lowest to highest   1.111 to   1.075 to   1.122 to
-                                     1.143 V    1.172 V    1.147 V
+                                     1.143 V    1.172 V,   1.147 V
+                                                window
+                                                under one
+                                                cycle
 regulator current, 0.25 uA (20 nA)   16.9 nA    13.5 nA    \-
 efficiency at 0.25 uA (50 %)         36.7 %     \-         \-
 after the step to 2 uA (1.0 V)       0.886 V    0.623 V    0.944 V
@@ -790,7 +796,10 @@ full light, 0.25 uA, vout range      1.335 to   1.486 to   1.100 to
 (1.02 to 1.20 V)                     1.405 V    1.569 V    1.123 V
 ==================================== ========== ========== ==========
 
-The lowest figures of the band all fall at the step from 0.25 to 2 uA.
+The lowest figures of the band all fall at the step from 0.25 to 2 uA. At slow_cold the 0.25 uA window
+(300 to 450 us) is shorter than one regulation cycle, so its range is not that of the regulated state.
+Held longer at 0.25 uA there, vout falls below 1.02 V between bursts, because hold is released well under
+the lower threshold.
 
 What limits the mode. The threshold branches see vout through 122 MOhm of resistor, whose own capacitance
 delays their answer by about 25 us at tt. While the load is light and v2's refresh sets the bursts, vout

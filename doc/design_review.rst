@@ -335,8 +335,8 @@ R5
 N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
    (block start_path, 40 kHz phases, circuit of 2026-12-23) and v2 0.47 V at fast_hot at its own clock. On
-   the present circuit the converter passes 0.7 V at 294 us at tt, 699 us at slow_cold and 176 us at
-   fast_hot (cold_start), and all 10 mismatch samples at tt pass, the slowest at 405 us. That needed LVT devices in two places where the start path
+   the present circuit the converter passes 0.7 V at 294 us at tt, 880 us at slow_cold and 177 us at
+   fast_hot (cold_start, signoff sim of 2026-12-25), and all 10 mismatch samples at tt pass, the slowest at 405 us. That needed LVT devices in two places where the start path
    still had nfet_01v8 or pfet_01v8 with too little drive: LC1's latch and the cold-start gate cells' clamp
    (design notes, Design failures). Efficiency at fast_hot is 50.4 %.
 N2

@@ -46,8 +46,9 @@ The free-running figures below come from the CI runs of 2026-12-24 before the re
 circuit has since gained the hold gate in ring stage 1 and the regulator, unpowered with reg at gnd. A
 clean-clone `signoff run signoff/boost.toml` on the circuit with the regulator (commit 97683ce) met the same
 rows, with Vout at 2 uA 1.051 to 1.063 V, efficiency 50.3 to 67.5 %, the clock at tt 201 kHz and the start at
-Vin 0.30 V in up to 880 us (slow_cold, where the table below has 699 us); only aux_v2 failed there.
-They are from `signoff run signoff/boost.toml`,
+Vin 0.30 V in up to 880 us (slow_cold); only aux_v2 failed there. The start at Vin 0.30 V in the table is
+that of the present circuit, from `signoff sim signoff/boost.toml cold_start --at vdd=0.30` of 2026-12-25
+at each corner. The other figures are from `signoff run signoff/boost.toml`,
 `signoff run signoff/light.toml` (the lowest ten-cycle Vout under full light) and
 `signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
 pump_core (Magic, wiring capacitance) with the schematics of the other blocks (transistors with junction
@@ -60,7 +61,7 @@ circuit faults. A dash means that the row is not judged at that corner.
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
 | full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 159 us | 182 us | 188 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 294 us | 699 us | 176 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 294 us | 880 us | 177 us | yes |
 | the same over 10 mismatch samples, tt | at most 1000 us | 405 us (10 of 10) | - | - | yes |
 | bias settling at Vin 0.30 V | at most 100 us | 71.0 us | 17.9 us | 27.9 us | yes |
 | Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.052 V | 1.056 V | 1.063 V | yes |
@@ -100,9 +101,11 @@ schematics of the other blocks; all own rows, since the specification describes 
 | full light and 0.25 uA, lowest vout | at least 1.02 V | 1.335 V | 1.486 V | 1.100 V | yes |
 | full light and 0.25 uA, highest vout | at most 1.20 V | 1.405 V | 1.569 V | 1.123 V | no |
 
-At 0.25 uA itself vout stays between 1.07 and 1.18 V at every corner; the lowest figures of the band fall at
-the step from 0.25 to 2 uA, because the regulator's threshold branches answer in about 25 us while 2 uA
-pulls vout down 20 mV/us. doc/design_notes.rst (Regulated mode) gives the analysis and the attempts.
+At 0.25 uA itself vout stays between 1.11 and 1.15 V at tt and fast_hot. At slow_cold the bench's 0.25 uA
+window (300 to 450 us) is shorter than one regulation cycle, and held longer at 0.25 uA vout falls below
+1.02 V between bursts there, because hold is released well under the lower threshold. The lowest figures
+of the band fall at the step from 0.25 to 2 uA, because the regulator's threshold branches answer in about
+25 us while 2 uA pulls vout down 20 mV/us. doc/design_notes.rst (Regulated mode) gives the analysis and the attempts.
 
 The rows that are not met are listed in `signoff/pending` with their best figure and the attempts made, and
 doc/design_notes.rst explains each miss; so is the stretch start at Vin 0.25 V, which signoff reports as not
