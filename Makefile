@@ -36,7 +36,7 @@ unit:
 # (design notes, Run time). Shares are in eighths of the processors and follow each chain's simulated time;
 # light.toml's three long runs need one each, so they add up to ten. A configuration in no chain fails.
 PROCESSORS ?= $(shell nproc)
-CHAINS := boost:4 regulated:3 light,core:3
+CHAINS := boost:4 regulated:3 light,core,start:3
 
 signoff:
 	mkdir -p build
