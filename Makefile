@@ -34,7 +34,8 @@ unit:
 # Configurations run in chains at once, each chain on its own share of the processors: with every configuration
 # on every processor, 18 runs shared eight processors and each took more processor time than with eight at once
 # (design notes, Run time). Shares are in eighths of the processors and follow each chain's simulated time;
-# light.toml's three long runs need one each, so they add up to ten. A configuration in no chain fails.
+# light.toml's three long runs need one each, so they add up to ten. start.toml's seven start-ups follow
+# core.toml on the same share. A configuration in no chain fails.
 PROCESSORS ?= $(shell nproc)
 CHAINS := boost:4 regulated:3 light,core,start:3
 

@@ -14,7 +14,7 @@ Xmc gate clamp plate plate sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 Xmr clamp gate plate plate sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends aux_pullup_gate
 
-.subckt aux_pump vpd gnd p1 p1b p2 p2b dp1 dp2 v2 vaux
+.subckt aux_pump vpd gnd en p1 p1b p2 p2b dp1 dp2 v2 vaux
 
 * Node levels in Vin, phase 1 / phase 2 (dp1 high / dp2 high)
 * pa -1/0, pb 0/-1, ta1 0/1, ta2 2/1, ta3 2/3, tb1 1/0, tb2 1/2, tb3 3/2
@@ -120,7 +120,9 @@ Xbgb dp1 dp2 bgb pb aux_pullup_gate
 * Pull-ups: once the other plate has fallen, w is joined to this plate's first top plate, which
 * rides on the plate. The gate then stays one capacitor voltage (about Vin) above the plate through
 * the whole stroke and the plate reaches gnd, which no gate at a fixed level could do at start.
-* The own phase returns w to the plate.
+* The own phase returns w to the plate, and so does the plate's own start pull-down gate: with dp1
+* and dp2 still short of gnd before v2 exists, a plate at gnd kept its pull-up on against its
+* pull-down for whole cycles in mismatch samples at ss 0 C.
 * Eight copies of w=1 l=2: 5.8 uA at ss 0 C and 0.30 V against 3.1 uA to move 64 pF by Vin in a
 * quarter period at 40 kHz
 Xsdna pa g1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,6 +142,8 @@ Xwpb wb dp1b tb1 tb1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 Xwnb wb dp2 pb pb sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwsa wa dp2 ta1 wa sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwsb wb dp1 tb1 wb sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwia wa g1 pa pa sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwib wb g2 pb pb sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * n: second switches
 Xnpa na dp2b tb2 tb2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xnna na dp1 pa pa sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,5 +166,18 @@ Xcg1 dp1 g1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 Xcg2 dp2 g2 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 Xkg1 gnd g1 g1 g1 sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkg2 gnd g2 g2 g2 sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Held phase, en at vpd
+* Once the ring stops, v2 decays and g2 loses its coupled off level, so its clamp would return it to
+* gnd and pb's start pull-down would turn on against its pull-up. enb clamps g2 to vpd through a
+* native diode, which stays reversed while g2 sits below vpd in running, and lifts wb so that pb's
+* start pull-up holds pb at gnd. Phase 1 needs nothing more: g1 rests at gnd and wa on pa.
+* enb's native is l=8 against its w=1 l=1 PMOS, so enb reaches gnd at ss 0 C and 0.30 V. The wb
+* pull-up sits in the vpd well, because wb swings from vpd to Vin above gnd.
+Xenb_up enb en gnd gnd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenb_down enb en vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_g2 g2 g2 hold_diode g2 sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_g2_switch hold_diode enb vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_wb gnd enb wb vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends aux_pump

@@ -30,6 +30,13 @@ Xinv_dp1_out_down dp1 dp1_mid vpd vpd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 a
 * source forward-biased to the substrate, and both leaked into dp1 from v2 while it was high.
 Xassist_dp1_up gnd p1 dp1 gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xassist_dp1_down dp1 p1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The latch cannot flip while v2 is under about 0.2 V, and dp1_mid then sat at v2 and held the
+* output NMOS on, so dp1 rose only to 0.1 V below gnd. This chain of four w=0.42 l=1 natives pulls
+* dp1_mid down with p1. Once v2 is up it leaks 12 nA from v2 at ff 70 C while dp1_mid is high.
+Xassist_mid1_1 dp1_mid p1 mid1_a vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xassist_mid1_2 mid1_a p1 mid1_b vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xassist_mid1_3 mid1_b p1 mid1_c vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xassist_mid1_4 mid1_c p1 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * p2 shifter
 Xpull_high_p2 high_p2 p2b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +51,10 @@ Xinv_dp2_out_up dp2 dp2_mid v2 v2 sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as
 Xinv_dp2_out_down dp2 dp2_mid vpd vpd sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xassist_dp2_up gnd p2 dp2 gnd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xassist_dp2_down dp2 p2b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xassist_mid2_1 dp2_mid p2 mid2_a vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xassist_mid2_2 mid2_a p2 mid2_b vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xassist_mid2_3 mid2_b p2 mid2_c vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xassist_mid2_4 mid2_c p2 vpd vpd sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * q1 shifter
 Xpull_high_q1 high_q1 q1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

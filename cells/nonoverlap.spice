@@ -66,26 +66,30 @@ Xnor_q2_down_a q2_raw tap1_b vpd vpd native_chain4
 Xnor_q2_down_b q2_raw tap2 vpd vpd native_chain4
 
 * Output buffers, w=1 native for the 16 um shifter inputs
-Xinv_p1b_up inv_p1b p1_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xinv_p1b_up_2 p1b p1_raw inv_p1b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Complements rise through two PMOS pairs, as the phases do. With one pair p1b and p2b took 4 us at
+* ss 0 C and 0.30 V, and in mismatch samples the drive shifter let dp1 and dp2 overlap by up to
+* 1.6 us. q1b and q2b have two pairs as well, so that q still nests inside p (with p1b and p2b
+* alone the margin at slow_cold fell from 3.9 to 0.1 % of the period).
+Xinv_p1b_up inv_p1b p1_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_p1b_up_2 p1b p1_raw inv_p1b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_p1b_down p1b p1_raw vpd vpd native_chain4
 Xinv_p1_up inv_p1 p1b gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_p1_up_2 p1 p1b inv_p1 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_p1_down p1 p1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinv_p2b_up inv_p2b p2_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xinv_p2b_up_2 p2b p2_raw inv_p2b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_p2b_up inv_p2b p2_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_p2b_up_2 p2b p2_raw inv_p2b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_p2b_down p2b p2_raw vpd vpd native_chain4
 Xinv_p2_up inv_p2 p2b gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_p2_up_2 p2 p2b inv_p2 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_p2_down p2 p2b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinv_q1b_up inv_q1b q1_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xinv_q1b_up_2 q1b q1_raw inv_q1b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_q1b_up inv_q1b q1_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_q1b_up_2 q1b q1_raw inv_q1b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_q1b_down q1b q1_raw vpd vpd native_chain4
 Xinv_q1_up inv_q1 q1b gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_q1_up_2 q1 q1b inv_q1 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_q1_down q1 q1b vpd vpd sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinv_q2b_up inv_q2b q2_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xinv_q2b_up_2 q2b q2_raw inv_q2b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_q2b_up inv_q2b q2_raw gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinv_q2b_up_2 q2b q2_raw inv_q2b gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_q2b_down q2b q2_raw vpd vpd native_chain4
 Xinv_q2_up inv_q2 q2b gnd gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xinv_q2_up_2 q2 q2b inv_q2 gnd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -8,7 +8,7 @@ xring vpd gnd ibias en hold osc tap1 tap2 tap3 ring_oscillator
 xphase vpd gnd osc p1 p1b p2 p2b q1 q1b q2 q2b tap1 tap2 tap3 nonoverlap
 
 * auxiliary supplies
-xaux vpd gnd p1 p1b p2 p2b dp1 dp2 v2 vaux aux_pump
+xaux vpd gnd en p1 p1b p2 p2b dp1 dp2 v2 vaux aux_pump
 
 * drive, lift and LC1
 xdrive vpd gnd v2 p1 p1b p2 p2b q1 q1b q2 q2b dp1 dp2 dq1 dq1b dq2 dq2b drive_shifter

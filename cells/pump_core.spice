@@ -20,11 +20,12 @@ Xmr clamp gate body body sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * As bootstrap_gate, with a wider LVT clamp. At ss 0 C and Vin 0.30 V the clamp's gate sits only
 * about 0.38 V above the body, where an nfet_01v8 (w=0.42) passes 0.13 nA and left the switch gate
 * about 0.15 V below its body when the key rose. The LVT passes 1.7 nA at w=0.42 and 7.7 nA at w=1.
-.subckt cold_bootstrap_gate key keyb gate body cg_side=4.4
-* 43 fF, sized with the cold-start switches below
-Xcg key gate sky130_fd_pr__cap_mim_m3_1 w={cg_side} l={cg_side}
-* 9 fF, as in bootstrap_gate
-Xcy keyb clamp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.subckt cold_bootstrap_gate key keyb gate body
+* 76 fF (65 fF with low MIM capacitance), about six times the gate with its wiring: the key swings
+* only vaux, and with 41 fF the kick lost 0.12 V at low MIM capacitance and the start stalled near 0.55 V
+Xcg key gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 17 fF, about twice the clamp gate with its wiring, so the clamp still holds at low MIM capacitance
+Xcy keyb clamp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * LVT clamp, w=1: the slowest of ten mismatch samples passed 0.7 V at Vin 0.30 V at 935 us with
 * w=0.42 and at 536 us with w=1. The restore stays nfet_01v8, which leaks less from the clamp gate.
@@ -133,21 +134,21 @@ Xboot2_b k2 k2b g2_b tb2 bootstrap_gate
 Xboot3_b k1 k1b g3_b tb3 bootstrap_gate
 
 * Cold-start switches, keyed from vaux by LC1
-* 1.5 um LVT with 40 fF coupling: with 8 fF of extracted wiring on each gate, 15 fF gave only
-* 0.41 V of drive from vaux 0.79 V at start (tt, Vin 0.30 V), and the start stalled near 0.5 V
+* 1.5 um LVT: with 8 fF of extracted wiring on each gate, a 15 fF coupling gave only 0.41 V of drive
+* from vaux 0.79 V at start (tt, Vin 0.30 V), and the start stalled near 0.5 V
 Xcs0_a ta1 c1 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs1_a ta2 cg1_a ta1 ta1 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs2_a ta3 cg2_a ta2 ta2 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs3_a vout cg3_a ta3 ta3 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-Xcboot1_a c2 c2b cg1_a ta1 cold_bootstrap_gate cg_side=4.4
-Xcboot2_a c1 c1b cg2_a ta2 cold_bootstrap_gate cg_side=4.4
-Xcboot3_a c2 c2b cg3_a ta3 cold_bootstrap_gate cg_side=4.4
+Xcboot1_a c2 c2b cg1_a ta1 cold_bootstrap_gate
+Xcboot2_a c1 c1b cg2_a ta2 cold_bootstrap_gate
+Xcboot3_a c2 c2b cg3_a ta3 cold_bootstrap_gate
 Xcs0_b tb1 c2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs1_b tb2 cg1_b tb1 tb1 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs2_b tb3 cg2_b tb2 tb2 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 Xcs3_b vout cg3_b tb3 tb3 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-Xcboot1_b c1 c1b cg1_b tb1 cold_bootstrap_gate cg_side=4.4
-Xcboot2_b c2 c2b cg2_b tb2 cold_bootstrap_gate cg_side=4.4
-Xcboot3_b c1 c1b cg3_b tb3 cold_bootstrap_gate cg_side=4.4
+Xcboot1_b c1 c1b cg1_b tb1 cold_bootstrap_gate
+Xcboot2_b c2 c2b cg2_b tb2 cold_bootstrap_gate
+Xcboot3_b c1 c1b cg3_b tb3 cold_bootstrap_gate
 
 .ends pump_core

@@ -82,6 +82,11 @@ nonoverlap
    three PMOS in parallel above two: p2 falls through it while p1 rises straight from osc, and with one
    stacked pair the gap between them was 0.86 us at ss 0 C and 0.30 V against 2.2 us on the other edge,
    while four pairs made p2 fall a ring edge early at ff 70 C (Design failures).
+   The complements p1b, p2b, q1b and q2b pull up through two stacked pairs, as the phases themselves do.
+   With one pair p1b and p2b took 4 us to rise at ss 0 C and 0.30 V, and the drive shifter, whose falling
+   edges wait for them, let dp1 and dp2 overlap in mismatch samples. The q complements have the second
+   pair too, so that q still closes before p: with p1b and p2b alone the decode margin at slow_cold fell
+   from 3.9 to 0.1 % of the period.
 
 drive_shifter
    Four vpd-referenced shifters to the drive domain. Each latch node has an LVT pull-down and two PMOS in
@@ -91,7 +96,11 @@ drive_shifter
    overlap. The clock lift needs that order (see the failures below). The latch pull-downs are native
    (w=1, l=4), because their gates see only Vin, and a pair of native start-assist devices makes dp1 and dp2
    follow p1 and p2 between vpd and gnd until v2 is high enough for the latch. That first swing is what
-   moves the aux pump's start gates.
+   moves the aux pump's start gates. While v2 is under about 0.2 V the latch cannot flip at all, and the
+   first inverter's output sat at v2 and kept the output NMOS on, so dp1 rose only to about 0.1 V below
+   gnd. A chain of four natives pulls that node down with its own p phase, so dp1 and dp2 swing from vpd
+   to v2 from the first cycles. Once v2 is up the chain leaks 12 nA from v2 at ff 70 C while its node is
+   high.
 
 aux_pump
    Two antiphase branches of an inverting and two boosting stages, 128 pF of MIM in all, with taps v2 and
@@ -111,6 +120,18 @@ aux_pump
    through the whole stroke. The t1-to-t2 transfer is left to the dp-keyed natives, and the v2 taps are
    keyed from dp1b and dp2b, because gates that flip only once the plates have moved let charge run back at
    every edge.
+
+   The start pull-up's gate is returned to its plate by dp1 (or dp2) and also by the plate's own start
+   pull-down gate, so a pull-down that turns on switches the pull-up off even while the drive domain is
+   still short of gnd. Without it a plate held at gnd kept both start drivers on for whole cycles in
+   mismatch samples at ss 0 C.
+
+   With en at vpd the ring holds p1, and the aux pump stops. v2 and vaux decay, and g2 loses the level
+   coupled from dp2, so its clamp would return it to gnd and turn pb's start pull-down on against its
+   pull-up. enb, the complement of en in the input domain, clamps g2 to vpd through a native diode that
+   stays reversed while g2 sits below vpd in running, and pulls wb up so that pb's start pull-up stays on.
+   g1 rests at gnd and wa on pa by themselves. Held, the plate drivers that phase 1 keeps off have at most
+   9.5 mV of gate drive (stopped).
 
 clock_lift
    A 206 fF MIM from each drive-domain transfer phase onto a lifted node with about 22 fF, clamped to gnd by
@@ -146,11 +167,16 @@ pump_core
    They are pfet_01v8, which keeps LC2 idle while vout is low: with LVT PMOS it switched its key buses from
    vout during the start and the start got slower (Design failures).
 
-   The cold-start switches have the same cell with a wider LVT clamp (``cold_bootstrap_gate``, w=1). Their
-   keys come from LC1 on vaux, so at ss 0 C and Vin 0.30 V the clamp's gate sits only 0.36 to 0.38 V above
-   the body, where an nfet_01v8 (w=0.42) passes 0.13 nA and left the switch gate about 0.15 V below its body
-   when the key rose. The LVT passes 7.7 nA, leaves 0.07 V and adds about 70 mV of drive to each cold-start
-   switch (Design failures). The restore Mr stays nfet_01v8, which leaks less from Y.
+   The cold-start switches have the same cell with a wider LVT clamp and larger capacitors
+   (``cold_bootstrap_gate``: Cg 76 fF, Cy 17 fF, clamp w=1). Their keys come from LC1 on vaux, so at ss 0 C
+   and Vin 0.30 V the clamp's gate sits only 0.36 to 0.38 V above the body, where an nfet_01v8 (w=0.42)
+   passes 0.13 nA and left the switch gate about 0.15 V below its body when the key rose. The LVT passes
+   7.7 nA, leaves 0.07 V and adds about 70 mV of drive to each cold-start switch (Design failures). The
+   restore Mr stays nfet_01v8, which leaks less from Y. A small MIM loses more of its value at the low
+   capacitance corner than a large one, because the kit's edge term shrinks with it (41 fF falls to 35 fF
+   and 9.2 fF to 7.5 fF), while the gate's wiring stays. With Cg at 41 fF and Cy at 9 fF the start at Vin
+   0.30 V stalled near 0.54 V at ss 0 C with low MIM capacitance. At 76 and 17 fF Cg is about six times the
+   gate with its wiring and Cy about twice the clamp gate with its wiring.
 
 Drawn core
 ----------
@@ -1224,3 +1250,31 @@ it is a committed bench.
        to 0.80 V at slow_cold.
      - A rising step lifts a more than b through R3, which reads as vout above the threshold.
      - The capacitors were removed; the slower response is listed in ``signoff/pending``.
+   * - With en held at vpd, pb's start pull-down had 0.39 to 0.40 V of gate drive at every corner and
+       conducted against pb's start pull-up, and the stopped converter drew 2.44, 0.33 and 5.85 uA from the
+       input at tt, slow_cold and fast_hot (stopped, operating point with en at vpd).
+     - The ring holds only the input-domain phases. v2 and vaux decay, g2 loses the off level coupled from
+       dp2, and its clamp returns it to gnd.
+     - enb clamps g2 to vpd through a native diode and pulls wb up. Held, the off plate drivers have at most
+       9.5 mV of drive, the plates pass 27, 3.7 and 214 nA through their off natives at Vgs near 0, and the
+       stopped converter draws 0.12, 0.02 and 1.50 uA (``signoff sim signoff/boost.toml stopped``,
+       2026-12-25).
+   * - At Vin 0.30 V none of five fixed-seed mismatch samples at slow_cold passed 0.7 V within 1 ms
+       (start.toml); nominally 880 us.
+     - Before v2 exists the drive shifter's latch cannot flip, so dp1 and dp2 swung only from vpd to about
+       0.1 V below gnd. The start pull-down gates, coupled from them, sat between vpd and 0.2 V above it, and
+       a plate at gnd kept its start pull-up on against its pull-down for whole cycles. Once v2 was up, p1b
+       and p2b rose in 4 us and dp1 and dp2 overlapped by up to 1.6 us, so v2 settled at 0.3 to 0.4 V.
+     - A native chain on each dp_mid node keyed by its p phase, the start pull-up's gate returned to the
+       plate by the plate's own start pull-down gate, and two PMOS pairs in the nonoverlap complements.
+       Samples 1 and 3 pass at 640 and 662 us; samples 2, 4 and 5 stay listed (``signoff/pending``).
+       Tried first: restores and clamps on the coupled gates keyed from p1b and p2b (the p phases' extra
+       load slowed the start, v2 0.49 V), pull-down gates driven from input-domain buffers (no sample
+       starts, and the low-MIM crossings stall), and the two PMOS pairs in p1b and p2b alone (three of five,
+       but the q-in-p decode margin at slow_cold fell to 0.1 %).
+   * - At Vin 0.30 V and ss 0 C with low MIM capacitance vout levelled off at 0.54 V (res low and res high,
+       start.toml); the cold-start gates rose only 0.45, 0.53 and 0.43 V above their bodies.
+     - The cold-start gate cell's 41 fF coupling and 9 fF clamp coupling lose 15 to 18 % at low MIM
+       capacitance, while the gate's wiring does not.
+     - Cg 76 fF and Cy 17 fF, redrawn in the core: 939 and 929 us at the two crossings, and the nominal
+       start at slow_cold 704 us.

@@ -277,6 +277,43 @@ carries the fixes below; its regulated mode and drawn drive side are later work.
      - steady at every corner and at the crossing; overhead at tt
      - V5
 
+Start drivers and the held state
+--------------------------------
+
+Runs of the converter with en held low, and at Vin 0.30 V beyond the locked corners, gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 14 14
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - result
+   * - S1
+     - With en low, g2 returns to gnd and pb's start pull-down conducts against its pull-up (5.85 uA at
+       fast_hot).
+     - the held phase
+     - enb clamps g2 to vpd and lifts wb
+     - stopped, every corner
+     - S1
+   * - S2
+     - At ss 0 C, Vin 0.30 V, with mismatch, dp swings 0.2 V before v2 exists, the start drivers overlap, and
+       slow p1b and p2b overlap dp1 and dp2.
+     - start_low_input
+     - dp_mid assists, pull-down gate resets pull-up, two-pair complements
+     - start.toml, mismatch row
+     - S2
+   * - S3
+     - Low MIM capacitance shrinks the cold-start gate couplings; at Vin 0.30 V, ss 0 C, vout stalls at
+       0.54 V.
+     - start_low_input at a crossing
+     - Cg 76 fF, Cy 17 fF
+     - start.toml, crossing row
+     - S3
+
 Results
 -------
 

@@ -315,8 +315,8 @@ proc stage {x0 lower upper_x keys gate cold_gate {ground_keys {}}} {
     # coupling capacitors
     set c(g) [mim cg_$lower $xs $cap_base 4.4]
     set c(cl) [mim cy_$lower [expr {$xs + 9.0}] $cap_base 2.0]
-    set c(cg) [mim ccg_$lower [expr {$xs + 15.6}] $cap_base 4.4]
-    set c(ccl) [mim ccy_$lower [expr {$xs + 24.6}] $cap_base 2.0]
+    set c(cg) [mim ccg_$lower [expr {$xs + 15.6}] $cap_base 6.0]
+    set c(ccl) [mim ccy_$lower [expr {$xs + 26.2}] $cap_base 2.8]
     mim_wire $c(g) [dict get $key_y $key] $y(g)
     mim_wire $c(cl) [dict get $key_y $keyb] $y(cl)
     mim_wire $c(cg) [dict get $key_y $cold] $y(cg)

@@ -34,7 +34,7 @@ Rq1b q1b_source q1b 1k
 Rq2 q2_source q2 1k
 Rq2b q2b_source q2b 1k
 
-xpump vpd_pump 0 p1 p1b p2 p2b dp1 dp2 v2 vaux aux_pump
+xpump vpd_pump 0 0 p1 p1b p2 p2b dp1 dp2 v2 vaux aux_pump
 xshift vpd_shift 0 v2_shift p1 p1b p2 p2b q1 q1b q2 q2b dp1 dp2 dq1 dq1b dq2 dq2b drive_shifter
 
 * Clock lift inputs, about 20 fF each through the coupling capacitors

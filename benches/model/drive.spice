@@ -13,7 +13,7 @@ xring vpd_pin 0 ibias 0 0 osc tap1 tap2 tap3 ring_oscillator
 xphase vpd_pin 0 osc p1 p1b p2 p2b q1 q1b q2 q2b tap1 tap2 tap3 nonoverlap
 
 * aux supplies, drive, lift and LC1
-xaux vpd_pin 0 p1 p1b p2 p2b dp1 dp2 v2 vaux aux_pump
+xaux vpd_pin 0 0 p1 p1b p2 p2b dp1 dp2 v2 vaux aux_pump
 xdrive vpd_pin 0 v2 p1 p1b p2 p2b q1 q1b q2 q2b dp1 dp2 dq1 dq1b dq2 dq2b drive_shifter
 xlift 0 dq1 dq1b dq2 dq2b lq1 lq1b lq2 lq2b clock_lift
 xshift vaux 0 lq1 lq1b lq2 lq2b c1 c1b c2 c2b level_shifter
