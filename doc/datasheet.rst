@@ -65,9 +65,11 @@ Each figure is tagged by where it comes from:
 
 - *extracted*: the extracted pump_core (Magic, with wiring capacitance) and the schematics of the other
   blocks (transistors with junction areas), in ``signoff run signoff/boost.toml`` of 2026-12-24 (CI);
-- *extracted (present circuit)*: the same views of the present circuit, which adds the regulator and the
-  ring's hold gate to the circuit of that CI run, in ``signoff sim signoff/boost.toml cold_start --at
-  vdd=0.30`` of 2026-12-25 at each corner;
+- *extracted (present circuit)*: the same views of the present circuit, which adds the regulator, the
+  ring's hold gate, and in the start drivers the held phase, the start assists and larger cold-start
+  couplings to the circuit of that CI run, in ``signoff sim signoff/boost.toml cold_start --at vdd=0.30``
+  of 2026-12-25 at each corner, and for the mismatch samples at slow_cold in ``signoff sim
+  signoff/start.toml`` of 2026-12-25;
 - *core*: the extracted pump_core alone, in ``signoff run signoff/core.toml`` of 2026-12-24 (CI);
 - *schematic*: the schematics of the blocks named, in ``signoff run signoff/boost.toml`` of 2026-12-24 (CI);
 - *model*: the behavioural model with the parameters of its block runs, in the model bench of
@@ -127,9 +129,9 @@ is Vin 0.40 V through 1 kOhm beside 200 pF unless said.
    * - start-up at low input
      - Vin 0.30 V, to 0.7 V into 50 pF and 10 MOhm
      - at most 1000 us
-     - 294 us
-     - 880 us
-     - 177 us
+     - 237 us
+     - 704 us
+     - 175 us
      - extracted (present circuit)
    * - start-up at low input, mismatch
      - as above, 10 fixed-seed samples, slowest
@@ -138,6 +140,13 @@ is Vin 0.40 V through 1 kOhm beside 200 pF unless said.
      - \-
      - \-
      - extracted
+   * - start-up at low input, mismatch
+     - as above, 5 fixed-seed samples
+     - at most 1000 us
+     - \-
+     - not met: 2 of 5 pass (640 and 662 us)
+     - \-
+     - extracted (present circuit)
    * - start-up at very low input, stretch goal
      - Vin 0.25 V, to 0.6 V into 50 pF and 10 MOhm
      - at most 1000 us
@@ -327,6 +336,8 @@ an integrator meets are these.
   and at fast_hot the photodiode gives only 0.36 V at 70 C, so vout settles at 0.96 V.
 - At fast_hot v2 is short of its own target (0.664 V against 0.7 V at 2 uA), and the overhead is 1.32 uW
   (model bench), against 0.54 uW at tt.
+- At Vin 0.30 V at slow_cold the start fails with mismatch: three of five fixed-seed samples do not pass
+  0.7 V within 1 ms (the best of them reaches 0.690 V).
 - At the ss 0 C, res high, cap low crossing Vout at 2 uA is 0.989 V (``make crossings``, extracted core).
 - The stretch start at Vin 0.25 V is not met: vout reaches 0.259 V in 1 ms at tt on the extracted core.
 - The isolated p-well and deep n-well junctions are not simulated; by a standalone run they would add

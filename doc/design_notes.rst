@@ -352,9 +352,9 @@ means the row is not run at that corner.
      - 188
    * - Vin 0.30 V to 0.7 V (us), present circuit
      - under 1000
-     - 294
-     - 880
-     - 177
+     - 237
+     - 704
+     - 175
    * - bias settling at 0.30 V (us)
      - under 100
      - 71.0
@@ -381,9 +381,11 @@ clock is now 198 kHz, but within the specification's 0.8 uW. Where a figure miss
   signoff/light.toml``). At tt vout passes 1.0 V at 322 us and settles at 1.25 V, so the lowest mean is the
   end of the start ramp. At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.96 V.
 
-The start at Vin 0.30 V is met at every corner and in all 10 mismatch samples at tt (249 to 405 us). Its row
-in the table is from ``signoff sim signoff/boost.toml cold_start --at vdd=0.30`` of 2026-12-25 on the present
-circuit, with the regulator and the ring's hold gate (294, 880 and 177 us); the CI run gave 294, 699 and
+The start at Vin 0.30 V is met at every corner and in all 10 mismatch samples at tt (249 to 405 us), but at
+slow_cold only two of five mismatch samples pass 0.7 V within 1 ms (640 and 662 us; ``signoff sim
+signoff/start.toml`` of 2026-12-25, listed in ``signoff/pending``). Its row in the table is from ``signoff
+sim signoff/boost.toml cold_start --at vdd=0.30`` of 2026-12-25 on the present circuit, with the regulator,
+the ring's hold gate and the start drivers' changes (237, 704 and 175 us); the CI run gave 294, 699 and
 176 us on the circuit before them. Until vout is high enough for LC2 the cold-start switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
@@ -600,6 +602,12 @@ v2 and vaux. With the KLU solver pump_core_steady stops at that crossing with "t
 9.68 us. The converter's steady deck at ss 0 C, res high, cap low gives 0.989 V at 178 kHz (63.2 %), short
 of 1.0 V (Output margin). All four cases are listed in ``signoff/pending``.
 
+Two start-up cases beyond the locked corners are rows of their own in ``signoff/start.toml``, which CI runs:
+the start at Vin 0.30 V over five fixed-seed mismatch samples at slow_cold, and at ss 0 C with low MIM
+capacitance, once with each resistor corner, each within 1 ms on the extracted core. The mismatch row
+applies the kit's mismatch to every device, and copies made with m share one draw, as in the rest of
+the project.
+
 Pump switches at ss 0 C
 -----------------------
 
@@ -716,14 +724,14 @@ Vout past the threshold, from 0 V            tt             slow_cold      fast_
 ============================================ ============== ============== ==============
 full light to 0.9 V, 1 MOhm: transistors     159 us         182 us         188 us
 full light to 0.9 V, 1 MOhm: model           87 us          152 us         62 us
-Vin 0.30 V to 0.7 V, 10 MOhm: transistors    294 us         880 us         177 us
+Vin 0.30 V to 0.7 V, 10 MOhm: transistors    237 us         704 us         175 us
 Vin 0.30 V to 0.7 V, 10 MOhm: model          664 us         1837 us        217 us
 cold-start switches' Req at Vin 0.30 V       199 kOhm       362 kOhm       83 kOhm
 ============================================ ============== ============== ==============
 
 The model's start under full light is 16 to 67 % faster than the transistors'. It takes the aux pump's
 delay and the switch resistances from runs at Vin 0.40 V, and the cause of the difference has not been
-run down. At Vin 0.30 V the model is 1.2 to 2.3 times slower than the transistors. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
+run down. At Vin 0.30 V the model is 1.2 to 2.8 times slower than the transistors. Its cold-start switches have one resistance, fitted at 0.1 uA near vout 0.77 to 0.83 V; lower on
 the ramp the stage bodies are lower and the switches likely conduct better. These start times are
 estimates; the start rows are judged on the transistors.
 

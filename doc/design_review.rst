@@ -372,8 +372,9 @@ R5
 N1
    The aux pump starts from every node at 0 V at Vin 0.30 V: v2 0.553 V and vaux 0.836 V at slow_cold
    (block start_path, 40 kHz phases, circuit of 2026-12-23) and v2 0.47 V at fast_hot at its own clock. On
-   the present circuit the converter passes 0.7 V at 294 us at tt, 880 us at slow_cold and 177 us at
-   fast_hot (cold_start, signoff sim of 2026-12-25), and all 10 mismatch samples at tt pass, the slowest at 405 us. That needed LVT devices in two places where the start path
+   the present circuit the converter passes 0.7 V at 237 us at tt, 704 us at slow_cold and 175 us at
+   fast_hot (cold_start, signoff sim of 2026-12-25), and all 10 mismatch samples at tt pass, the slowest at 405 us;
+   at slow_cold two of five pass (S2). That needed LVT devices in two places where the start path
    still had nfet_01v8 or pfet_01v8 with too little drive: LC1's latch and the cold-start gate cells' clamp
    (design notes, Design failures). Efficiency at fast_hot is 50.4 %.
 N2
@@ -419,3 +420,14 @@ K4
 V5
    The margin is budgeted from the extracted runs (design notes, Output margin): the clock was chosen over
    wider switches and Cfly, for 0.16 uW more overhead at tt and no area.
+S1
+   Met: with en at vpd the plate drivers that phase 1 holds off have at most 9.5 mV of drive, and the
+   stopped converter draws 0.12, 0.02 and 1.50 uA from the input at tt, slow_cold and fast_hot (stopped,
+   signoff sim of 2026-12-25).
+S2
+   Not met: at Vin 0.30 V at slow_cold two of five fixed-seed mismatch samples pass 0.7 V within 1 ms (640
+   and 662 us); sample 4 reaches 0.690 V, sample 2 0.584 V and sample 5 stays at 0 V (``signoff sim
+   signoff/start.toml`` of 2026-12-25). The row stays in ``signoff/pending`` with the attempts.
+S3
+   Met: the start at Vin 0.30 V at ss 0 C with low MIM capacitance passes 0.7 V at 939 and 929 us at the two
+   resistor corners (start.toml, extracted core).

@@ -43,12 +43,13 @@ releases the ring for a refresh burst whenever v2 falls below about 1.7 Vin.
 ## Results
 
 The free-running figures below come from the CI runs of 2026-12-24 before the regulated mode (commit f392893); the
-circuit has since gained the hold gate in ring stage 1 and the regulator, unpowered with reg at gnd. A
+circuit has since gained the hold gate in ring stage 1, the regulator, unpowered with reg at gnd, and in the
+start drivers the held phase with en at vpd, the start assists and larger cold-start couplings (commit 59b4e47). A
 clean-clone `signoff run signoff/boost.toml` on the circuit with the regulator (commit 97683ce) met the same
 rows, with Vout at 2 uA 1.051 to 1.063 V, efficiency 50.3 to 67.5 %, the clock at tt 201 kHz and the start at
 Vin 0.30 V in up to 880 us (slow_cold); only aux_v2 failed there. The start at Vin 0.30 V in the table is
 that of the present circuit, from `signoff sim signoff/boost.toml cold_start --at vdd=0.30` of 2026-12-25
-at each corner. The other figures are from `signoff run signoff/boost.toml`,
+at each corner, and its slow_cold mismatch row from `signoff sim signoff/start.toml` of 2026-12-25. The other figures are from `signoff run signoff/boost.toml`,
 `signoff run signoff/light.toml` (the lowest ten-cycle Vout under full light) and
 `signoff run signoff/core.toml`, which doc/datasheet.rst names too. The converter rows simulate the extracted
 pump_core (Magic, wiring capacitance) with the schematics of the other blocks (transistors with junction
@@ -61,8 +62,9 @@ circuit faults. A dash means that the row is not judged at that corner.
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
 | full light to Vout 0.9 V, 50 pF and 1 MOhm | at most 300 us | 159 us | 182 us | 188 us | yes |
-| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 294 us | 880 us | 177 us | yes |
+| Vin 0.30 V to Vout 0.7 V, 50 pF and 10 MOhm | at most 1000 us | 237 us | 704 us | 175 us | yes |
 | the same over 10 mismatch samples, tt | at most 1000 us | 405 us (10 of 10) | - | - | yes |
+| the same over 5 mismatch samples, slow_cold (start.toml) | at most 1000 us | - | 2 of 5 pass (640 and 662 us) | - | no |
 | bias settling at Vin 0.30 V | at most 100 us | 71.0 us | 17.9 us | 27.9 us | yes |
 | Vout at power-up into 500 kOhm, Vin 0.40 V | at least 1.0 V | 1.052 V | 1.056 V | 1.063 V | yes |
 | Vout at 2 uA, Vin 0.40 V | at least 1.0 V | 1.049 V | 1.056 V | 1.063 V | yes |
@@ -151,5 +153,5 @@ benches at the crossings of the specification's ranges, outside CI. `make datash
 | tests/ | unit tests, the test that loads pdboost in the kit's binned library (`sky130.lib.spice`) at tt, and the planted faults in tests/cases/ |
 | model/ | the behavioural model, and the script of the datasheet's curves and tables |
 | layout/ | the Magic script of the drawn core, and the script of its plot |
-| signoff/ | boost.toml (the converter), core.toml (the drawn core), the copied limits and the pending list |
+| signoff/ | boost.toml (the converter), core.toml (the drawn core), light.toml (full light and 2 uA), regulated.toml (regulated mode), start.toml (the start at Vin 0.30 V with mismatch and low MIM capacitance), the copied limits and the pending list |
 | doc/ | datasheet, design notes and the design review |
