@@ -429,5 +429,5 @@ S2
    and 662 us); sample 4 reaches 0.690 V, sample 2 0.584 V and sample 5 stays at 0 V (``signoff sim
    signoff/start.toml`` of 2026-12-25). The row stays in ``signoff/pending`` with the attempts.
 S3
-   Met: the start at Vin 0.30 V at ss 0 C with low MIM capacitance passes 0.7 V at 939 and 929 us at the two
-   resistor corners (start.toml, extracted core).
+   Met: the start at Vin 0.30 V at ss 0 C with low MIM capacitance passes 0.7 V at 939 us with res low and
+   935 us with res high (start.toml in the clean-clone ``.ci/run`` of 2026-12-26, extracted core).
