@@ -381,12 +381,11 @@ clock is now 198 kHz, but within the specification's 0.8 uW. Where a figure miss
   signoff/light.toml``). At tt vout passes 1.0 V at 322 us and settles at 1.25 V, so the lowest mean is the
   end of the start ramp. At fast_hot the photodiode gives only 0.36 V at 70 C, and vout settles at 0.96 V.
 
-The start at Vin 0.30 V is met at every corner and in all 10 mismatch samples at tt (249 to 405 us), but at
-slow_cold only two of five mismatch samples pass 0.7 V within 1 ms (640 and 662 us; ``signoff sim
-signoff/start.toml`` of 2026-12-25, listed in ``signoff/pending``). Its row in the table is from ``signoff
-sim signoff/boost.toml cold_start --at vdd=0.30`` of 2026-12-25 on the present circuit, with the regulator,
-the ring's hold gate and the start drivers' changes (237, 704 and 175 us); the CI run gave 294, 699 and
-176 us on the circuit before them. Until vout is high enough for LC2 the cold-start switches carry the pump alone.
+The start at Vin 0.30 V is met at every corner and in all 10 mismatch samples at tt (249 to 405 us), but not
+with mismatch at slow_cold, where two of five samples pass (``signoff/pending``). Its row in the table is
+from ``signoff sim signoff/boost.toml cold_start --at vdd=0.30`` of 2026-12-25 on the present circuit, with
+the regulator, the ring's hold gate and the start drivers' changes (237, 704 and 175 us); the CI run gave
+294, 699 and 176 us on the circuit before them. Until vout is high enough for LC2 the cold-start switches carry the pump alone.
 
 The steady rows measure a steady state. In the steady runs of the same CI run, read ten cycles at a time over
 the last 50 cycles, the means of vout, vaux and v2 stay within these bands:
@@ -605,8 +604,8 @@ of 1.0 V (Output margin). All four cases are listed in ``signoff/pending``.
 Two start-up cases beyond the locked corners are rows of their own in ``signoff/start.toml``, which CI runs:
 the start at Vin 0.30 V over five fixed-seed mismatch samples at slow_cold, and at ss 0 C with low MIM
 capacitance, once with each resistor corner, each within 1 ms on the extracted core. The mismatch row
-applies the kit's mismatch to every device, and copies made with m share one draw, as in the rest of
-the project.
+applies the kit's mismatch to every device, and copies made with m share one draw, which the kit's
+models scale to their combined area.
 
 Pump switches at ss 0 C
 -----------------------

@@ -425,9 +425,8 @@ S1
    stopped converter draws 0.12, 0.02 and 1.50 uA from the input at tt, slow_cold and fast_hot (stopped,
    signoff sim of 2026-12-25).
 S2
-   Not met: at Vin 0.30 V at slow_cold two of five fixed-seed mismatch samples pass 0.7 V within 1 ms (640
-   and 662 us); sample 4 reaches 0.690 V, sample 2 0.584 V and sample 5 stays at 0 V (``signoff sim
-   signoff/start.toml`` of 2026-12-25). The row stays in ``signoff/pending`` with the attempts.
+   Not met: two of five samples pass (start.toml); the samples' figures and the attempts are in
+   ``signoff/pending``.
 S3
    Met: the start at Vin 0.30 V at ss 0 C with low MIM capacitance passes 0.7 V at 939 us with res low and
    935 us with res high (start.toml in the clean-clone ``.ci/run`` of 2026-12-26, extracted core).
